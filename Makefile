@@ -1,0 +1,54 @@
+# make       builds every view and runs the sign-off (the main job)
+# make test  installs what the tests need, runs cargo test, pytest and the sign-off whole
+
+SHELL := /bin/bash
+CARGO ?= cargo
+PYTHON ?= python3
+SIGNOFF ?= signoff
+VENV := build/venv
+ACHXO := target/release/achxo
+CONFIG := signoff/xo_trim.toml
+
+# prints how long a stage took and keeps its exit status
+timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all views signoff test venv cargo-test pytest pending probe lock clean
+
+all: signoff
+
+$(ACHXO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
+	@$(call timed,cargo-build,$(CARGO) build --release --locked)
+
+views: $(ACHXO) spec.toml
+	@$(call timed,views,$(ACHXO) build --spec spec.toml --out build)
+
+signoff: views
+	@$(call timed,signoff,$(SIGNOFF) run $(CONFIG))
+
+$(VENV)/bin/pytest: requirements.txt
+	@$(call timed,venv,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet -r requirements.txt)
+
+venv: $(VENV)/bin/pytest
+
+cargo-test:
+	@$(call timed,cargo-test,$(CARGO) test --release --locked)
+
+pytest: venv views
+	@$(call timed,pytest,ACHXO=$(ACHXO) $(VENV)/bin/pytest -q tests)
+
+pending:
+	@echo "signoff/pending, every row that is open:"; cat signoff/pending
+
+test: cargo-test pytest pending signoff
+
+# the amplifier's design bench on the extracted xo_amp, then at the budget's load of 18.1 pF
+probe: views
+	$(SIGNOFF) sim $(CONFIG) amp_probe --corner tt,ss_hot,ss_cold
+	$(SIGNOFF) sim $(CONFIG) amp_probe --corner ss_hot --at cload=18.1p
+
+# copies the locked specification from ../shared, as the lock check expects
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build target

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The table holds the findings of the design review of the plan, with the case that fails, its severity, the fix and the bench or run that covers it. A bench or check that is not built yet is named together with the pending row that holds it until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - One-way keeper pumps an off plate
+     - An NMOS keeper clamps only the troughs of the coupled swing, so an off plate moves from 2.45 to 4.45 V at tt and 3.3 V.
+     - high
+     - Each bottom plate is tied through about 1 Mohm of rhigh to a mid-rail tap that is off in power-down.
+     - xo_drive, row device_voltage. Held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+   * - 2
+     - CI budget written for eight cores
+     - The stage table comes to about 140 minutes on two cores, well over the 60 minutes allowed.
+     - high
+     - The budget is kept in CPU-minutes, 88 in all and at most 45 minutes on two cores.
+     - The stage times that ``.ci/run`` prints and the two-core timing record. Held by ``unbuilt:study:ci_two_cores``.
+   * - 3
+     - Eq. 10 compared with a different impedance
+     - The probe leaves Cs out while eq. 10 includes it, so at tt and code 15 the probe reads 686 ohm against 350 ohm and a correct design fails.
+     - high
+     - Cs is put back in parallel with the probed Zx before the comparison.
+     - The eq. 10 comparison in pytest, which must also show the raw probe failing. Held by ``unbuilt:check:eq10_against_probe``.
+   * - 4
+     - Least margin at ss_hot and switch loss too low
+     - At code 15 the margin falls to 3.74 at ss_hot, where the switch loss is 41 ohm instead of the 6 ohm budgeted.
+     - medium
+     - The margin budget is written at ss_hot with every loss listed, and negres_margin_mc includes ss_hot.
+     - xo_ac, rows negres_margin and negres_margin_mc, and the switch loss comparison. Held by ``unbuilt:bench:xo_ac``, ``xo_trim:spec:negres_margin`` and ``unbuilt:check:switch_loss``.
+   * - 5
+     - Bias start-up conducts in power-down
+     - With en low the mirror gates sit at their rails, which is the state where the start-up device conducts, and current flows between bursts.
+     - medium
+     - A series switch on en cuts off the start-up device, and the mirror gates are clamped while en is low.
+     - xo_pd, row pd_current, and the bias_start bench at ss_cold. Held by ``unbuilt:bench:xo_pd``, ``xo_trim:spec:pd_current`` and ``unbuilt:cell:bias``.
+   * - 6
+     - ROM bit lines float after the strobe
+     - A bit line holding a 0 leaks 121 pA through each off cell and crosses mid-supply in about 50 us at ff_hot.
+     - medium
+     - The read is one-shot and precharge returns after done, while the latches hold the word.
+     - rom_read, rows rom_access and rom_readback, with q and the supply current watched for 100 us after a read at ff_hot. Held by ``unbuilt:bench:rom_read`` and ``xo_trim:spec:rom_readback``.
+   * - 7
+     - Read, check and load sequence not covered
+     - A word with a mistyped check nibble (0x5B) builds and reads back cleanly but raises trim_err on every start.
+     - medium
+     - The tiler writes the check nibble from the 4-bit code, and en must be low while vdd ramps.
+     - top_seq, row sequence_load. Held by ``unbuilt:bench:top_seq`` and ``xo_trim:spec:sequence_load``.
+   * - 8
+     - Growth transient can report decay
+     - At tt with 16 pF banks the true rate is 9,135 per second, but gear integration at the default step reports a decay of 15,875 per second.
+     - medium
+     - The growth deck sets method=trap and a maximum step of T/100 in its own lines.
+     - xo_growth, row startup_time, and the growth rate comparison against the probe. Held by ``unbuilt:bench:xo_growth`` and ``unbuilt:check:growth_against_probe``.
+   * - 9
+     - cl_unit_shorted can miss or crash
+     - A unit shorted in one bank only leaves the least step at 0.503 of the mean, which still passes the 0.5 row.
+     - medium
+     - The patch ties one unit's bottom plate to vss in the shared cl_bank description, and the step from code 7 to 8 falls to zero.
+     - The planted fault cl_unit_shorted against trim_monotonic. Held by ``unbuilt:fault:cl_unit_shorted``.
+   * - N1
+     - Amplitude not limited
+     - The drive reaches 110 to 190 uW against the 100 uW stretch row, and XI swings from -0.39 to 2.68 V at 3.6 V.
+     - noted
+     - The amplitude regulator is left to the next release, and device_voltage still binds.
+     - xo_drive, rows crystal_drive and device_voltage. Held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+   * - N2
+     - PMOS gm needs a decoupled header
+     - Without C_dec the PMOS current follows its gate, and about 30 pF is needed to keep 90 % of a 1 mS gm_p.
+     - noted
+     - The plan, section Circuit, now states the decoupling, and the circuit is otherwise unchanged.
+     - In part by the amp_probe bench, which prints gm and -Re{Zx} at 16 MHz on the extracted xo_amp, and by the decoupling study in the amplifier's document. In full by xo_ac on xo_core, held by ``unbuilt:bench:xo_ac``.
+   * - N3
+     - Two faults depend on the design
+     - inverter_narrow is caught only if the margin at ss lies near the row, and mirror_length_step only on a mirror gate under 0.5 µm.
+     - noted
+     - The design is never weakened to catch a fault, and a miss stays listed with its figures.
+     - The planted faults. Held by ``unbuilt:fault:inverter_narrow`` and ``unbuilt:fault:mirror_length_step``.
+   * - N4
+     - Budgets that closed
+     - No case fails, and an example sizing gives 294 uA of core current at tt and 106 to 141 ppm of trim range.
+     - noted
+     - No change is needed.
+     - xo_supply, xo_trim and rom_read, rows core_current, trim_range, trim_monotonic and rom_access. Held by ``unbuilt:bench:xo_supply``, ``unbuilt:bench:xo_trim`` and ``unbuilt:bench:rom_read``. The MIM area of about 50,000 µm² has no row and is taken from the built banks, held by ``unbuilt:cell:cl_bank``.
+
+Second review of the plan
+-------------------------
+
+Two further cases were filed against the plan from reading alone. Neither could be simulated yet, because the bias, the sequencer and the drive bench that they concern are not built. Each holds for the plan as written, so its rule is taken into the description of the bench that will cover it, and the pending row of that bench states the rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 26 22
+
+   * - Case
+     - Finding
+     - Failing case
+     - Rule taken into the plan
+     - Covered by
+   * - A
+     - Bias start is never confirmed before ready
+     - At ss_cold a weak start-up device can leave the constant-gm reference at zero current, yet xo_ac, xo_supply and xo_trim start from an operating point with en high, and xo_growth and xo_drive are seeded, so every row can pass on a dead oscillator. xo_core has no output that tells the sequencer its amplifier runs.
+     - At every corner, on first power-up and after a short spell with en low, top_seq counts an error unless the amplifier current reaches its operating-point value before ready rises. ready is delayed to suit.
+     - top_seq and the bias_start bench, not built yet. Held by ``unbuilt:bench:top_seq`` and ``unbuilt:cell:bias``.
+   * - B
+     - xo_drive has no defined trim code
+     - At code 15 no group is off, so an off switch with its plate at vdd/2 is never seen, although it exceeds 3.63 V once the plate swings more than 1.83 V peak. Code 0 gives the larger swing (1.53 V peak on 8 pF, 116 uW) and code 15 the larger drive (1.25 V peak on 16 pF, 190 uW).
+     - xo_drive runs at codes 0, 7, 8 and 15 at least, in every corner, and reports the greatest device voltage and the greatest drive over them.
+     - xo_drive, rows device_voltage and crystal_drive, not built yet. Held by ``unbuilt:bench:xo_drive``.

@@ -1,0 +1,254 @@
+//! The one description of a cell: ports, kit devices with their sizes and nets, child instances,
+//! drawn shapes and labelled pins. Every view is written from it.
+
+use std::fmt;
+use std::rc::Rc;
+
+use crate::geometry::{bounds, Nm, Place, Rect};
+use crate::tech::Layer;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    InOut,
+    Supply,
+}
+
+impl fmt::Display for Direction {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(match self {
+            Direction::Input => "input",
+            Direction::Output => "output",
+            Direction::InOut => "inout",
+            Direction::Supply => "supply",
+        })
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+}
+
+/// The kit's devices that the library draws.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Model {
+    HvNmos,
+    HvPmos,
+    Rhigh,
+    Rppd,
+}
+
+impl Model {
+    pub fn spice_name(&self) -> &'static str {
+        match self {
+            Model::HvNmos => "sg13_hv_nmos",
+            Model::HvPmos => "sg13_hv_pmos",
+            Model::Rhigh => "rhigh",
+            Model::Rppd => "rppd",
+        }
+    }
+
+    /// Terminal count in the kit's subcircuit: d g s b for MOS, ends and body for resistors.
+    pub fn terminals(&self) -> usize {
+        match self {
+            Model::HvNmos | Model::HvPmos => 4,
+            Model::Rhigh | Model::Rppd => 3,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Size {
+    /// Total width over all fingers, gate length and finger count.
+    Mos { w: Nm, l: Nm, fingers: u32 },
+    /// Body width and length between the salicide blocks.
+    Res { w: Nm, l: Nm },
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Device {
+    pub name: String,
+    pub model: Model,
+    pub size: Size,
+    pub nets: Vec<String>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub name: String,
+    pub cell: Rc<Cell>,
+    pub place: Place,
+    /// Nets of the parent, in the order of the child's ports.
+    pub nets: Vec<String>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// A labelled pin on a metal: the drawing, the pin shape and the text all sit on this rectangle.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub port: String,
+    pub metal: Layer,
+    pub rect: Rect,
+}
+
+/// A place where a parent may connect to one of the cell's ports, in the cell's own coordinates.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Terminal {
+    pub port: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<Port>,
+    pub devices: Vec<Device>,
+    pub instances: Vec<Instance>,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub terminals: Vec<Terminal>,
+}
+
+impl Cell {
+    pub fn new(name: impl Into<String>) -> Self {
+        Cell { name: name.into(), ..Default::default() }
+    }
+
+    pub fn port(&mut self, name: &str, direction: Direction) {
+        assert!(!self.has_port(name), "{}: port {} given twice", self.name, name);
+        self.ports.push(Port { name: name.to_string(), direction });
+    }
+
+    pub fn has_port(&self, name: &str) -> bool {
+        self.ports.iter().any(|p| p.name == name)
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect) {
+        assert!(rect.width() > 0 && rect.height() > 0, "{}: empty shape {} on {:?}", self.name, rect, layer);
+        assert!(rect.on_grid(), "{}: shape {} on {:?} is off the 5 nm grid", self.name, rect, layer);
+        self.shapes.push(Shape { layer, rect });
+    }
+
+    pub fn device(&mut self, name: &str, model: Model, size: Size, nets: &[&str]) {
+        assert_eq!(nets.len(), model.terminals(), "{}: device {} needs {} nets", self.name, name, model.terminals());
+        self.devices.push(Device { name: name.to_string(), model, size, nets: nets.iter().map(|n| n.to_string()).collect() });
+    }
+
+    /// Places a child and connects its ports, in order, to nets of this cell.
+    pub fn place(&mut self, name: &str, cell: &Rc<Cell>, place: Place, nets: &[&str]) -> usize {
+        assert_eq!(nets.len(), cell.ports.len(), "{}: instance {} of {} needs {} nets", self.name, name, cell.name, cell.ports.len());
+        self.instances.push(Instance { name: name.to_string(), cell: Rc::clone(cell), place, nets: nets.iter().map(|n| n.to_string()).collect() });
+        self.instances.len() - 1
+    }
+
+    /// Places a child, connecting each of its ports by name. Every port must be given once.
+    pub fn place_named(&mut self, name: &str, cell: &Rc<Cell>, place: Place, map: &[(&str, &str)]) -> usize {
+        for (port, _) in map {
+            assert!(cell.has_port(port), "{}: {} has no port {}", self.name, cell.name, port);
+        }
+        let nets: Vec<&str> = cell
+            .ports
+            .iter()
+            .map(|p| {
+                let found: Vec<_> = map.iter().filter(|(port, _)| *port == p.name).collect();
+                assert_eq!(found.len(), 1, "{}: port {} of instance {} must be connected once", self.name, p.name, name);
+                found[0].1
+            })
+            .collect();
+        self.place(name, cell, place, &nets)
+    }
+
+    /// A labelled pin; its metal is drawn too.
+    pub fn pin(&mut self, port: &str, metal: Layer, rect: Rect) {
+        assert!(self.has_port(port), "{}: pin for unknown port {}", self.name, port);
+        self.add(metal, rect);
+        self.pins.push(Pin { port: port.to_string(), metal, rect });
+    }
+
+    pub fn terminal(&mut self, port: &str, layer: Layer, rect: Rect) {
+        self.terminals.push(Terminal { port: port.to_string(), layer, rect });
+    }
+
+    /// The first terminal of a port of the child instance, in this cell's coordinates.
+    pub fn terminal_of(&self, instance: usize, port: &str) -> Terminal {
+        self.terminals_of(instance, port).into_iter().next().unwrap_or_else(|| {
+            panic!("{}: instance {} has no terminal {}", self.name, self.instances[instance].name, port)
+        })
+    }
+
+    pub fn terminals_of(&self, instance: usize, port: &str) -> Vec<Terminal> {
+        let inst = &self.instances[instance];
+        inst.cell
+            .terminals
+            .iter()
+            .filter(|t| t.port == port)
+            .map(|t| Terminal { port: t.port.clone(), layer: t.layer, rect: inst.place.rect(&t.rect) })
+            .collect()
+    }
+
+    /// Every shape of the cell and its children, in this cell's coordinates.
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        let mut found = self.shapes.clone();
+        for inst in &self.instances {
+            found.extend(inst.cell.flat_shapes().into_iter().map(|s| Shape { layer: s.layer, rect: inst.place.rect(&s.rect) }));
+        }
+        found
+    }
+
+    pub fn flat_layer(&self, layer: Layer) -> Vec<Rect> {
+        self.flat_shapes().into_iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+    }
+
+    pub fn bbox(&self) -> Rect {
+        let shapes = self.flat_shapes();
+        bounds(shapes.iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0))
+    }
+
+    /// The bounding box of a child instance in this cell's coordinates.
+    pub fn bbox_of(&self, instance: usize) -> Rect {
+        let inst = &self.instances[instance];
+        inst.place.rect(&inst.cell.bbox())
+    }
+
+    /// This cell and every cell below it, each once, children first.
+    /// Two different cells under one name would make the views wrong, so that stops the build.
+    pub fn hierarchy(self: &Rc<Cell>) -> Vec<Rc<Cell>> {
+        let mut order: Vec<Rc<Cell>> = Vec::new();
+        fn walk(cell: &Rc<Cell>, order: &mut Vec<Rc<Cell>>) {
+            for inst in &cell.instances {
+                walk(&inst.cell, order);
+            }
+            match order.iter().find(|c| c.name == cell.name) {
+                None => order.push(Rc::clone(cell)),
+                Some(known) => assert!(
+                    Rc::ptr_eq(known, cell) || (known.shapes == cell.shapes && known.devices == cell.devices && known.ports == cell.ports),
+                    "two different cells are both called {}",
+                    cell.name
+                ),
+            }
+        }
+        walk(self, &mut order);
+        order
+    }
+
+    /// The cell's nets: its ports first, then the inner nets in order of first use.
+    pub fn nets(&self) -> Vec<String> {
+        let mut found: Vec<String> = self.ports.iter().map(|p| p.name.clone()).collect();
+        let used = self.devices.iter().flat_map(|d| d.nets.iter()).chain(self.instances.iter().flat_map(|i| i.nets.iter()));
+        for net in used {
+            if !found.contains(net) {
+                found.push(net.clone());
+            }
+        }
+        found
+    }
+}

@@ -1,0 +1,75 @@
+//! Guard rings: a substrate ring of p+ ties, or an n-well ring of n+ ties inside the well it ties.
+
+use std::rc::Rc;
+
+use crate::cell::{Cell, Direction};
+use crate::geometry::{Nm, Rect};
+use crate::tech::*;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Ring {
+    Substrate,
+    NWell,
+}
+
+/// Width of the tie's Activ, its contacts and its Metal1.
+pub const BAND: Nm = 360;
+const CONT_MARGIN: Nm = (BAND - CONT_SIZE) / 2;
+const PITCH: Nm = CONT_SIZE + CONT_SPACE;
+
+fn contacts_along(cell: &mut Cell, band: Rect) {
+    let horizontal = band.width() >= band.height();
+    let (from, to) = if horizontal { (band.x0, band.x1) } else { (band.y0, band.y1) };
+    let count = ((to - from - 2 * CONT_MARGIN - CONT_SIZE) / PITCH + 1).max(1);
+    let used = CONT_SIZE + (count - 1) * PITCH;
+    let start = from + (to - from - used) / 2 / 5 * 5;
+    for k in 0..count {
+        let a = start + k * PITCH;
+        let rect = if horizontal {
+            Rect::new(a, band.y0 + CONT_MARGIN, a + CONT_SIZE, band.y0 + CONT_MARGIN + CONT_SIZE)
+        } else {
+            Rect::new(band.x0 + CONT_MARGIN, a, band.x0 + CONT_MARGIN + CONT_SIZE, a + CONT_SIZE)
+        };
+        cell.add(CONT, rect);
+    }
+}
+
+/// A closed ring around `inner`, the clear area left for devices, with optional tie bars across it
+/// whose lower edges are at `bars`. The ring's one port is `tie`. With `oxide` the ring and all inside
+/// it lie under ThickGateOx, as the hv devices need.
+pub fn ring(name: &str, kind: Ring, inner: Rect, bars: &[Nm], oxide: bool) -> Result<Rc<Cell>, String> {
+    if inner.width() < 1000 || inner.height() < 1000 || !inner.on_grid() {
+        return Err(format!("{name}: the inside of a guard ring must be at least 1 um square and on the grid, not {inner}"));
+    }
+    for &y in bars {
+        if y < inner.y0 + 1000 || y + BAND > inner.y1 - 1000 || y % 5 != 0 {
+            return Err(format!("{name}: a tie bar at y = {y} nm leaves less than 1 um inside the ring"));
+        }
+    }
+    let mut cell = Cell::new(name);
+    cell.port("tie", Direction::Supply);
+    let outer = inner.grow(BAND);
+    let mut bands = vec![
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    bands.extend(bars.iter().map(|&y| Rect::new(inner.x0, y, inner.x1, y + BAND)));
+    for (k, band) in bands.iter().enumerate() {
+        cell.add(ACTIV, *band);
+        cell.add(METAL1, *band);
+        contacts_along(&mut cell, if k < 2 || k >= 4 { *band } else { band.grow_xy(0, -CONT_SPACE) });
+        if kind == Ring::Substrate {
+            cell.add(PSD, band.grow(PSD_OVER_PACTIV_PWELL));
+        }
+        cell.terminal("tie", METAL1, *band);
+    }
+    if kind == Ring::NWell {
+        cell.add(NWELL, outer.grow(NWELL_OVER_HV_TIE));
+    }
+    if oxide {
+        cell.add(THICKGATEOX, outer.grow(TGO_OVER_ACTIV));
+    }
+    Ok(Rc::new(cell))
+}

@@ -1,0 +1,6 @@
+//! Layout primitives. Each returns a cell that carries its own devices, shapes and terminals.
+
+pub mod guard;
+pub mod mos;
+pub mod serpentine;
+pub mod wiring;

@@ -1,0 +1,5 @@
+//! The views written from a cell's description.
+
+pub mod gds;
+pub mod pins;
+pub mod spice;

@@ -1,0 +1,22 @@
+# The crystal, the operating range, the load banks and the trim codes that the build reads.
+
+[crystal]
+rm_ohm = 50.0
+cm_ff = 5.0
+cs_pf = 3.0
+fs_mhz = 16.0
+
+[operating]
+vdd_min = 3.0
+vdd_max = 3.6
+temp_mim = -40.0
+temp_max = 125.0
+
+[bank]
+c_min_pf = 8.0
+c_max_pf = 16.0
+bits = 4
+
+# load code of each trim word, word 0 first; the tiler writes the check nibble
+[trim]
+codes = [8, 0, 3, 5, 7, 10, 12, 15]

@@ -1,0 +1,42 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# a hand calculation, apart from the Rust sizing: five bars of 0.5 um by 5 um, with the sheet and
+# contact resistance of the process specification and the electrical width of the kit's models
+BARS, WIDTH, LENGTH = 5, 0.5, 5.0
+HAND = {
+    "rhigh_kohm": BARS * (1360 * LENGTH / (WIDTH - 0.080) + 2 * 80 / WIDTH) / 1e3,
+    "rppd_kohm": BARS * (260 * LENGTH / (WIDTH + 0.012) + 2 * 35 / WIDTH) / 1e3,
+}
+
+
+def read(line, name):
+    found = re.search(rf"\b{name}=([-+0-9.eE]+)", line)
+    if not found:
+        pytest.fail(f"no {name} in the bench's output: {line!r}")
+    return float(found[1])
+
+
+@pytest.fixture(scope="module")
+def simulated():
+    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", "serp_ohms", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    lines = [line for line in run.stdout.splitlines() if line.startswith("serp_ohms tt:")]
+    if run.returncode != 0 or len(lines) != 1:
+        pytest.fail(f"signoff sim failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
+    return lines[0]
+
+
+@pytest.mark.parametrize("name", sorted(HAND))
+def test_extracted_serpentine_matches_the_hand_value(simulated, name):
+    assert read(simulated, name) == pytest.approx(HAND[name], rel=0.02)
+
+
+def test_a_line_without_the_value_fails():
+    with pytest.raises(pytest.fail.Exception):
+        read("serp_ohms tt: rppd_kohm=13.4", "rhigh_kohm")
