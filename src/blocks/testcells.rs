@@ -3,24 +3,13 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction};
-use crate::geometry::{Nm, Place, Rect};
+use crate::geometry::{Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
-use crate::primitives::mos::{Gate, Polarity, Row};
+use crate::primitives::mos::{Polarity, Row};
 use crate::primitives::serpentine::{Kind, Serpentine};
-use crate::primitives::wiring::{Channel, METAL4};
+use crate::primitives::wiring::Channel;
 
 use super::{stack, RING_CLEARANCE};
-
-const PIN: Nm = 1000;
-
-/// Labels each trunk at its upper end.
-fn pins(cell: &mut Cell, trunks: &std::collections::BTreeMap<String, Rect>) {
-    for (net, rect) in trunks {
-        if cell.has_port(net) {
-            cell.pin(net, METAL4, Rect::new(rect.x0, rect.y1 - PIN, rect.x1, rect.y1));
-        }
-    }
-}
 
 /// One hv device in its guard ring, with its source, drain and gate on separate ports.
 pub fn device(polarity: Polarity) -> Result<Rc<Cell>, String> {
@@ -42,37 +31,14 @@ pub fn device(polarity: Polarity) -> Result<Rc<Cell>, String> {
     }
     let t = cell.terminal_of(group.ring, "tie");
     channel.connect(&mut cell, body, &t)?;
-    let trunks = channel.finish(&mut cell)?;
-    pins(&mut cell, &trunks);
+    channel.finish(&mut cell)?;
     Ok(Rc::new(cell))
-}
-
-/// A row of paired fingers: `pairs` gives each pair's device and drain, with a dummy at each end.
-pub fn paired_row(name: &str, polarity: Polarity, finger_w: Nm, l: Nm, pairs: &[(&str, &str)], gate: &str, source: &str, body: &str) -> Row {
-    let mut gates = vec![Gate::Dummy];
-    let mut columns = vec![source.to_string(), source.to_string()];
-    for (device, drain) in pairs {
-        gates.extend([Gate::Finger(device.to_string()), Gate::Finger(device.to_string())]);
-        columns.extend([drain.to_string(), source.to_string()]);
-    }
-    gates.push(Gate::Dummy);
-    columns.push(source.to_string());
-    Row { name: name.into(), polarity, finger_w, l, gates, columns, strap: source.into(), gate: gate.into(), body: body.into() }
-}
-
-/// A current mirror of `ratio` output pairs to one input pair, the input in the middle and dummies
-/// at both ends. Ports: d1 (input drain and gate), d2 (output), s, b.
-pub fn mirror_row(name: &str, polarity: Polarity, finger_w: Nm, l: Nm, ratio: usize) -> Row {
-    let mut pairs = vec![("M2", "d2"); ratio / 2];
-    pairs.push(("M1", "d1"));
-    pairs.extend(vec![("M2", "d2"); ratio - ratio / 2]);
-    paired_row(name, polarity, finger_w, l, &pairs, "g", "s", "b")
 }
 
 /// A 1 : 4 PMOS mirror in its n-well ring, its input diode-connected.
 pub fn mirror() -> Result<Rc<Cell>, String> {
     let name = "tc_mirror";
-    let row = mirror_row(&format!("{name}_row"), Polarity::P, 1000, 1000, 4).build()?;
+    let row = Row::mirror(&format!("{name}_row"), Polarity::P, 1000, 1000, 4, "M1", "M2").build()?;
     let mut cell = Cell::new(name);
     cell.port("in", Direction::InOut);
     cell.port("out", Direction::InOut);
@@ -86,8 +52,7 @@ pub fn mirror() -> Result<Rc<Cell>, String> {
     }
     let t = cell.terminal_of(group.ring, "tie");
     channel.connect(&mut cell, "vdd", &t)?;
-    let trunks = channel.finish(&mut cell)?;
-    pins(&mut cell, &trunks);
+    channel.finish(&mut cell)?;
     Ok(Rc::new(cell))
 }
 
@@ -112,8 +77,7 @@ pub fn serpentine(kind: Kind) -> Result<Rc<Cell>, String> {
     }
     let t = cell.terminal_of(tie, "tie");
     channel.connect(&mut cell, "vss", &t)?;
-    let trunks = channel.finish(&mut cell)?;
-    pins(&mut cell, &trunks);
+    channel.finish(&mut cell)?;
     Ok(Rc::new(cell))
 }
 

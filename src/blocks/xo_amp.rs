@@ -8,10 +8,9 @@ use crate::geometry::Nm;
 use crate::primitives::guard::Ring;
 use crate::primitives::mos::{Gate, Polarity, Row};
 use crate::primitives::serpentine::{Kind, Serpentine};
-use crate::primitives::wiring::{Channel, METAL4};
+use crate::primitives::wiring::Channel;
 use crate::spec::Spec;
 
-use super::testcells::mirror_row;
 use super::{stack, GROUP_GAP};
 
 /// The sizes of the amplifier, in nm. doc/amplifier.rst gives the hand calculation behind them.
@@ -76,13 +75,7 @@ pub fn build_sized(sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let mpe = single("mpe", p, (sw, p.lmin(), sn))?;
     let mpi = single("mpi", p, (sw, p.lmin(), sn))?;
     let (mw, ml) = sizes.mirror;
-    let mut header = mirror_row("xo_amp_header", p, mw, ml, sizes.header_ratio);
-    for gate in header.gates.iter_mut() {
-        if let Gate::Finger(name) = gate {
-            *name = if name == "M1" { "MPR".into() } else { "MP2".into() };
-        }
-    }
-    let header = header.build()?;
+    let header = Row::mirror("xo_amp_header", p, mw, ml, sizes.header_ratio, "MPR", "MP2").build()?;
     let (cw, cl, cf, crows) = sizes.decap;
     let decap = Row {
         name: "xo_amp_cdec".into(),
@@ -155,10 +148,6 @@ pub fn build_sized(sizes: &Sizes) -> Result<Rc<Cell>, String> {
         let terminal = cell.terminal_of(instance, &port);
         channel.connect(&mut cell, &net, &terminal).map_err(|e| format!("xo_amp: {e}"))?;
     }
-    let drawn = channel.finish(&mut cell)?;
-    for (port, _) in PORTS {
-        let rect = drawn[port];
-        cell.pin(port, METAL4, crate::geometry::Rect::new(rect.x0, rect.y1 - 2000, rect.x1, rect.y1));
-    }
+    channel.finish(&mut cell)?;
     Ok(Rc::new(cell))
 }

@@ -95,6 +95,29 @@ impl Row {
         Row { name: name.to_string(), polarity, finger_w, l, gates, columns, strap: "s".into(), gate: "g".into(), body: "b".into() }
     }
 
+    /// Fingers in pairs that share a drain, each pair given by its device and drain, between sources,
+    /// with a dummy at each end.
+    pub fn paired(name: &str, polarity: Polarity, finger_w: Nm, l: Nm, pairs: &[(&str, &str)], gate: &str, source: &str, body: &str) -> Row {
+        let mut gates = vec![Gate::Dummy];
+        let mut columns = vec![source.to_string(), source.to_string()];
+        for (device, drain) in pairs {
+            gates.extend([Gate::Finger(device.to_string()), Gate::Finger(device.to_string())]);
+            columns.extend([drain.to_string(), source.to_string()]);
+        }
+        gates.push(Gate::Dummy);
+        columns.push(source.to_string());
+        Row { name: name.into(), polarity, finger_w, l, gates, columns, strap: source.into(), gate: gate.into(), body: body.into() }
+    }
+
+    /// A current mirror of `ratio` output pairs to one input pair, the input in the middle and dummies at
+    /// both ends. Ports: d1 (the input's drain), d2 (the output's), g, s, b.
+    pub fn mirror(name: &str, polarity: Polarity, finger_w: Nm, l: Nm, ratio: usize, input: &str, output: &str) -> Row {
+        let mut pairs = vec![(output, "d2"); ratio / 2];
+        pairs.push((input, "d1"));
+        pairs.extend(vec![(output, "d2"); ratio - ratio / 2]);
+        Row::paired(name, polarity, finger_w, l, &pairs, "g", "s", "b")
+    }
+
     fn check(&self) -> Result<(), String> {
         let who = &self.name;
         if self.columns.len() != self.gates.len() + 1 {
@@ -277,8 +300,7 @@ impl Row {
         }
 
         // oxide and implants
-        let gates_y1 = w + GATE_CONT_GAP + CONT_SIZE + CONT_IN_POLY;
-        cell.add(THICKGATEOX, Rect::new(-TGO_OVER_ACTIV, -TGO_OVER_GATE.max(600), width + TGO_OVER_ACTIV, gates_y1.max(w + TGO_OVER_GATE)));
+        cell.add(THICKGATEOX, Rect::new(-TGO_OVER_ACTIV, -TGO_OVER_GATE, width + TGO_OVER_ACTIV, w + TGO_OVER_GATE));
         if self.polarity == Polarity::P {
             cell.add(PSD, Rect::new(-PSD_OVER_PACTIV_NWELL, -PSD_OVER_HV_PGATE, width + PSD_OVER_PACTIV_NWELL, w + PSD_OVER_HV_PGATE));
         }

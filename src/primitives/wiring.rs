@@ -9,11 +9,10 @@ use crate::tech::*;
 
 pub const METALS: [Layer; 4] = [METAL1, METAL2, METAL3, METAL4];
 pub const VIAS: [Layer; 3] = [VIA1, VIA2, VIA3];
-pub const VIA3: Layer = Layer { number: 49, datatype: 0 };
-pub const METAL4: Layer = Layer { number: 50, datatype: 0 };
 
 const PAD: Nm = 390; // a landing pad of Metal2 or above that meets Mn.d on its own
 const STUB: Nm = 300;
+const PIN_LENGTH: Nm = 1000;
 
 fn level(layer: Layer) -> usize {
     METALS.iter().position(|m| *m == layer).unwrap_or_else(|| panic!("{layer:?} is not a routing metal"))
@@ -104,13 +103,16 @@ impl Channel {
         self.connect_at(cell, net, terminal, x)
     }
 
-    /// Draws the trunks and returns each one's rectangle.
+    /// Draws the trunks, and labels the upper end of each trunk whose net is a port of the cell.
     pub fn finish(&self, cell: &mut Cell) -> Result<BTreeMap<String, Rect>, String> {
         let mut drawn = BTreeMap::new();
         for (net, x, width) in &self.trunks {
             let (y0, y1) = *self.spans.get(net).ok_or_else(|| format!("the trunk of {net} joins nothing"))?;
-            let rect = Rect::new(x - width / 2, y0 - 1000, x + width / 2, y1 + 1000);
+            let rect = Rect::new(x - width / 2, y0 - PIN_LENGTH, x + width / 2, y1 + PIN_LENGTH);
             cell.add(METAL4, rect);
+            if cell.has_port(net) {
+                cell.pin(net, METAL4, Rect::new(rect.x0, rect.y1 - PIN_LENGTH, rect.x1, rect.y1));
+            }
             drawn.insert(net.clone(), rect);
         }
         Ok(drawn)
