@@ -168,7 +168,7 @@ The cell is 85 um wide and 239 um tall. From the bottom it holds CDEC in seven r
 bars between them, R_F in its own substrate ring, the NMOS devices in a substrate ring and the PMOS
 devices in an n-well ring. Every device group lies under ThickGateOx but R_F. A channel of Metal4
 trunks on the left carries each net, and each terminal reaches its trunk on a Metal3 stub. The pins
-are labelled on the upper ends of the trunks. doc/primitives.rst describes the primitives.
+are labelled on the upper ends of the trunks. The document Primitives describes each primitive.
 
 Results on the extracted cell
 -----------------------------

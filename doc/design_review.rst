@@ -24,7 +24,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - The stage table comes to about 140 minutes on two cores, well over the 60 minutes allowed.
      - high
      - The budget is kept in CPU-minutes, 88 in all and at most 45 minutes on two cores.
-     - The stage times that ``.ci/run`` prints and the two-core timing record. Held by ``unbuilt:study:ci_two_cores``.
+     - The stage times that ``.ci/run`` prints, and the two-core timing in the record CI timing, renewed with each new bench.
    * - 3
      - Eq. 10 compared with a different impedance
      - The probe leaves Cs out while eq. 10 includes it, so at tt and code 15 the probe reads 686 ohm against 350 ohm and a correct design fails.

@@ -53,5 +53,5 @@ The SPICE views are written by the project's own netlister in src/views/spice.rs
 | spec.toml | the crystal, the operating range, the banks and the eight trim codes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
-| doc/ | the amplifier, the design review |
+| doc/ | the amplifier, the primitives, the design review and the CI timing |
 | tests/ | pytest cases; tests/cases holds the inputs that the project wrote |
