@@ -30,7 +30,6 @@ pub const VIA3: Layer = layer(49, 0);
 pub const METAL4: Layer = layer(50, 0);
 pub const EXTBLOCK: Layer = layer(111, 0);
 pub const POLYRES: Layer = layer(128, 0);
-pub const PRBOUNDARY: Layer = layer(189, 0);
 
 /// Pin purpose of a metal (datatype 2), which must lie inside its drawing.
 pub const fn pin(metal: Layer) -> Layer {
@@ -42,49 +41,30 @@ pub const fn text(metal: Layer) -> Layer {
     layer(metal.number, 25)
 }
 
-// grid and metals
-pub const M1_WIDTH: Nm = 160; // M1.a
-pub const M1_SPACE: Nm = 180; // M1.b
+// metals and vias
 pub const M1_WIDE_SPACE: Nm = 220; // M1.e, beside a line wider than 0.3 um over a run above 1 um
 pub const M1_ENDCAP_CONT: Nm = 50; // M1.c1
 pub const M1_AREA: i128 = 90_000; // M1.d, in nm^2
-pub const MN_WIDTH: Nm = 200; // Mn.a
-pub const MN_SPACE: Nm = 210; // Mn.b
 pub const MN_WIDE_SPACE: Nm = 240; // Mn.e
-pub const MN_AREA: i128 = 144_000; // Mn.d, in nm^2
 pub const VIA_SIZE: Nm = 190; // V1.a, Vn.a
 pub const VIA_SPACE: Nm = 220; // V1.b, Vn.b
-pub const VIA_ENCLOSURE: Nm = 10; // V1.c
 pub const VIA_ENDCAP: Nm = 50; // V1.c1, Vn.c1
 
 // front end
-pub const ACTIV_WIDTH: Nm = 150; // Act.a
-pub const ACTIV_SPACE: Nm = 210; // Act.b
 pub const CONT_SIZE: Nm = 160; // Cnt.a
 pub const CONT_SPACE: Nm = 200; // Cnt.b1, the larger array value, used everywhere
 pub const CONT_IN_ACTIV: Nm = 70; // Cnt.c
 pub const CONT_IN_POLY: Nm = 70; // Cnt.d
-pub const POLY_CONT_TO_ACTIV: Nm = 140; // Cnt.e
 pub const ACTIV_CONT_TO_POLY: Nm = 110; // Cnt.f
-pub const POLY_SPACE: Nm = 180; // Gat.b
 pub const POLY_ENDCAP: Nm = 180; // Gat.c
-pub const POLY_TO_ACTIV: Nm = 70; // Gat.d
 pub const HV_NMOS_LMIN: Nm = 450; // Gat.a3
 pub const HV_PMOS_LMIN: Nm = 400; // Gat.a4
 pub const TGO_OVER_ACTIV: Nm = 270; // TGO.a
 pub const TGO_OVER_GATE: Nm = 340; // TGO.c
-pub const TGO_WIDTH: Nm = 860; // TGO.f
-pub const NWELL_OVER_HV_PACTIV: Nm = 620; // NW.c1
-pub const NWELL_TO_HV_NACTIV: Nm = 620; // NW.d1
 pub const NWELL_OVER_HV_TIE: Nm = 620; // NW.e1
-pub const NWELL_TO_HV_SUBTIE: Nm = 620; // NW.f1
 pub const PSD_OVER_PACTIV_NWELL: Nm = 180; // pSD.c
 pub const PSD_OVER_PACTIV_PWELL: Nm = 30; // pSD.c1
-pub const PSD_TO_NACTIV: Nm = 180; // pSD.d
 pub const PSD_OVER_HV_PGATE: Nm = 400; // pSD.i1
-pub const PSD_TO_HV_NGATE: Nm = 400; // pSD.j1
-pub const PSD_WIDTH: Nm = 310; // pSD.a
-pub const PSD_OVER_CONT: Nm = 90; // Cnt.g2
 
 // poly resistors
 pub const RES_POLY_WIDTH: Nm = 500; // Rhi.a, Rppd.a
@@ -93,10 +73,6 @@ pub const RES_EXTBLOCK_OVER_POLY: Nm = 180; // Rhi.e, Rppd.d
 pub const RES_SALBLOCK_TO_CONT: Nm = 200; // Rhi.d, Rppd.c: both least and most
 pub const SALBLOCK_OVER_POLY: Nm = 200; // Sal.c
 pub const RES_SALBLOCK_LENGTH: Nm = 500; // Rhi.f, Rppd.e
-
-// latch-up
-pub const LATCHUP_TIE_REACH: Nm = 20_000; // LU.a, LU.b
-pub const TIE_BEYOND_CONT: Nm = 6_000; // LU.d, LU.d1
 
 /// Typical sheet resistance (ohm per square) and contact resistance (ohm um) of the poly resistors, from the
 /// SG13G2 Process Specification, Rev. 1.2, sections 2.8 and 2.9. They size a serpentine, and the kit's
