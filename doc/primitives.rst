@@ -29,7 +29,8 @@ finger count ng, as the kit's models expect.
    * - a dummy gate
      - contacted below the strip onto the strapped net
 
-The row draws ThickGateOx over itself and, for PMOS, pSD with the hv enclosures of gate and Activ. It
+The row draws ThickGateOx over its Activ and gates and, for PMOS, pSD, each with the hv enclosures
+of gate and Activ. It
 draws no well. The guard ring around the row's group draws the n-well and ties it. Fingers must be at
 least 0.5 um wide and gates at least the hv minimum, 0.45 um for NMOS and 0.40 um for PMOS.
 

@@ -12,6 +12,7 @@ pub const VIAS: [Layer; 3] = [VIA1, VIA2, VIA3];
 
 const PAD: Nm = 390; // a landing pad of Metal2 or above that meets Mn.d on its own
 const STUB: Nm = 300;
+const TRUNK_END: Nm = 1000; // beyond the outermost stub
 const PIN_LENGTH: Nm = 1000;
 
 fn level(layer: Layer) -> usize {
@@ -104,17 +105,15 @@ impl Channel {
     }
 
     /// Draws the trunks, and labels the upper end of each trunk whose net is a port of the cell.
-    pub fn finish(&self, cell: &mut Cell) -> Result<BTreeMap<String, Rect>, String> {
-        let mut drawn = BTreeMap::new();
+    pub fn finish(&self, cell: &mut Cell) -> Result<(), String> {
         for (net, x, width) in &self.trunks {
             let (y0, y1) = *self.spans.get(net).ok_or_else(|| format!("the trunk of {net} joins nothing"))?;
-            let rect = Rect::new(x - width / 2, y0 - PIN_LENGTH, x + width / 2, y1 + PIN_LENGTH);
+            let rect = Rect::new(x - width / 2, y0 - TRUNK_END, x + width / 2, y1 + TRUNK_END);
             cell.add(METAL4, rect);
             if cell.has_port(net) {
                 cell.pin(net, METAL4, Rect::new(rect.x0, rect.y1 - PIN_LENGTH, rect.x1, rect.y1));
             }
-            drawn.insert(net.clone(), rect);
         }
-        Ok(drawn)
+        Ok(())
     }
 }
