@@ -158,8 +158,8 @@ The design bench measures the capacitance on hdr, 34.6 pF at tt, and the cost of
 decoupling as the loss of -Re{Zx} against a copy with 1 nF more on hdr. The loss is 0.9 % at tt and
 0.8 % at ss_hot. MP1 gives about a fifth of Gm, so about 95 % of its contribution is kept. The
 capacitance read at 16 MHz lies about 8 % below the 37.5 pF that an extraction without wire and well
-resistance gives, because part of the gate charge of CDEC reaches vss through the resistance of the
-p-well to the tie bars.
+resistance gives (the same bench at tt with ``parasitics = "c"`` on xo_amp), because part of the gate
+charge of CDEC reaches vss through the resistance of the p-well to the tie bars.
 
 Layout
 ------
@@ -225,6 +225,7 @@ Cs / C_L)^2 = 89.8 ohm from that C_L, the bare amplifier has a margin of 7.3 bef
 
 The measured gm at ss_hot, 2.31 mS, lies 3 % below the hand estimate of 2.39 mS. At tt the measured
 -Re{Zx} of 1045 ohm lies 6 % below gm / (omega^2 C1 C2) = 1117 ohm, because the amplifier's own
-capacitance between XI and XO and on each node is not in that formula. Against an extraction without
-resistance, the wiring and the vias cost about 3 % of gm and of -Re{Zx}. These rows are not locked,
+capacitance between XI and XO and on each node is not in that formula. The same command with
+``parasitics = "c"`` on xo_amp, an extraction without resistance, gives gm = 2.975 mS and -Re{Zx} =
+1076 ohm at tt, so the wiring and the vias cost about 3 % of both. These rows are not locked,
 because the locked rows are measured on xo_core.
