@@ -1,5 +1,4 @@
-//! The one description of a cell: ports, kit devices with their sizes and nets, child instances,
-//! drawn shapes and labelled pins. Every view is written from it.
+//! The one description of a cell, from which every view is written.
 
 use std::fmt;
 use std::rc::Rc;
@@ -107,6 +106,30 @@ pub struct Terminal {
     pub rect: Rect,
 }
 
+/// A part of the cell that the layout check holds to its ring, in the cell's own coordinates.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Guarded {
+    /// A group of MOS rows of one model, each given by its bounding box, that must lie inside one
+    /// closed guard ring of the kind the model needs.
+    Mos { group: String, model: Model, members: Vec<Rect> },
+    /// A cap_cmim array whose live units, `cols` by `rows` at the given pitch, must be surrounded by a
+    /// ring of dummy units one unit wide. `live` spans the MIM of the live units.
+    Caps { group: String, cols: usize, rows: usize, pitch: (Nm, Nm), unit: (Nm, Nm), live: Rect },
+}
+
+impl Guarded {
+    fn placed(&self, place: &Place) -> Guarded {
+        match self {
+            Guarded::Mos { group, model, members } => {
+                Guarded::Mos { group: group.clone(), model: *model, members: members.iter().map(|r| place.rect(r)).collect() }
+            }
+            Guarded::Caps { group, cols, rows, pitch, unit, live } => {
+                Guarded::Caps { group: group.clone(), cols: *cols, rows: *rows, pitch: *pitch, unit: *unit, live: place.rect(live) }
+            }
+        }
+    }
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
@@ -116,6 +139,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub terminals: Vec<Terminal>,
+    pub guarded: Vec<Guarded>,
 }
 
 impl Cell {
@@ -213,31 +237,36 @@ impl Cell {
         bounds(shapes.iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0))
     }
 
-    /// The bounding box of a child instance in this cell's coordinates.
-    pub fn bbox_of(&self, instance: usize) -> Rect {
-        let inst = &self.instances[instance];
-        inst.place.rect(&inst.cell.bbox())
+    /// Every guarded part of the cell and its children, in this cell's coordinates.
+    pub fn flat_guarded(&self) -> Vec<Guarded> {
+        let mut found = self.guarded.clone();
+        for inst in &self.instances {
+            found.extend(inst.cell.flat_guarded().iter().map(|g| g.placed(&inst.place)));
+        }
+        found
     }
 
     /// This cell and every cell below it, each once, children first.
-    /// Two different cells under one name would make the views wrong, so that stops the build.
-    pub fn hierarchy(self: &Rc<Cell>) -> Vec<Rc<Cell>> {
-        let mut order: Vec<Rc<Cell>> = Vec::new();
-        fn walk(cell: &Rc<Cell>, order: &mut Vec<Rc<Cell>>) {
+    /// GDS and SPICE keep one cell of a name, so two different cells under one name are an error.
+    pub fn hierarchy(self: &Rc<Cell>) -> Result<Vec<Rc<Cell>>, String> {
+        fn same(a: &Cell, b: &Cell) -> bool {
+            let placed = |c: &Cell| c.instances.iter().map(|i| (i.name.clone(), i.cell.name.clone(), i.place, i.nets.clone())).collect::<Vec<_>>();
+            a.shapes == b.shapes && a.devices == b.devices && a.ports == b.ports && a.pins == b.pins && placed(a) == placed(b)
+        }
+        fn walk(cell: &Rc<Cell>, order: &mut Vec<Rc<Cell>>) -> Result<(), String> {
             for inst in &cell.instances {
-                walk(&inst.cell, order);
+                walk(&inst.cell, order)?;
             }
             match order.iter().find(|c| c.name == cell.name) {
                 None => order.push(Rc::clone(cell)),
-                Some(known) => assert!(
-                    Rc::ptr_eq(known, cell) || (known.shapes == cell.shapes && known.devices == cell.devices && known.ports == cell.ports),
-                    "two different cells are both called {}",
-                    cell.name
-                ),
+                Some(known) if Rc::ptr_eq(known, cell) || same(known, cell) => {}
+                Some(_) => return Err(format!("two different cells are both called {}", cell.name)),
             }
+            Ok(())
         }
-        walk(self, &mut order);
-        order
+        let mut order = Vec::new();
+        walk(self, &mut order)?;
+        Ok(order)
     }
 
     /// The cell's nets: its ports first, then the inner nets in order of first use.
@@ -250,5 +279,57 @@ impl Cell {
             }
         }
         found
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::primitives::mos::{Polarity, Row};
+
+    fn holder(name: &str, children: &[Rc<Cell>]) -> Rc<Cell> {
+        let mut top = Cell::new(name);
+        top.port("b", Direction::Supply);
+        for (k, child) in children.iter().enumerate() {
+            let nets: Vec<&str> = child.ports.iter().map(|_| "b").collect();
+            top.place(&format!("u{k}"), child, Place::at(0, 10_000 * k as Nm), &nets);
+        }
+        Rc::new(top)
+    }
+
+    #[test]
+    fn two_rows_of_different_sizes_do_not_clash() {
+        let a = Row::single(Polarity::N, 1000, 450, 2).build().unwrap();
+        let b = Row::single(Polarity::N, 2000, 450, 2).build().unwrap();
+        let order = holder("top", &[a, b]).hierarchy().unwrap();
+        let names: Vec<_> = order.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["hvnmos_w1000_l450_f2", "hvnmos_w2000_l450_f2", "top"]);
+    }
+
+    #[test]
+    fn a_clash_of_names_is_an_error_that_names_the_cell() {
+        let a = Row::single(Polarity::N, 1000, 450, 2).build().unwrap();
+        let mut b = (*Row::single(Polarity::N, 2000, 450, 2).build().unwrap()).clone();
+        b.name = a.name.clone();
+        let error = holder("top", &[a, Rc::new(b)]).hierarchy().unwrap_err();
+        assert_eq!(error, "two different cells are both called hvnmos_w1000_l450_f2");
+    }
+
+    #[test]
+    fn one_cell_placed_twice_is_written_once() {
+        let a = Row::single(Polarity::N, 1000, 450, 2).build().unwrap();
+        let order = holder("top", &[Rc::clone(&a), a]).hierarchy().unwrap();
+        assert_eq!(order.len(), 2);
+    }
+
+    #[test]
+    fn guarded_parts_follow_their_placement() {
+        let mut child = Cell::new("child");
+        child.guarded.push(Guarded::Mos { group: "g".into(), model: Model::HvNmos, members: vec![Rect::new(0, 10, 100, 20)] });
+        let child = Rc::new(child);
+        let mut top = Cell::new("top");
+        top.place("u", &child, Place::mirrored(1000, 0), &[]);
+        let found = top.flat_guarded();
+        assert_eq!(found, [Guarded::Mos { group: "g".into(), model: Model::HvNmos, members: vec![Rect::new(1000, -20, 1100, -10)] }]);
     }
 }

@@ -34,11 +34,6 @@ impl Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
-    /// A rectangle of the given size centred on a point.
-    pub fn centred(centre: Point, width: Nm, height: Nm) -> Self {
-        Rect::new(centre.x - width / 2, centre.y - height / 2, centre.x + width - width / 2, centre.y + height - height / 2)
-    }
-
     pub fn width(&self) -> Nm {
         self.x1 - self.x0
     }
@@ -47,12 +42,9 @@ impl Rect {
         self.y1 - self.y0
     }
 
-    pub fn area(&self) -> i128 {
-        self.width() as i128 * self.height() as i128
-    }
-
+    /// The centre, rounded down to the nanometre on either side of the origin.
     pub fn centre(&self) -> Point {
-        Point::new((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+        Point::new((self.x0 + self.x1).div_euclid(2), (self.y0 + self.y1).div_euclid(2))
     }
 
     pub fn grow(&self, by: Nm) -> Rect {
@@ -61,10 +53,6 @@ impl Rect {
 
     pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
         Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
-    }
-
-    pub fn moved(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
@@ -80,11 +68,7 @@ impl Rect {
     }
 
     pub fn on_grid(&self) -> bool {
-        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v.rem_euclid(GRID) == 0)
-    }
-
-    pub fn corners(&self) -> [Point; 4] {
-        [Point::new(self.x0, self.y0), Point::new(self.x1, self.y0), Point::new(self.x1, self.y1), Point::new(self.x0, self.y1)]
+        [self.x0, self.y0, self.x1, self.y1].into_iter().all(on_grid)
     }
 }
 
@@ -99,9 +83,27 @@ pub fn bounds<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
     rects.into_iter().fold(None, |acc, r| Some(acc.map_or(*r, |a: Rect| a.union(r))))
 }
 
-/// Rounds up to the next multiple of the grid.
+// snapping to the grid
+// Euclidean division rounds the same way on both sides of the origin, where `/` truncates toward zero
+// and would move a negative coordinate the other way from a positive one.
+
+pub fn on_grid(value: Nm) -> bool {
+    value.rem_euclid(GRID) == 0
+}
+
+/// The greatest grid point at or below `value`.
+pub fn snap_down(value: Nm) -> Nm {
+    value.div_euclid(GRID) * GRID
+}
+
+/// The least grid point at or above `value`.
 pub fn snap_up(value: Nm) -> Nm {
     (value + GRID - 1).div_euclid(GRID) * GRID
+}
+
+/// The nearest grid point, halves rounded up.
+pub fn snap_nearest(value: Nm) -> Nm {
+    (value + GRID / 2).div_euclid(GRID) * GRID
 }
 
 pub fn um(value: Nm) -> f64 {
@@ -153,5 +155,40 @@ mod tests {
         assert_eq!(snap_up(11), 15);
         assert_eq!(snap_up(15), 15);
         assert_eq!(snap_up(-4), 0);
+        assert_eq!(snap_up(-6), -5);
+        assert_eq!(snap_up(-10), -10);
+    }
+
+    #[test]
+    fn snapping_rounds_down_to_the_grid() {
+        assert_eq!(snap_down(14), 10);
+        assert_eq!(snap_down(10), 10);
+        assert_eq!(snap_down(-1), -5);
+        assert_eq!(snap_down(-14), -15);
+        assert_eq!(snap_down(-15), -15);
+    }
+
+    #[test]
+    fn snapping_rounds_to_the_nearest_grid_point() {
+        assert_eq!(snap_nearest(12), 10);
+        assert_eq!(snap_nearest(13), 15);
+        assert_eq!(snap_nearest(-12), -10);
+        assert_eq!(snap_nearest(-13), -15);
+        assert_eq!(snap_nearest(-2), 0);
+        assert_eq!(snap_nearest(-3), -5);
+    }
+
+    #[test]
+    fn a_mirrored_offset_snaps_to_the_mirror_image() {
+        for v in [3, 7, 1234, 99_998] {
+            assert_eq!(snap_down(-v), -snap_up(v));
+            assert!(on_grid(snap_down(-v)) && on_grid(snap_nearest(-v)));
+        }
+    }
+
+    #[test]
+    fn the_centre_rounds_down_on_both_sides_of_the_origin() {
+        assert_eq!(Rect::new(0, 0, 5, 5).centre(), Point::new(2, 2));
+        assert_eq!(Rect::new(-5, -5, 0, 0).centre(), Point::new(-3, -3));
     }
 }

@@ -17,13 +17,13 @@ use cell::Cell;
 /// Every cell that the build writes and the sign-off judges.
 pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     let mut found = blocks::testcells::all()?;
-    found.push(blocks::xo_amp::build(spec)?);
+    found.push(blocks::xo_amp::build(&blocks::xo_amp::Sizes::default())?);
     Ok(found)
 }
 
 /// Writes the GDS, SPICE and pin list of every cell under `out`.
 pub fn build(spec: &spec::Spec, out: &Path) -> Result<Vec<String>, String> {
-    let folders = ["gds", "spice", "pins"].map(|f| out.join(f));
+    let folders = ["gds", "spice", "pins", "groups"].map(|f| out.join(f));
     for folder in &folders {
         std::fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
     }
@@ -31,8 +31,9 @@ pub fn build(spec: &spec::Spec, out: &Path) -> Result<Vec<String>, String> {
     for cell in cells(spec)? {
         views::gds::write(&cell, &folders[0].join(format!("{}.gds", cell.name)))?;
         let write = |path: std::path::PathBuf, text: String| std::fs::write(&path, text).map_err(|e| format!("cannot write {}: {e}", path.display()));
-        write(folders[1].join(format!("{}.spice", cell.name)), views::spice::netlist(&cell))?;
+        write(folders[1].join(format!("{}.spice", cell.name)), views::spice::netlist(&cell)?)?;
         write(folders[2].join(format!("{}.pins", cell.name)), views::pins::list(&cell))?;
+        write(folders[3].join(format!("{}.groups", cell.name)), views::groups::list(&cell))?;
         names.push(cell.name.clone());
     }
     Ok(names)

@@ -51,6 +51,7 @@ pub const VIA_SPACE: Nm = 220; // V1.b, Vn.b
 pub const VIA_ENDCAP: Nm = 50; // V1.c1, Vn.c1
 
 // front end
+pub const ACTIV_SPACE: Nm = 210; // Act.b
 pub const CONT_SIZE: Nm = 160; // Cnt.a
 pub const CONT_SPACE: Nm = 200; // Cnt.b1, the larger array value, used everywhere
 pub const CONT_IN_ACTIV: Nm = 70; // Cnt.c

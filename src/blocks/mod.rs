@@ -5,9 +5,9 @@ pub mod xo_amp;
 
 use std::rc::Rc;
 
-use crate::cell::Cell;
-use crate::geometry::{Nm, Place, Rect};
-use crate::primitives::guard::{ring, Ring};
+use crate::cell::{Cell, Guarded, Model};
+use crate::geometry::{snap_up, Nm, Place, Rect};
+use crate::primitives::guard::{ring, Ring, BAND};
 
 /// Clear space between a guard ring and the devices inside it.
 pub const RING_CLEARANCE: Nm = 1000;
@@ -16,45 +16,55 @@ pub const ROW_GAP: Nm = 600;
 /// Space between the Activ of two neighbouring rings, enough for NW.d1 and NW.f1 across a well edge.
 pub const GROUP_GAP: Nm = 2000;
 
-/// Cells stacked upwards from `bottom` (the lower edge of the ring's Activ), left-aligned at x = 0,
-/// inside one guard ring. With `bars` a tie bar runs between each pair of neighbours, so that wide
-/// rows stay within reach of a tie (LU.a, LU.b). Without `oxide` the ring is thin-oxide, as poly
-/// resistors need.
+/// Rows stacked in one guard ring: the instance of each row, the ring's instance, and the outer edge
+/// of the ring's Activ.
 pub struct Group {
     pub rows: Vec<usize>,
     pub ring: usize,
     pub outer: Rect,
 }
 
-pub fn stack(
-    cell: &mut Cell,
-    name: &str,
-    kind: Ring,
-    bottom: Nm,
-    rows: &[(&str, Rc<Cell>, Vec<(&str, &str)>)],
-    tie: &str,
-    oxide: bool,
-    bars: bool,
-) -> Result<Group, String> {
-    let band = crate::primitives::guard::BAND;
-    let gap = if bars { 2 * RING_CLEARANCE + band } else { ROW_GAP };
-    let mut y = bottom + band + RING_CLEARANCE;
+/// A row to stack: its instance name, its cell and the nets of its ports.
+pub type Stacked<'a> = (&'a str, Rc<Cell>, Vec<(&'a str, &'a str)>);
+
+/// Stacks cells upwards from `bottom` (the lower edge of the ring's Activ), left-aligned at x = 0,
+/// inside one guard ring tied to `tie`. With `bars` a tie bar runs between each pair of neighbours, so
+/// that wide rows stay within reach of a tie (LU.a, LU.b). Without `oxide` the ring is thin-oxide, as
+/// poly resistors need. Rows that hold MOS devices are recorded as a group for the layout check.
+pub fn stack(cell: &mut Cell, name: &str, kind: Ring, bottom: Nm, rows: &[Stacked], tie: &str, oxide: bool, bars: bool) -> Result<Group, String> {
+    let gap = if bars { 2 * RING_CLEARANCE + BAND } else { ROW_GAP };
+    let mut y = bottom + BAND + RING_CLEARANCE;
     let mut placed = Vec::new();
     let mut between = Vec::new();
+    let mut members = Vec::new();
+    let mut models: Vec<Model> = Vec::new();
     let mut right: Nm = 0;
     for (k, (instance, row, map)) in rows.iter().enumerate() {
         if k > 0 && bars {
             between.push(y - gap + RING_CLEARANCE);
         }
         let bbox = row.bbox();
-        let height = (bbox.height() + 4) / 5 * 5;
         let at = Place::at(-bbox.x0, y - bbox.y0);
         placed.push(cell.place_named(instance, row, at, map));
-        y += height + gap;
-        right = right.max((bbox.width() + 4) / 5 * 5);
+        let mos: Vec<Model> = row.devices.iter().map(|d| d.model).filter(|m| matches!(m, Model::HvNmos | Model::HvPmos)).collect();
+        if !mos.is_empty() {
+            members.push(at.rect(&bbox));
+        }
+        for model in mos {
+            if !models.contains(&model) {
+                models.push(model);
+            }
+        }
+        y += snap_up(bbox.height()) + gap;
+        right = right.max(snap_up(bbox.width()));
     }
-    let inner = Rect::new(-RING_CLEARANCE, bottom + band, right + RING_CLEARANCE, y - gap + RING_CLEARANCE);
+    match models.as_slice() {
+        [] => {}
+        [model] => cell.guarded.push(Guarded::Mos { group: name.to_string(), model: *model, members }),
+        _ => return Err(format!("{name}: NMOS and PMOS rows can't share one guard ring")),
+    }
+    let inner = Rect::new(-RING_CLEARANCE, bottom + BAND, right + RING_CLEARANCE, y - gap + RING_CLEARANCE);
     let guard = ring(&format!("{name}_ring"), kind, inner, &between, oxide)?;
     let ring_index = cell.place_named(&format!("{name}_ring"), &guard, Place::at(0, 0), &[("tie", tie)]);
-    Ok(Group { rows: placed, ring: ring_index, outer: inner.grow(band) })
+    Ok(Group { rows: placed, ring: ring_index, outer: inner.grow(BAND) })
 }

@@ -3,7 +3,7 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction};
-use crate::geometry::{Place, Rect};
+use crate::geometry::{snap_down, snap_up, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
 use crate::primitives::mos::{Polarity, Row};
 use crate::primitives::serpentine::{Kind, Serpentine};
@@ -12,12 +12,12 @@ use crate::primitives::wiring::Channel;
 use super::{stack, RING_CLEARANCE};
 
 /// One hv device in its guard ring, with its source, drain and gate on separate ports.
-pub fn device(polarity: Polarity) -> Result<Rc<Cell>, String> {
-    let (name, kind, body) = match polarity {
-        Polarity::N => ("tc_hvnmos", Ring::Substrate, "vss"),
-        Polarity::P => ("tc_hvpmos", Ring::NWell, "vdd"),
+pub fn device(name: &str, polarity: Polarity, fingers: usize) -> Result<Rc<Cell>, String> {
+    let (kind, body) = match polarity {
+        Polarity::N => (Ring::Substrate, "vss"),
+        Polarity::P => (Ring::NWell, "vdd"),
     };
-    let row = Row::single(&format!("{name}_row"), polarity, 2000, polarity.lmin(), 2, "M1").build()?;
+    let row = Row::single(polarity, 2000, polarity.lmin(), fingers).build()?;
     let mut cell = Cell::new(name);
     for port in ["d", "g", "s"] {
         cell.port(port, Direction::InOut);
@@ -35,10 +35,9 @@ pub fn device(polarity: Polarity) -> Result<Rc<Cell>, String> {
     Ok(Rc::new(cell))
 }
 
-/// A 1 : 4 PMOS mirror in its n-well ring, its input diode-connected.
-pub fn mirror() -> Result<Rc<Cell>, String> {
-    let name = "tc_mirror";
-    let row = Row::mirror(&format!("{name}_row"), Polarity::P, 1000, 1000, 4, "M1", "M2").build()?;
+/// A PMOS mirror of 1 to `ratio` in its n-well ring, its input diode-connected.
+pub fn mirror(name: &str, ratio: usize) -> Result<Rc<Cell>, String> {
+    let row = Row::mirror(Polarity::P, 1000, 1000, ratio).build()?;
     let mut cell = Cell::new(name);
     cell.port("in", Direction::InOut);
     cell.port("out", Direction::InOut);
@@ -56,17 +55,40 @@ pub fn mirror() -> Result<Rc<Cell>, String> {
     Ok(Rc::new(cell))
 }
 
-/// A serpentine of five bars in a substrate ring.
-pub fn serpentine(kind: Kind) -> Result<Rc<Cell>, String> {
-    let name = format!("tc_serp_{}", kind.name());
-    let serp = Serpentine { kind, w: 500, l: 5000, bars: 5 }.build()?;
-    let mut cell = Cell::new(name.clone());
+/// The bias's NMOS pair of 1 to 4 in common-centroid order, in its substrate ring, every terminal on a
+/// port of its own.
+pub fn common_centroid() -> Result<Rc<Cell>, String> {
+    let name = "tc_ccpair";
+    let row = Row::common_centroid(Polarity::N, 2000, 1000, 4).build()?;
+    let mut cell = Cell::new(name);
+    let nets = ["da", "db", "g", "sa", "sb"];
+    for port in nets {
+        cell.port(port, Direction::InOut);
+    }
+    cell.port("vss", Direction::Supply);
+    let mut map: Vec<(&str, &str)> = nets.iter().map(|n| (*n, *n)).collect();
+    map.push(("b", "vss"));
+    let group = stack(&mut cell, name, Ring::Substrate, 0, &[("pair", row, map)], "vss", true, false)?;
+    let mut channel = Channel::new(&[("da", 400), ("db", 400), ("g", 400), ("sa", 400), ("sb", 400), ("vss", 1000)], group.outer.x0);
+    for port in nets {
+        let t = cell.terminal_of(group.rows[0], port);
+        channel.connect(&mut cell, port, &t)?;
+    }
+    let t = cell.terminal_of(group.ring, "tie");
+    channel.connect(&mut cell, "vss", &t)?;
+    channel.finish(&mut cell)?;
+    Ok(Rc::new(cell))
+}
+
+/// A serpentine of 0.5 um bars 5 um long in a substrate ring.
+pub fn serpentine(name: &str, kind: Kind, bars: usize) -> Result<Rc<Cell>, String> {
+    let serp = Serpentine { kind, w: 500, l: 5000, bars }.build()?;
+    let mut cell = Cell::new(name);
     cell.port("a", Direction::InOut);
     cell.port("b", Direction::InOut);
     cell.port("vss", Direction::Supply);
-    let bbox = serp.bbox();
-    let inner = bbox.grow(RING_CLEARANCE);
-    let inner = Rect::new(inner.x0 / 5 * 5 - 5, inner.y0 / 5 * 5 - 5, inner.x1 / 5 * 5 + 5, inner.y1 / 5 * 5 + 5);
+    let bbox = serp.bbox().grow(RING_CLEARANCE);
+    let inner = Rect::new(snap_down(bbox.x0), snap_down(bbox.y0), snap_up(bbox.x1), snap_up(bbox.y1));
     let guard = ring(&format!("{name}_ring"), Ring::Substrate, inner, &[], false)?;
     let body = cell.place_named("r", &serp, Place::at(0, 0), &[("a", "a"), ("b", "b"), ("bn", "vss")]);
     let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vss")]);
@@ -82,5 +104,15 @@ pub fn serpentine(kind: Kind) -> Result<Rc<Cell>, String> {
 }
 
 pub fn all() -> Result<Vec<Rc<Cell>>, String> {
-    Ok(vec![device(Polarity::N)?, device(Polarity::P)?, mirror()?, serpentine(Kind::Rhigh)?, serpentine(Kind::Rppd)?])
+    Ok(vec![
+        device("tc_hvnmos", Polarity::N, 2)?,
+        device("tc_hvpmos", Polarity::P, 2)?,
+        device("tc_hvnmos_f3", Polarity::N, 3)?,
+        mirror("tc_mirror", 4)?,
+        mirror("tc_mirror3", 3)?,
+        common_centroid()?,
+        serpentine("tc_serp_rhigh", Kind::Rhigh, 5)?,
+        serpentine("tc_serp_rppd", Kind::Rppd, 5)?,
+        serpentine("tc_serp_rppd_n1", Kind::Rppd, 1)?,
+    ])
 }

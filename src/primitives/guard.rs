@@ -3,7 +3,7 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction};
-use crate::geometry::{Nm, Rect};
+use crate::geometry::{on_grid, snap_down, Nm, Rect};
 use crate::tech::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -22,7 +22,7 @@ fn contacts_along(cell: &mut Cell, band: Rect) {
     let (from, to) = if horizontal { (band.x0, band.x1) } else { (band.y0, band.y1) };
     let count = ((to - from - 2 * CONT_MARGIN - CONT_SIZE) / PITCH + 1).max(1);
     let used = CONT_SIZE + (count - 1) * PITCH;
-    let start = from + (to - from - used) / 2 / 5 * 5;
+    let start = from + snap_down((to - from - used).div_euclid(2));
     for k in 0..count {
         let a = start + k * PITCH;
         let rect = if horizontal {
@@ -42,7 +42,7 @@ pub fn ring(name: &str, kind: Ring, inner: Rect, bars: &[Nm], oxide: bool) -> Re
         return Err(format!("{name}: the inside of a guard ring must be at least 1 um square and on the grid, not {inner}"));
     }
     for &y in bars {
-        if y < inner.y0 + 1000 || y + BAND > inner.y1 - 1000 || y % 5 != 0 {
+        if y < inner.y0 + 1000 || y + BAND > inner.y1 - 1000 || !on_grid(y) {
             return Err(format!("{name}: a tie bar at y = {y} nm leaves less than 1 um inside the ring"));
         }
     }

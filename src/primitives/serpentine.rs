@@ -3,7 +3,7 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction, Model, Size};
-use crate::geometry::{Nm, Rect};
+use crate::geometry::{on_grid, Nm, Rect};
 use crate::tech::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -70,10 +70,10 @@ impl Serpentine {
 
     pub fn build(&self) -> Result<Rc<Cell>, String> {
         let name = self.cell_name();
-        if self.w < RES_POLY_WIDTH || self.w % 5 != 0 || self.w > BAR_PITCH - 500 {
+        if self.w < RES_POLY_WIDTH || !on_grid(self.w) || self.w > BAR_PITCH - 500 {
             return Err(format!("{name}: bar width {} nm must be on the grid, from 0.5 um to {} um", self.w, (BAR_PITCH - 500) / 1000));
         }
-        if self.l < RES_SALBLOCK_LENGTH || self.l % 5 != 0 {
+        if self.l < RES_SALBLOCK_LENGTH || !on_grid(self.l) {
             return Err(format!("{name}: bar length {} nm is under 0.5 um or off the grid", self.l));
         }
         if self.bars == 0 {

@@ -4,7 +4,7 @@
 use std::collections::BTreeMap;
 
 use crate::cell::{Cell, Terminal};
-use crate::geometry::{Nm, Rect};
+use crate::geometry::{snap_down, Nm, Rect};
 use crate::tech::*;
 
 pub const METALS: [Layer; 4] = [METAL1, METAL2, METAL3, METAL4];
@@ -58,7 +58,7 @@ impl Channel {
         let mut x = right;
         let mut trunks = Vec::new();
         for (net, width) in nets {
-            let centre = (x - MN_WIDE_SPACE - width / 2) / 5 * 5;
+            let centre = snap_down(x - MN_WIDE_SPACE - width / 2);
             trunks.push((net.to_string(), centre, *width));
             x = centre - width / 2;
         }
@@ -76,7 +76,7 @@ impl Channel {
     /// Joins a terminal to its net's trunk, with vias side by side from a point inside the terminal at `x`.
     pub fn connect_at(&mut self, cell: &mut Cell, net: &str, terminal: &Terminal, x: Nm) -> Result<(), String> {
         let (tx, tw) = self.trunk(net)?;
-        let y = terminal.rect.centre().y / 5 * 5;
+        let y = snap_down(terminal.rect.centre().y);
         if x - VIA_SIZE / 2 - 10 < terminal.rect.x0 || x + VIA_SIZE / 2 + 10 > terminal.rect.x1 {
             return Err(format!("a via at x = {x} nm falls off the terminal {} of {net}", terminal.rect));
         }
@@ -91,7 +91,7 @@ impl Channel {
         cell.add(METAL3, stub);
         let trunk_cuts = cuts_within(tx - tw / 2 + VIA_ENDCAP + VIA_SIZE / 2, tx + tw / 2);
         let first = tx - (trunk_cuts - 1) * VIA_PITCH / 2;
-        via_stack(cell, first / 5 * 5, y, trunk_cuts, METAL3, METAL4);
+        via_stack(cell, snap_down(first), y, trunk_cuts, METAL3, METAL4);
         self.stubs.push((net.to_string(), stub));
         let span = self.spans.entry(net.to_string()).or_insert((y, y));
         *span = (span.0.min(y), span.1.max(y));
@@ -100,7 +100,7 @@ impl Channel {
 
     /// Joins a terminal to its trunk from near the terminal's left end.
     pub fn connect(&mut self, cell: &mut Cell, net: &str, terminal: &Terminal) -> Result<(), String> {
-        let x = (terminal.rect.x0 + VIA_SIZE / 2 + VIA_ENDCAP + 5) / 5 * 5 + 5;
+        let x = snap_down(terminal.rect.x0 + VIA_SIZE / 2 + VIA_ENDCAP + 5) + 5;
         self.connect_at(cell, net, terminal, x)
     }
 

@@ -58,16 +58,16 @@ fn structure(cell: &Cell) -> GdsStruct {
 }
 
 /// The library that holds a top cell and everything below it, in nm.
-pub fn library(top: &Rc<Cell>) -> GdsLibrary {
+pub fn library(top: &Rc<Cell>) -> Result<GdsLibrary, String> {
     let mut lib = GdsLibrary::new(top.name.clone());
     lib.dates = stamp();
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs = top.hierarchy().iter().map(|c| structure(c)).collect();
-    lib
+    lib.structs = top.hierarchy()?.iter().map(|c| structure(c)).collect();
+    Ok(lib)
 }
 
 pub fn write(top: &Rc<Cell>, path: &Path) -> Result<(), String> {
-    library(top).save(path).map_err(|e| format!("cannot write {}: {:?}", path.display(), e))
+    library(top)?.save(path).map_err(|e| format!("cannot write {}: {:?}", path.display(), e))
 }
 
 #[cfg(test)]
@@ -92,7 +92,7 @@ mod tests {
 
     #[test]
     fn a_device_holds_its_layers_on_the_grid() {
-        let row = Row::single("probe_p", Polarity::P, 2000, 400, 2, "M1").build().unwrap();
+        let row = Row::single(Polarity::P, 2000, 400, 2).build().unwrap();
         let path = std::env::temp_dir().join(format!("achxo_probe_{}.gds", std::process::id()));
         write(&row, &path).unwrap();
         let lib = GdsLibrary::load(&path).unwrap();
@@ -108,8 +108,8 @@ mod tests {
 
     #[test]
     fn pins_are_labelled_on_their_metal() {
-        let cell = crate::blocks::testcells::device(Polarity::N).unwrap();
-        let lib = library(&cell);
+        let cell = crate::blocks::testcells::device("tc_hvnmos", Polarity::N, 2).unwrap();
+        let lib = library(&cell).unwrap();
         let top = lib.structs.iter().find(|s| s.name == "tc_hvnmos").unwrap();
         let texts: Vec<_> = top
             .elems

@@ -1,5 +1,6 @@
 //! The views written from a cell's description.
 
 pub mod gds;
+pub mod groups;
 pub mod pins;
 pub mod spice;

@@ -36,13 +36,13 @@ pub fn subcircuit(cell: &Cell) -> String {
 }
 
 /// The netlist of a top cell with every subcircuit below it.
-pub fn netlist(top: &Rc<Cell>) -> String {
+pub fn netlist(top: &Rc<Cell>) -> Result<String, String> {
     let mut text = format!("* {}, written by achxo build from the cell's description\n", top.name);
-    for cell in top.hierarchy() {
+    for cell in top.hierarchy()? {
         text.push('\n');
         text.push_str(&subcircuit(&cell));
     }
-    text
+    Ok(text)
 }
 
 #[cfg(test)]
@@ -59,7 +59,7 @@ mod tests {
         }
         cell.device("MN1", Model::HvNmos, Size::Mos { w: 240_000, l: 450, fingers: 24 }, &["xo", "xi", "vss", "vss"]);
         cell.device("RF0", Model::Rhigh, Size::Res { w: 500, l: 18_000 }, &["xi", "xo", "vss"]);
-        let text = netlist(&Rc::new(cell));
+        let text = netlist(&Rc::new(cell)).unwrap();
         assert!(text.contains("\n.subckt amp xo xi vss\n"), "{text}");
         assert!(text.contains("\nXMN1 xo xi vss vss sg13_hv_nmos w=240u l=0.45u ng=24\n"), "{text}");
         assert!(text.contains("\nXRF0 xi xo vss rhigh w=0.5u l=18u\n"), "{text}");
@@ -81,7 +81,7 @@ mod tests {
         top.port("x", Direction::InOut);
         top.place("u1", &leaf, crate::geometry::Place::at(0, 0), &["x"]);
         top.place("u2", &leaf, crate::geometry::Place::at(10, 0), &["x"]);
-        let text = netlist(&Rc::new(top));
+        let text = netlist(&Rc::new(top)).unwrap();
         assert_eq!(text.matches(".subckt leaf").count(), 1);
         assert!(text.find(".subckt leaf").unwrap() < text.find(".subckt top").unwrap());
         assert!(text.contains("Xu2 x leaf"));
