@@ -1,6 +1,3 @@
-# make       builds every view and runs the sign-off (the main job)
-# make test  installs what the tests need, runs cargo test, pytest and the sign-off whole
-
 SHELL := /bin/bash
 CARGO ?= cargo
 PYTHON ?= python3

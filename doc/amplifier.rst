@@ -85,8 +85,11 @@ Devices
      - 2
      - pull xi and xo to vss while en is low
 
-The header row carries one shorted dummy finger of 5 / 2 um at each end. MPR sits in the middle of the
-row with six pairs of MP2 fingers on each side.
+Each device is drawn in a row cell named from its sizes, and the table names it after its instance in
+xo_amp, so MN1 is the instance mn1 of hvnmos_w10000_l450_f24. MNX, MNO and MNI are three instances of
+one row cell, as are MPE and MPI. The header is the mirror row hvpmos_w5000_l2000_mirror12, whose input
+MI is MPR and whose output MO is MP2. It carries one shorted dummy finger of 5 / 2 um at each end. MPR
+sits in the middle of the row with six pairs of MP2 fingers on each side.
 
 Power-down
 ----------

@@ -116,3 +116,31 @@ Two further cases were filed against the plan from reading alone. Neither could 
      - At code 15 no group is off, so an off switch with its plate at vdd/2 is never seen, although it exceeds 3.63 V once the plate swings more than 1.83 V peak. Code 0 gives the larger swing (1.53 V peak on 8 pF, 116 uW) and code 15 the larger drive (1.25 V peak on 16 pF, 190 uW).
      - xo_drive runs at codes 0, 7, 8 and 15 at least, in every corner, and reports the greatest device voltage and the greatest drive over them.
      - xo_drive, rows device_voltage and crystal_drive, not built yet. Held by ``unbuilt:bench:xo_drive``.
+
+Review of the amplifier as built
+--------------------------------
+
+After xo_amp was signed off, the built amplifier was reviewed against the core plan with short runs on the rc-extracted cell, modelled banks and ideal bias currents. The two findings changed the plan, and the benches and cells that carry their fixes are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - An on bank switch sees more than 3.63 V
+     - At code 15 and 3.6 V the falling node edge drives C dV/dt through R_on, so the bottom plate of an on group dips below vss while its gate is at vdd. With 100 ohm on the 8-unit switch the dip is 67 mV at tt (\|Vgd\| of 3.667 V) and 102 mV at ss, 125 C.
+     - high
+     - The cl_bank switches are sized for a dip under 25 mV at ss, 125 C and 3.6 V, about four times the width, which also lowers the switch loss at ss_hot from about 41 to about 10 ohm.
+     - A run of cl_bank alone, its node driven at the steady swing and slew at ss_hot conditions and 3.6 V, with the dip given in the bank's document, and xo_drive, which prints the on-switch \|Vgd\| on its own line. Held by ``unbuilt:cell:cl_bank``, ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+   * - 11
+     - Growth and drive benches over the CI budget
+     - One growth transient of the amplifier alone took 4.5 CPU-minutes at T/100 over 1,000 cycles and 2.1 CPU-minutes at T/1000 over 50 cycles, so five corners and the comparison would take about 64 CPU-minutes against the 15 budgeted.
+     - high
+     - The growth rate is fitted to the cycle peaks over about 200 cycles at T/100, and the T/1000 comparison runs once, at tt, over 50 cycles. xo_drive finds the steady amplitude by replacing the motional branch with a sinusoidal current at f_L.
+     - xo_growth and xo_drive, with each bench's two-core timing in the record CI timing when it lands. Held by ``unbuilt:bench:xo_growth`` and ``unbuilt:bench:xo_drive``.

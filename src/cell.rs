@@ -268,18 +268,6 @@ impl Cell {
         walk(self, &mut order)?;
         Ok(order)
     }
-
-    /// The cell's nets: its ports first, then the inner nets in order of first use.
-    pub fn nets(&self) -> Vec<String> {
-        let mut found: Vec<String> = self.ports.iter().map(|p| p.name.clone()).collect();
-        let used = self.devices.iter().flat_map(|d| d.nets.iter()).chain(self.instances.iter().flat_map(|i| i.nets.iter()));
-        for net in used {
-            if !found.contains(net) {
-                found.push(net.clone());
-            }
-        }
-        found
-    }
 }
 
 #[cfg(test)]

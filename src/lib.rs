@@ -1,5 +1,5 @@
-//! achxo-trimcells: IHP SG13G2 3.3 V layout primitives and the 16 MHz Pierce crystal oscillator built
-//! from them. Every cell is written from one description as GDS, a SPICE subcircuit and a pin list.
+//! IHP SG13G2 3.3 V layout primitives and the 16 MHz Pierce crystal oscillator built from them. Every
+//! cell is written from one description as GDS, a SPICE subcircuit, a pin list and a group list.
 
 pub mod blocks;
 pub mod cell;

@@ -1,5 +1,4 @@
-//! spec.toml: the crystal, the operating range, the banks and the trim codes.
-//! Every entry is required, and a missing, unknown or malformed one is named in the error.
+//! Reads spec.toml. Every entry is required, and a missing, unknown or malformed one is named in the error.
 
 use std::path::Path;
 

@@ -1,4 +1,4 @@
-//! Guard rings: a substrate ring of p+ ties, or an n-well ring of n+ ties inside the well it ties.
+//! A guard ring is either a substrate ring of p+ ties or an n-well ring of n+ ties inside the well it ties.
 
 use std::rc::Rc;
 

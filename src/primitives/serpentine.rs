@@ -1,4 +1,4 @@
-//! Poly resistor serpentines: straight bars side by side, joined end to end on Metal1.
+//! A poly resistor serpentine is a set of straight bars side by side, joined end to end on Metal1.
 
 use std::rc::Rc;
 

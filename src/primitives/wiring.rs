@@ -1,5 +1,5 @@
-//! Via stacks and a routing channel: each terminal is brought up to Metal3 and run sideways on a stub
-//! to the Metal4 trunk of its net.
+//! Via stacks, and a routing channel in which each terminal is brought up to Metal3 and run sideways on
+//! a stub to the Metal4 trunk of its net.
 
 use std::collections::BTreeMap;
 
@@ -63,10 +63,6 @@ impl Channel {
             x = centre - width / 2;
         }
         Channel { trunks, spans: BTreeMap::new(), stubs: Vec::new() }
-    }
-
-    pub fn left(&self) -> Nm {
-        self.trunks.iter().map(|(_, x, w)| x - w / 2).min().unwrap_or(0)
     }
 
     fn trunk(&self, net: &str) -> Result<(Nm, Nm), String> {

@@ -1,4 +1,4 @@
-//! GDS through the gds21 crate: one structure for each cell of the hierarchy.
+//! The GDS view is written through the gds21 crate, with one structure for each cell of the hierarchy.
 
 use std::path::Path;
 use std::rc::Rc;

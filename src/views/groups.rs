@@ -1,5 +1,5 @@
-//! The group list that the layout check reads: each MOS group with the bounding box of every member,
-//! and each cap array with its grid of live units, flattened into the top cell's coordinates, in um.
+//! The group list names each MOS group with the bounding box of every member, and each cap array with
+//! its grid of live units, in the top cell's coordinates and in um. The layout check reads it.
 
 use crate::cell::{Cell, Guarded, Model};
 use crate::geometry::{um, Rect};

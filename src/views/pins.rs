@@ -1,4 +1,4 @@
-//! The pin list: each port with its direction and the labelled shapes that carry it, in um.
+//! The pin list gives each port with its direction and the labelled shapes that carry it, in um.
 
 use crate::cell::Cell;
 use crate::geometry::um;

@@ -1,4 +1,4 @@
-//! The project's own netlister: one .subckt for each cell, children first.
+//! The project's own netlister writes one .subckt for each cell, children first.
 
 use std::fmt::Write;
 use std::rc::Rc;
