@@ -33,6 +33,14 @@ in signoff/xo_trim.limits.toml, a copy of the locked specification. Only a last 
 is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
+`make check-rules` measures two groups of the kit's rules on every built cell with the project's own
+KLayout script, checks/rules.py, run from build/venv. The first is LU.b (SG13G2 Layout Rules, Rev. 0.4,
+section 7.2.2), the greatest distance from N+ Activ outside NWell to a pSD substrate tie that carries
+Cont. The second is the space beside wide lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR in sections 5.16,
+5.17 and 5.25). The script prints one line per cell and rule with the places of each violation, and
+exits with 0 only when every rule passed on every file. A file that cannot be checked (missing,
+unreadable, or with other than one top cell) gives exit status 2 after the other files are checked.
+
 ## Tools and crates
 
 | what | version |
@@ -41,6 +49,7 @@ signoff/pending.
 | lef21 (LEF view) | 0.2.0, the version that crates.io served; the LEF view is not built yet |
 | toml (spec.toml) | 1.2 |
 | pytest | 9.2.0, installed by `make test` into build/venv from requirements.txt |
+| klayout (Python module) | 0.30.12, installed into build/venv from requirements.txt |
 | kit | ihp-sg13g2 under $PDK_ROOT, read with PDK=ihp-sg13g2 |
 
 The SPICE views are written by the project's own netlister in src/views/spice.rs.
@@ -54,4 +63,5 @@ The SPICE views are written by the project's own netlister in src/views/spice.rs
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
 | doc/ | the amplifier, the primitives, the design review and the CI timing |
-| tests/ | pytest cases; tests/cases holds the inputs that the project wrote |
+| checks/ | the project's own layout rule script |
+| tests/ | pytest cases; tests/cases holds the inputs that the project wrote, and the GDS rule cases that tests/rule_cases.py writes at the start of each pytest run |
