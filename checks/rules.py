@@ -34,7 +34,8 @@ WIDE_RULES = [
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-# sides of the polygon that stands for a circle, whose corners reach 0.1 nm past the radius
+# sides of the polygon that stands for a circle. Its corners lie 0.1 nm past the radius, and rounding
+# them outward adds less than one database unit
 DISK_SIDES = 1024
 
 

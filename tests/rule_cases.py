@@ -63,9 +63,9 @@ def tie(left, bottom, right, top):
 def spacing_cases():
     cases = {}
     for layer, rule in [("Metal1", "m1e"), ("Metal2", "m2e"), ("Metal3", "m3e"), ("Metal4", "m4e"), ("Metal5", "m5e")]:
-        width, space = (0.4, 0.22) if layer == "Metal1" else (0.4, 0.24)
-        cases[f"rule_{rule}_inside"] = lines(layer, width, space, 5)
-        cases[f"rule_{rule}_past"] = lines(layer, width, space - 0.005, 5)
+        space = 0.22 if layer == "Metal1" else 0.24
+        cases[f"rule_{rule}_inside"] = lines(layer, 0.4, space, 5)
+        cases[f"rule_{rule}_past"] = lines(layer, 0.4, space - 0.005, 5)
 
     # width and run exactly at the limit do not make a line wide or a run long
     cases["rule_m1e_width_at"] = lines("Metal1", 0.3, 0.215, 5)
