@@ -82,6 +82,12 @@ def spacing_cases():
     cases["rule_m1f_width_at"] = lines("Metal1", 10.0, 0.595, 12)
     cases["rule_m1f_run_at"] = lines("Metal1", 10.005, 0.595, 10.0)
     cases["rule_m1f_run_past"] = lines("Metal1", 10.005, 0.595, 10.005)
+    # the neighbour faces the wide line over 1.2 um, the lower half 5 nm nearer than the limit
+    cases["rule_m2e_jog_past"] = [
+        ("Metal2", (0, 0, 0.4, 5)),
+        ("Metal2", (0.635, 1, 0.835, 1.6)),
+        ("Metal2", (0.64, 1.6, 0.835, 2.2)),
+    ]
     cases["rule_m4f_inside"] = lines("Metal4", 10.005, 0.6, 12)
     cases["rule_m4f_past"] = lines("Metal4", 10.005, 0.595, 12)
 

@@ -85,6 +85,15 @@ def test_a_case_past_a_limit_fails_that_rule_alone(cases, case, rule):
     assert f"{case} {rule} fail 1 place\n" in run.stdout
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the run is measured edge by edge, so a neighbour whose "
+                   "facing edge jogs shows two runs of 0.6 um, each under the 1 um of Mn.e, and the 0.235 um space "
+                   "over a 1.2 um run of the two lines is not seen")
+def test_a_jogged_neighbour_past_the_limit_fails(cases):
+    run = rules(cases / "rule_m2e_jog_past.gds")
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "rule_m2e_jog_past Mn.e fail" in run.stdout
+
+
 def test_a_failure_names_the_layer_the_space_and_the_place(cases):
     run = rules(cases / "rule_m1e_past.gds", cases / "rule_lub_past.gds")
     assert "    Metal1 space 0.215 um at (0.400, 1.000; 0.615, 6.000)\n" in run.stdout
