@@ -12,7 +12,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest pending probe lock clean
+.PHONY: all views signoff test venv cargo-test pytest pending probe lock clean check-layout
 
 all: signoff
 
@@ -35,6 +35,9 @@ cargo-test:
 
 pytest: venv views
 	@$(call timed,pytest,ACHXO=$(ACHXO) $(VENV)/bin/pytest -q tests)
+
+check-layout: venv views
+	@$(call timed,check-layout,$(VENV)/bin/python checks/layout.py build)
 
 pending:
 	@echo "signoff/pending, every row that is open:"; cat signoff/pending
