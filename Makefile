@@ -9,14 +9,16 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-rules pending probe lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules pending probe lock clean
 
 all: signoff
 
 $(ACHXO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	@$(call timed,cargo-build,$(CARGO) build --release --locked)
 
+# the views of a cell that no longer exists must not be judged
 views: $(ACHXO) spec.toml
+	@rm -rf build/gds build/spice build/pins build/groups
 	@$(call timed,views,$(ACHXO) build --spec spec.toml --out build)
 
 signoff: views
@@ -33,6 +35,10 @@ cargo-test:
 pytest: venv views
 	@$(call timed,pytest,ACHXO=$(ACHXO) $(VENV)/bin/pytest -q tests)
 
+# guard rings around every MOS group and dummy rings around every cap array
+check-layout: venv views
+	@$(call timed,check-layout,$(VENV)/bin/python checks/layout.py build)
+
 # LU.b and the wide-metal spacing rules on every built cell
 check-rules: venv views
 	@$(call timed,check-rules,$(VENV)/bin/python checks/rules.py build/gds/*.gds)
@@ -40,7 +46,7 @@ check-rules: venv views
 pending:
 	@echo "signoff/pending, every row that is open:"; cat signoff/pending
 
-test: cargo-test pytest pending signoff
+test: cargo-test pytest check-layout check-rules pending signoff
 
 # the amplifier's design bench on the extracted xo_amp, then at the budget's load of 18.1 pF
 probe: views
