@@ -140,6 +140,8 @@ pub struct Cell {
     pub pins: Vec<Pin>,
     pub terminals: Vec<Terminal>,
     pub guarded: Vec<Guarded>,
+    /// The boundary that a tiler abuts by, where it differs from the bounding box of the shapes.
+    pub outline: Option<Rect>,
 }
 
 impl Cell {
@@ -251,7 +253,7 @@ impl Cell {
     pub fn hierarchy(self: &Rc<Cell>) -> Result<Vec<Rc<Cell>>, String> {
         fn same(a: &Cell, b: &Cell) -> bool {
             let placed = |c: &Cell| c.instances.iter().map(|i| (i.name.clone(), i.cell.name.clone(), i.place, i.nets.clone())).collect::<Vec<_>>();
-            a.shapes == b.shapes && a.devices == b.devices && a.ports == b.ports && a.pins == b.pins && placed(a) == placed(b)
+            a.shapes == b.shapes && a.devices == b.devices && a.ports == b.ports && a.pins == b.pins && a.outline == b.outline && placed(a) == placed(b)
         }
         fn walk(cell: &Rc<Cell>, order: &mut Vec<Rc<Cell>>) -> Result<(), String> {
             for inst in &cell.instances {

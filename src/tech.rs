@@ -43,6 +43,7 @@ pub const fn text(metal: Layer) -> Layer {
 
 // metals and vias
 pub const M1_WIDE_SPACE: Nm = 220; // M1.e, beside a line wider than 0.3 um over a run above 1 um
+pub const M1_SPACE: Nm = 180; // M1.b
 pub const M1_ENDCAP_CONT: Nm = 50; // M1.c1
 pub const M1_AREA: i128 = 90_000; // M1.d, in nm^2
 pub const MN_WIDE_SPACE: Nm = 240; // Mn.e
@@ -56,8 +57,10 @@ pub const CONT_SIZE: Nm = 160; // Cnt.a
 pub const CONT_SPACE: Nm = 200; // Cnt.b1, the larger array value, used everywhere
 pub const CONT_IN_ACTIV: Nm = 70; // Cnt.c
 pub const CONT_IN_POLY: Nm = 70; // Cnt.d
+pub const POLY_CONT_TO_ACTIV: Nm = 140; // Cnt.e
 pub const ACTIV_CONT_TO_POLY: Nm = 110; // Cnt.f
 pub const POLY_ENDCAP: Nm = 180; // Gat.c
+pub const HV_GATE_SPACE: Nm = 250; // Gat.b1, between the gates of one poly line too
 pub const HV_NMOS_LMIN: Nm = 450; // Gat.a3
 pub const HV_PMOS_LMIN: Nm = 400; // Gat.a4
 pub const TGO_OVER_ACTIV: Nm = 270; // TGO.a
@@ -82,6 +85,12 @@ pub const RHIGH_SHEET: f64 = 1360.0;
 pub const RHIGH_CONTACT: f64 = 80.0;
 pub const RPPD_SHEET: f64 = 260.0;
 pub const RPPD_CONTACT: f64 = 35.0;
+
+/// The greatest saturation current of a short hv NMOS (uA per um of width) and the greatest Metal1 sheet
+/// resistance (ohm per square), from the SG13G2 Process Specification, Rev. 1.2, sections 2.4 (IDSNHV045)
+/// and 2.13 (RSMET1). They bound the drop along the ROM's vss straps.
+pub const HV_NMOS_IDSAT_MAX: f64 = 640.0;
+pub const METAL1_SHEET_MAX: f64 = 0.135;
 
 /// Electrical width less drawn width in the kit's ngspice models. They apply the specification's line
 /// width delta twice, once in weff and once as the model's xw.

@@ -2,5 +2,6 @@
 
 pub mod guard;
 pub mod mos;
+pub mod rom;
 pub mod serpentine;
 pub mod wiring;
