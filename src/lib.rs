@@ -7,6 +7,7 @@ pub mod geometry;
 pub mod primitives;
 pub mod spec;
 pub mod tech;
+pub mod tiler;
 pub mod views;
 
 use std::path::Path;
