@@ -2,12 +2,15 @@
 
 use std::rc::Rc;
 
-use crate::cell::{Cell, Direction};
-use crate::geometry::{snap_down, snap_up, Place, Rect};
+use crate::cell::{Cell, Direction, Guarded, Model, Terminal};
+use crate::geometry::{snap_down, snap_up, Nm, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
 use crate::primitives::mos::{Polarity, Row};
+use crate::primitives::rom::Tile;
 use crate::primitives::serpentine::{Kind, Serpentine};
 use crate::primitives::wiring::Channel;
+use crate::tech::{HV_NMOS_LMIN, METAL1, METAL2};
+use crate::tiler::{self, Pattern};
 
 use super::{stack, RING_CLEARANCE};
 
@@ -103,6 +106,59 @@ pub fn serpentine(name: &str, kind: Kind, bars: usize) -> Result<Rc<Cell>, Strin
     Ok(Rc::new(cell))
 }
 
+/// The 4 x 4 ROM pattern of the test cell, in which every row and every column holds both values.
+pub const ROM_PATTERN_4X4: &str = include_str!("../../tests/cases/rom_pattern_4x4.txt");
+
+/// A ROM array of 1 um bit cells in a substrate ring. Each vss strap runs on Metal1 into the ring's
+/// right side, and each bit line runs up on Metal2 past the ring to a stub of its own height.
+pub fn rom(name: &str, pattern: &str) -> Result<Rc<Cell>, String> {
+    let pattern = Pattern::parse(name, pattern)?;
+    let array = tiler::rom(&Tile::new(1000, HV_NMOS_LMIN)?, &pattern)?;
+    let mut cell = Cell::new(name);
+    let words: Vec<String> = (0..pattern.rows()).map(|r| format!("wl{r}")).collect();
+    let bits: Vec<String> = (0..pattern.columns()).map(|c| format!("bl{c}")).collect();
+    for port in &words {
+        cell.port(port, Direction::Input);
+    }
+    for port in &bits {
+        cell.port(port, Direction::InOut);
+    }
+    cell.port("vss", Direction::Supply);
+    let nets: Vec<&str> = array.cell.ports.iter().map(|p| p.name.as_str()).collect();
+    let body = cell.place("array", &array.cell, Place::at(0, 0), &nets);
+    cell.guarded.push(Guarded::Mos { group: name.to_string(), model: Model::HvNmos, members: array.rows.clone() });
+
+    let bbox = array.cell.bbox().grow(RING_CLEARANCE);
+    let inner = Rect::new(snap_down(bbox.x0), snap_down(bbox.y0), snap_up(bbox.x1), snap_up(bbox.y1));
+    let guard = ring(&format!("{name}_ring"), Ring::Substrate, inner, &[], true)?;
+    let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vss")]);
+    for strap in cell.terminals_of(body, "vss") {
+        cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, inner.x1 + BAND, strap.rect.y1));
+    }
+
+    let mut trunks: Vec<(&str, Nm)> = words.iter().chain(&bits).map(|n| (n.as_str(), 400)).collect();
+    trunks.push(("vss", 1000));
+    let mut channel = Channel::new(&trunks, inner.x0 - BAND);
+    for net in &words {
+        let t = cell.terminal_of(body, net);
+        channel.connect(&mut cell, net, &t)?;
+    }
+    // a stub 300 wide, at the wide space from the next
+    let step: Nm = 600;
+    for (c, net) in bits.iter().enumerate() {
+        let line = cell.terminal_of(body, net).rect;
+        let y = inner.y1 + BAND + RING_CLEARANCE + c as Nm * step;
+        let end = Rect::new(line.x0, y - step / 4, line.x1, y + step / 4);
+        cell.add(METAL2, Rect::new(line.x0, line.y1, line.x1, end.y1));
+        let x = line.centre().x;
+        channel.connect_at(&mut cell, net, &Terminal { port: net.clone(), layer: METAL2, rect: end }, x)?;
+    }
+    let t = cell.terminal_of(tie, "tie");
+    channel.connect(&mut cell, "vss", &t)?;
+    channel.finish(&mut cell)?;
+    Ok(Rc::new(cell))
+}
+
 pub fn all() -> Result<Vec<Rc<Cell>>, String> {
     Ok(vec![
         device("tc_hvnmos", Polarity::N, 2)?,
@@ -114,5 +170,42 @@ pub fn all() -> Result<Vec<Rc<Cell>>, String> {
         serpentine("tc_serp_rhigh", Kind::Rhigh, 5)?,
         serpentine("tc_serp_rppd", Kind::Rppd, 5)?,
         serpentine("tc_serp_rppd_n1", Kind::Rppd, 1)?,
+        rom("tc_rom4x4", ROM_PATTERN_4X4)?,
     ])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_rom_pattern_holds_both_values_in_every_row_and_column() {
+        let pattern = Pattern::parse("tc_rom4x4", ROM_PATTERN_4X4).unwrap();
+        assert_eq!((pattern.rows(), pattern.columns()), (4, 4));
+        for r in 0..4 {
+            let ones = (0..4).filter(|&c| pattern.bit(r, c)).count();
+            assert!(ones > 0 && ones < 4, "row {r}");
+        }
+        for c in 0..4 {
+            let ones = (0..4).filter(|&r| pattern.bit(r, c)).count();
+            assert!(ones > 0 && ones < 4, "column {c}");
+        }
+    }
+
+    #[test]
+    fn the_rom_cell_guards_every_row_inside_its_ring() {
+        let cell = rom("tc_rom4x4", ROM_PATTERN_4X4).unwrap();
+        let guard = &cell.instances.iter().find(|i| i.name == "ring").unwrap().cell;
+        let hole = crate::geometry::bounds(&guard.flat_layer(crate::tech::ACTIV)).unwrap().grow(-BAND);
+        let Guarded::Mos { members, model, .. } = &cell.flat_guarded()[0] else { panic!("no MOS group") };
+        assert_eq!(*model, Model::HvNmos);
+        assert_eq!(members.len(), 4);
+        assert!(members.iter().all(|m| hole.contains(m)), "{members:?} against {hole}");
+        assert_eq!(cell.pins.len(), 9);
+    }
+
+    #[test]
+    fn a_bad_rom_pattern_names_the_cell() {
+        assert_eq!(rom("tc_rom", "10\n101").unwrap_err(), "tc_rom: row 1 of the pattern has 3 bits where row 0 has 2");
+    }
 }
