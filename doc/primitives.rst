@@ -57,6 +57,103 @@ the band. A ring may carry tie bars across its inside, so that wide rows stay wi
 The rings of hv groups lie under ThickGateOx with everything inside them. The ring of a poly resistor
 does not.
 
+ROM bit tile
+------------
+
+The bit tile of the trim ROM is one sg13_hv_nmos of a single finger. Its gate is the word line, its
+source is on vss and its body is the substrate. A Via1 from the drain pad to the bit line stores a 1,
+which pulls the bit line down when the word line rises. A tile that stores a 0 has no via. Its
+transistor is still drawn, and its drain stays on a net of its own, so the two tiles differ in the
+via alone, as in a via-programmed NOR ROM. The width is a parameter, a multiple of 10 nm from 0.5 um,
+and the test cell uses 1 um at the hv minimum length of 0.45 um.
+
+The drawing below shows the tile of 1 um by 0.45 um. Its origin lies at the left end of the source
+line, and its outline runs from there to the pitch in x and y.
+
+::
+
+   y (um)
+   1.085 +------------------------------+  outline, 1.25 um x 1.085 um
+         |             | bl |           |  bit line, Metal2, x = 0.475 to 0.775 um
+   0.98  |   +---------|----|---------+ |  drain Activ ends
+         |   |  [c]  ##|[v] |##  [c]  | |  drain contacts, Metal1 pad, Via1 for a 1
+   0.64  |===|=========|====|=========|=|  word line, GatPoly
+   0.19  |===|=========|====|=========|=|
+         |   |  [c]    |    |    [c]  | |  source contacts
+   0     o---|---------|----|---------|-+  source line, vss strap on Metal1 from -0.19 to 0.19 um
+             x = 0.125                x = 1.125 (Activ)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Layer
+     - Where it is reached
+   * - word line (wl)
+     - GatPoly
+     - y = 0.19 um to 0.19 um + L, from edge to edge of the tile
+   * - bit line (bl)
+     - Metal2
+     - 0.3 um wide in the middle of the tile, from its lower to its upper edge
+   * - vss
+     - Metal1
+     - a strap 0.38 um wide centred on the source line, from edge to edge of the tile
+
+The pitch is W + 0.25 um in x and L + 0.635 um in y. In x, Gat.b1 asks for 0.25 um between the gates
+of two columns even though they lie on one poly line, which is more than Act.b. In y the tile holds
+half a source contact, the gate with its contact spaces, a drain contact with its Activ enclosure and
+half of Act.b. Rows are placed in pairs about a shared source line, the lower row mirrored, so the
+two rows share the source diffusion, the source contacts and the vss strap. Drains are never shared,
+because each drain carries the via that programs its own bit. Columns share nothing but the word
+line, since neighbouring columns drive different bit lines. ThickGateOx covers the Activ and the
+ends of the gate. The tile draws no substrate tie, so an array must lie in a substrate ring or
+beside tie rows (LU.b).
+
+Tiler
+-----
+
+The tiler builds a ROM array from a pattern of bits. Row r of the pattern is read by word line wlr,
+and column c drives bit line blc. A pattern is written as one row a line of the characters 0 and 1,
+column 0 first. An empty pattern, a row of another length than the first, a character other than 0
+or 1 and a pattern wider than its straps allow are refused with a message that names the cell and
+the value. Each tile is placed by its outline. Column c lies at x = c times the x pitch, and the
+rows pair about source lines at odd multiples of the y pitch, the even row mirrored below its line
+and the odd row above it. The array's outline runs from the origin to the pitch times the columns
+and the rows. The array is named from its size, the tile and the pattern in hexadecimal, one row
+after another with column 0 as the most significant bit (rom4x4_w1000_l450_a695), so two patterns
+never share a name. The SPICE and the GDS follow the same pattern, because both are written from
+the instances that the tiler places.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where it is reached
+   * - wl0 and up
+     - Metal1
+     - a pad at the left end of each word line, from x = -0.80 um to -0.22 um, over one poly contact
+   * - bl0 and up
+     - Metal2
+     - the bit line, along the whole height of the array
+   * - vss
+     - Metal1
+     - the end of each vss strap, 0.5 um beyond the right edge, where the parent must feed it
+
+The word lines end in a poly end cap at the right. The vss strap of a row is fed at its right end
+only. With every cell of the row conducting the kit's greatest saturation current (IDSNHV045,
+640 uA/um) and the greatest Metal1 sheet resistance (RSMET1, 135 mohm/sq), the drop to the far cell
+is I r n (n + 1) / 2 for n columns, where I is the current of one cell and r the strap's resistance
+over one pitch. The tiler refuses an array whose drop exceeds 0.1 V. With 1 um cells this allows
+26 columns (99.8 mV) and refuses 27 (107 mV). Only one word line is raised at a time, so the
+straps do not limit the number of rows.
+
+LVS sees the drain of a stored 0 as a net with a single device terminal, in the layout and in the
+schematic alike. netgen matches these nets and reports them as symmetries, since the zeros of one
+word line are interchangeable when nothing else touches their drains. A via that the drawing code
+adds to a 0 or leaves off a 1 changes the bit line's devices and fails LVS. A wrong bit in the
+description reaches both views and is found only by the read bench.
+
 Routing channel
 ---------------
 
@@ -91,6 +188,14 @@ alone.
    * - tc_serp_rppd
      - rppd serpentine of 5 bars of 0.5 um by 5 um, in a substrate ring
      - a, b, vss
+   * - tc_rom4x4
+     - ROM array of 4 by 4 bit cells of 1 um by 0.45 um holding tests/cases/rom_pattern_4x4.txt
+       (1010, 0110, 1001, 0101), in a substrate ring
+     - wl0 to wl3, bl0 to bl3, vss
+
+In tc_rom4x4 every row and every column of the pattern holds both values. Its vss straps run on
+Metal1 into the right side of the ring. Its bit lines run up on Metal2 past the ring to stubs at
+staggered heights, so every port ends on a Metal4 trunk of the channel, as in the other test cells.
 
 The design bench benches/serp_ohms.sp measures the two serpentines after extraction, and a pytest
 compares them with a hand calculation from the process specification within 2 %. At tt,

@@ -49,7 +49,7 @@ The SPICE views are written by the project's own netlister in src/views/spice.rs
 
 | path | contents |
 |---|---|
-| src/ | the crate: tech, geometry, cell, views, primitives, blocks, spec |
+| src/ | the crate: tech, geometry, cell, views, primitives, tiler, blocks, spec |
 | spec.toml | the crystal, the operating range, the banks and the eight trim codes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
