@@ -273,9 +273,14 @@ its trunk.
      - ROM array of 4 by 4 bit cells of 1 um by 0.45 um holding tests/cases/rom_pattern_4x4.txt
        (1010, 0110, 1001, 0101), in a substrate ring
      - wl0 to wl3, bl0 to bl3, vss
+   * - tc_rom3x2_w500
+     - ROM array of 3 by 2 bit cells of 0.5 um by 0.45 um, the narrowest tile, holding
+       tests/cases/rom_pattern_3x2.txt (10, 01, 10), so one pair of mirrored rows and a row alone, in a
+       substrate ring
+     - wl0 to wl2, bl0 and bl1, vss
 
-In tc_rom4x4 every row and every column of the pattern holds both values. Its vss straps run on
-Metal1 into the right side of the ring. Its bit lines run up on Metal2 past the ring to stubs at
+In both ROM cells every row and every column of the pattern holds both values. Their vss straps run on
+Metal1 into the right side of the ring. Their bit lines run up on Metal2 past the ring to stubs at
 staggered heights, so every port ends on a Metal4 trunk of the channel, as in the other test cells.
 
 The design bench benches/serp_ohms.sp measures the two five-bar serpentines after extraction, and a

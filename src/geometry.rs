@@ -63,6 +63,10 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
+    }
+
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1].into_iter().all(on_grid)
     }

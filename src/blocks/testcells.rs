@@ -108,12 +108,13 @@ pub fn serpentine(name: &str, kind: Kind, bars: usize) -> Result<Rc<Cell>, Strin
 
 /// The 4 x 4 ROM pattern of the test cell, in which every row and every column holds both values.
 pub const ROM_PATTERN_4X4: &str = include_str!("../../tests/cases/rom_pattern_4x4.txt");
+pub const ROM_PATTERN_3X2: &str = include_str!("../../tests/cases/rom_pattern_3x2.txt");
 
 /// A ROM array of 1 um bit cells in a substrate ring. Each vss strap runs on Metal1 into the ring's
 /// right side, and each bit line runs up on Metal2 past the ring to a stub of its own height.
-pub fn rom(name: &str, pattern: &str) -> Result<Rc<Cell>, String> {
+pub fn rom(name: &str, pattern: &str, bit_w: Nm) -> Result<Rc<Cell>, String> {
     let pattern = Pattern::parse(name, pattern)?;
-    let array = tiler::rom(&Tile::new(1000, HV_NMOS_LMIN)?, &pattern)?;
+    let array = tiler::rom(&Tile::new(bit_w, HV_NMOS_LMIN)?, &pattern)?;
     let mut cell = Cell::new(name);
     let words: Vec<String> = (0..pattern.rows()).map(|r| format!("wl{r}")).collect();
     let bits: Vec<String> = (0..pattern.columns()).map(|c| format!("bl{c}")).collect();
@@ -170,7 +171,8 @@ pub fn all() -> Result<Vec<Rc<Cell>>, String> {
         serpentine("tc_serp_rhigh", Kind::Rhigh, 5)?,
         serpentine("tc_serp_rppd", Kind::Rppd, 5)?,
         serpentine("tc_serp_rppd_n1", Kind::Rppd, 1)?,
-        rom("tc_rom4x4", ROM_PATTERN_4X4)?,
+        rom("tc_rom4x4", ROM_PATTERN_4X4, 1000)?,
+        rom("tc_rom3x2_w500", ROM_PATTERN_3X2, 500)?,
     ])
 }
 
@@ -179,22 +181,24 @@ mod tests {
     use super::*;
 
     #[test]
-    fn the_rom_pattern_holds_both_values_in_every_row_and_column() {
-        let pattern = Pattern::parse("tc_rom4x4", ROM_PATTERN_4X4).unwrap();
-        assert_eq!((pattern.rows(), pattern.columns()), (4, 4));
-        for r in 0..4 {
-            let ones = (0..4).filter(|&c| pattern.bit(r, c)).count();
-            assert!(ones > 0 && ones < 4, "row {r}");
-        }
-        for c in 0..4 {
-            let ones = (0..4).filter(|&r| pattern.bit(r, c)).count();
-            assert!(ones > 0 && ones < 4, "column {c}");
+    fn the_rom_patterns_hold_both_values_in_every_row_and_column() {
+        for (text, rows, columns) in [(ROM_PATTERN_4X4, 4, 4), (ROM_PATTERN_3X2, 3, 2)] {
+            let pattern = Pattern::parse("tc_rom", text).unwrap();
+            assert_eq!((pattern.rows(), pattern.columns()), (rows, columns));
+            for r in 0..rows {
+                let ones = (0..columns).filter(|&c| pattern.bit(r, c)).count();
+                assert!(ones > 0 && ones < columns, "row {r} of {text:?}");
+            }
+            for c in 0..columns {
+                let ones = (0..rows).filter(|&r| pattern.bit(r, c)).count();
+                assert!(ones > 0 && ones < rows, "column {c} of {text:?}");
+            }
         }
     }
 
     #[test]
     fn the_rom_cell_guards_every_row_inside_its_ring() {
-        let cell = rom("tc_rom4x4", ROM_PATTERN_4X4).unwrap();
+        let cell = rom("tc_rom4x4", ROM_PATTERN_4X4, 1000).unwrap();
         let guard = &cell.instances.iter().find(|i| i.name == "ring").unwrap().cell;
         let hole = crate::geometry::bounds(&guard.flat_layer(crate::tech::ACTIV)).unwrap().grow(-BAND);
         let Guarded::Mos { members, model, .. } = &cell.flat_guarded()[0] else { panic!("no MOS group") };
@@ -206,6 +210,6 @@ mod tests {
 
     #[test]
     fn a_bad_rom_pattern_names_the_cell() {
-        assert_eq!(rom("tc_rom", "10\n101").unwrap_err(), "tc_rom: row 1 of the pattern has 3 bits where row 0 has 2");
+        assert_eq!(rom("tc_rom", "10\n101", 1000).unwrap_err(), "tc_rom: row 1 of the pattern has 3 bits where row 0 has 2");
     }
 }
