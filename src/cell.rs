@@ -38,6 +38,7 @@ pub enum Model {
     HvPmos,
     Rhigh,
     Rppd,
+    CapCmim,
 }
 
 impl Model {
@@ -47,14 +48,17 @@ impl Model {
             Model::HvPmos => "sg13_hv_pmos",
             Model::Rhigh => "rhigh",
             Model::Rppd => "rppd",
+            Model::CapCmim => "cap_cmim",
         }
     }
 
-    /// Terminal count in the kit's subcircuit: d g s b for MOS, ends and body for resistors.
+    /// Terminal count in the kit's subcircuit: d g s b for MOS, ends and body for resistors, the top
+    /// plate and then the bottom plate for a MIM capacitor.
     pub fn terminals(&self) -> usize {
         match self {
             Model::HvNmos | Model::HvPmos => 4,
             Model::Rhigh | Model::Rppd => 3,
+            Model::CapCmim => 2,
         }
     }
 }
@@ -65,6 +69,8 @@ pub enum Size {
     Mos { w: Nm, l: Nm, fingers: u32 },
     /// Body width and length between the salicide blocks.
     Res { w: Nm, l: Nm },
+    /// Width and length of the MIM layer.
+    Cap { w: Nm, l: Nm },
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]

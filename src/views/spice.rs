@@ -16,7 +16,7 @@ pub fn micro(value: Nm) -> String {
 pub fn device_line(device: &Device) -> String {
     let sizes = match device.size {
         Size::Mos { w, l, fingers } => format!("w={} l={} ng={}", micro(w), micro(l), fingers),
-        Size::Res { w, l } => format!("w={} l={}", micro(w), micro(l)),
+        Size::Res { w, l } | Size::Cap { w, l } => format!("w={} l={}", micro(w), micro(l)),
     };
     format!("X{} {} {} {}", device.name, device.nets.join(" "), device.model.spice_name(), sizes)
 }
@@ -63,6 +63,23 @@ mod tests {
         assert!(text.contains("\n.subckt amp xo xi vss\n"), "{text}");
         assert!(text.contains("\nXMN1 xo xi vss vss sg13_hv_nmos w=240u l=0.45u ng=24\n"), "{text}");
         assert!(text.contains("\nXRF0 xi xo vss rhigh w=0.5u l=18u\n"), "{text}");
+    }
+
+    #[test]
+    fn a_mim_capacitor_has_its_top_plate_first() {
+        let mut cell = Cell::new("caps");
+        cell.port("top", Direction::InOut);
+        cell.port("bot", Direction::InOut);
+        cell.device("C0", Model::CapCmim, Size::Cap { w: 18_800, l: 18_800 }, &["top", "bot"]);
+        let text = netlist(&Rc::new(cell)).unwrap();
+        assert!(text.contains("\nXC0 top bot cap_cmim w=18.8u l=18.8u\n"), "{text}");
+    }
+
+    #[test]
+    #[should_panic(expected = "device C0 needs 2 nets")]
+    fn a_mim_capacitor_takes_two_nets() {
+        let mut cell = Cell::new("caps");
+        cell.device("C0", Model::CapCmim, Size::Cap { w: 18_800, l: 18_800 }, &["top", "bot", "vss"]);
     }
 
     #[test]
