@@ -25,11 +25,17 @@ pub const SALBLOCK: Layer = layer(28, 0);
 pub const VIA2: Layer = layer(29, 0);
 pub const METAL3: Layer = layer(30, 0);
 pub const NWELL: Layer = layer(31, 0);
+pub const MIM: Layer = layer(36, 0);
 pub const THICKGATEOX: Layer = layer(44, 0);
 pub const VIA3: Layer = layer(49, 0);
 pub const METAL4: Layer = layer(50, 0);
+pub const VIA4: Layer = layer(66, 0);
+pub const METAL5: Layer = layer(67, 0);
 pub const EXTBLOCK: Layer = layer(111, 0);
+pub const TOPVIA1: Layer = layer(125, 0);
+pub const TOPMETAL1: Layer = layer(126, 0);
 pub const POLYRES: Layer = layer(128, 0);
+pub const VMIM: Layer = layer(129, 0);
 
 /// Pin purpose of a metal (datatype 2), which must lie inside its drawing.
 pub const fn pin(metal: Layer) -> Layer {
@@ -46,9 +52,26 @@ pub const M1_WIDE_SPACE: Nm = 220; // M1.e, beside a line wider than 0.3 um over
 pub const M1_ENDCAP_CONT: Nm = 50; // M1.c1
 pub const M1_AREA: i128 = 90_000; // M1.d, in nm^2
 pub const MN_WIDE_SPACE: Nm = 240; // Mn.e
+pub const MN_WIDEST_SPACE: Nm = 600; // Mn.f, beside a line wider than 10 um
 pub const VIA_SIZE: Nm = 190; // V1.a, Vn.a
 pub const VIA_SPACE: Nm = 220; // V1.b, Vn.b
+pub const VIA_ARRAY_SPACE: Nm = 290; // Vn.b1, in an array of more than 3 by 3
 pub const VIA_ENDCAP: Nm = 50; // V1.c1, Vn.c1
+pub const TOPVIA_SIZE: Nm = 420; // TV1.a
+pub const TOPVIA_SPACE: Nm = 420; // TV1.b
+pub const TM1_OVER_TOPVIA: Nm = 420; // TV1.d
+pub const TM1_WIDTH: Nm = 1640; // TM1.a
+pub const TM1_SPACE: Nm = 1640; // TM1.b
+
+// MIM capacitor
+pub const MIM_WIDTH: Nm = 1140; // MIM.a
+pub const M5_OVER_MIM: Nm = 600; // MIM.c
+pub const MIM_OVER_TOPVIA: Nm = 360; // MIM.d, which holds for Vmim too
+pub const TM1_TO_MIM: Nm = 600; // MIM.e
+pub const MIM_AREA_MIN: i128 = 1_300_000; // MIM.f, in nm^2
+pub const MIM_AREA_MAX: i128 = 5_625_000_000; // MIM.g, in nm^2
+/// Via4 is kept this far from MIM, as Magic's rule deck still asks (MIM.i, dropped in Rev. 0.4).
+pub const MIM_TO_VIA4: Nm = 810;
 
 // front end
 pub const ACTIV_SPACE: Nm = 210; // Act.b
@@ -82,6 +105,11 @@ pub const RHIGH_SHEET: f64 = 1360.0;
 pub const RHIGH_CONTACT: f64 = 80.0;
 pub const RPPD_SHEET: f64 = 260.0;
 pub const RPPD_CONTACT: f64 = 35.0;
+
+/// Typical area (fF/um^2) and perimeter (fF/um) capacitance of cap_cmim: cap_carea of the cap_typ
+/// section of the kit's cornerCAP.lib and CJSW of its cmim_core card.
+pub const CMIM_AREA_CAP: f64 = 1.5;
+pub const CMIM_PERIMETER_CAP: f64 = 0.04;
 
 /// Electrical width less drawn width in the kit's ngspice models. They apply the specification's line
 /// width delta twice, once in weff and once as the model's xw.

@@ -50,4 +50,12 @@ mod tests {
         assert_eq!(lines.len(), 1, "{text}");
         assert!(lines[0].starts_with("mos tc_hvpmos pmos "), "{text}");
     }
+
+    #[test]
+    fn a_cap_array_lists_its_live_grid() {
+        let array = crate::primitives::mim::CapArray { unit: 5000, cols: 2, rows: 1, groups: vec![("a".into(), 1), ("b".into(), 1)] };
+        let text = list(&array.build().unwrap());
+        let lines: Vec<_> = text.lines().skip(1).collect();
+        assert_eq!(lines, ["caps cmim_u5000_2x1_1_1 2 1 6.800 7.250 5.000 5.000 6.800 7.250 18.600 12.250"], "{text}");
+    }
 }
