@@ -16,7 +16,7 @@ use cell::Cell;
 
 /// Every cell that the build writes and the sign-off judges.
 pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
-    let mut found = blocks::testcells::all()?;
+    let mut found = blocks::testcells::all(spec)?;
     found.push(blocks::xo_amp::build(&blocks::xo_amp::Sizes::default())?);
     Ok(found)
 }

@@ -5,9 +5,12 @@ use std::rc::Rc;
 use crate::cell::{Cell, Direction};
 use crate::geometry::{snap_down, snap_up, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
+use crate::primitives::mim::{unit_side, CapArray, BANK_UNIT};
 use crate::primitives::mos::{Polarity, Row};
 use crate::primitives::serpentine::{Kind, Serpentine};
 use crate::primitives::wiring::Channel;
+use crate::spec::Spec;
+use crate::tech::{METAL4, TOPMETAL1};
 
 use super::{stack, RING_CLEARANCE};
 
@@ -103,7 +106,57 @@ pub fn serpentine(name: &str, kind: Kind, bars: usize) -> Result<Rc<Cell>, Strin
     Ok(Rc::new(cell))
 }
 
-pub fn all() -> Result<Vec<Rc<Cell>>, String> {
+/// The columns and rows nearest a square that hold `units` exactly, with at most twice as many columns
+/// as rows.
+fn near_square(name: &str, units: usize) -> Result<(usize, usize), String> {
+    let cols = (1..=units).find(|c| c * c >= units && units % c == 0).unwrap_or(units);
+    let rows = units / cols.max(1);
+    if units == 0 || cols > 2 * rows {
+        return Err(format!("{name}: {units} units make no grid near a square"));
+    }
+    Ok((cols, rows))
+}
+
+/// One load bank as spec.toml's [bank] sets it: the fixed units on vss and a binary group for each
+/// bit, in common-centroid order inside the dummy ring. The pins of the bottom-plate nets are the
+/// upper ends of the array's Metal4 spines, and top's pin lies on the TopMetal1 sheet.
+pub fn cap_bank(spec: &Spec) -> Result<Rc<Cell>, String> {
+    let name = "tc_cap_bank";
+    let bank = &spec.bank;
+    let steps = (1usize << bank.bits) - 1;
+    let unit_pf = (bank.c_max_pf - bank.c_min_pf) / steps as f64;
+    let fixed = bank.c_min_pf / unit_pf;
+    if (fixed - fixed.round()).abs() > 1e-6 {
+        return Err(format!("{name}: c_min_pf holds {fixed:.3} units of {unit_pf:.4} pF, not a whole number"));
+    }
+    if unit_side(unit_pf) != BANK_UNIT {
+        return Err(format!("{name}: a unit of {unit_pf:.4} pF needs a side of {} nm, not {BANK_UNIT} nm", unit_side(unit_pf)));
+    }
+    let mut groups = vec![("vss".to_string(), fixed.round() as usize)];
+    groups.extend((0..bank.bits).map(|k| (format!("b{k}"), 1usize << k)));
+    let (cols, rows) = near_square(name, fixed.round() as usize + steps)?;
+    let array = CapArray { unit: BANK_UNIT, cols, rows, groups }.build()?;
+
+    let mut cell = Cell::new(name);
+    for port in &array.ports {
+        cell.port(&port.name, port.direction);
+    }
+    let nets: Vec<&str> = array.ports.iter().map(|p| p.name.as_str()).collect();
+    let at = cell.place("bank", &array, Place::at(0, 0), &nets);
+    for net in &nets {
+        let t = cell.terminal_of(at, net);
+        if *net == "top" {
+            let c = t.rect.centre();
+            let half = snap_down(t.rect.width().min(t.rect.height()) / 8);
+            cell.pin(net, TOPMETAL1, Rect::new(snap_down(c.x) - half, snap_down(c.y) - half, snap_down(c.x) + half, snap_down(c.y) + half));
+        } else {
+            cell.pin(net, METAL4, Rect::new(t.rect.x0, t.rect.y1 - 1000, t.rect.x1, t.rect.y1));
+        }
+    }
+    Ok(Rc::new(cell))
+}
+
+pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
     Ok(vec![
         device("tc_hvnmos", Polarity::N, 2)?,
         device("tc_hvpmos", Polarity::P, 2)?,
@@ -114,5 +167,46 @@ pub fn all() -> Result<Vec<Rc<Cell>>, String> {
         serpentine("tc_serp_rhigh", Kind::Rhigh, 5)?,
         serpentine("tc_serp_rppd", Kind::Rppd, 5)?,
         serpentine("tc_serp_rppd_n1", Kind::Rppd, 1)?,
+        cap_bank(spec)?,
     ])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SPEC: &str = include_str!("../../spec.toml");
+
+    fn with(from: &str, to: &str) -> Result<Rc<Cell>, String> {
+        assert!(SPEC.contains(from), "the committed spec.toml has no {from}");
+        cap_bank(&Spec::parse(&SPEC.replacen(from, to, 1)).unwrap())
+    }
+
+    #[test]
+    fn the_bank_takes_its_groups_from_the_spec() {
+        let cell = cap_bank(&Spec::parse(SPEC).unwrap()).unwrap();
+        let array = &cell.instances[0].cell;
+        assert_eq!(array.name, "cmim_u18805_6x5_1_2_4_8_15");
+        let ports: Vec<_> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["top", "b0", "b1", "b2", "b3", "vss"]);
+        let pins: Vec<_> = cell.pins.iter().map(|p| (p.port.as_str(), p.metal)).collect();
+        assert_eq!(pins, [("top", TOPMETAL1), ("b0", METAL4), ("b1", METAL4), ("b2", METAL4), ("b3", METAL4), ("vss", METAL4)]);
+    }
+
+    #[test]
+    fn a_bank_that_the_unit_does_not_fit_fails() {
+        let odd = with("c_min_pf = 8.0", "c_min_pf = 8.2").unwrap_err();
+        assert!(odd.contains("not a whole number"), "{odd}");
+        let other = with("c_max_pf = 16.0", "c_max_pf = 15.5").unwrap_err();
+        assert!(other.contains("a unit of 0.5000 pF needs a side of"), "{other}");
+    }
+
+    #[test]
+    fn grids_near_a_square() {
+        assert_eq!(near_square("t", 30), Ok((6, 5)));
+        assert_eq!(near_square("t", 36), Ok((6, 6)));
+        assert_eq!(near_square("t", 8), Ok((4, 2)));
+        assert!(near_square("t", 31).unwrap_err().contains("31 units make no grid"));
+        assert!(near_square("t", 0).is_err());
+    }
 }
