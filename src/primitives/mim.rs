@@ -1,4 +1,4 @@
-//! cap_cmim unit arrays: live units in common-centroid order inside a ring of dummy units.
+//! A cap_cmim unit array holds its live units in common-centroid order inside a ring of dummy units.
 //!
 //! Every unit is a square of MIM on its own Metal5 bottom plate, with its top plate brought up through
 //! Vmim. The live top plates share one TopMetal1 sheet. Each live bottom plate drops through Via4 to a
@@ -297,7 +297,7 @@ impl CapArray {
             cell.terminal(net, METAL4, spine);
         }
 
-        // dummy ring: Metal5 and TopMetal1 over the outer units and the frame, joined by TopVia1 in the frame
+        // dummy ring, its Metal5 and TopMetal1 joined by TopVia1 in the frame
         let (right, top) = origin(all_cols - 1, all_rows - 1);
         let outer = Rect::new(-FRAME, -FRAME, width + FRAME, height + FRAME);
         for (metal, over, below) in [(METAL5, M5_OVER_MIM, LOW_MARGIN), (TOPMETAL1, TM1_OVERHANG, TM1_OVERHANG)] {
