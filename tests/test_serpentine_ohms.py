@@ -1,10 +1,6 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from benchrun import read, simulate
 
 # a hand calculation, apart from the Rust sizing: five bars of 0.5 um by 5 um, with the sheet and
 # contact resistance of the process specification and the electrical width of the kit's models
@@ -15,21 +11,9 @@ HAND = {
 }
 
 
-def read(line, name):
-    found = re.search(rf"\b{name}=([-+0-9.eE]+)", line)
-    if not found:
-        pytest.fail(f"no {name} in the bench's output: {line!r}")
-    return float(found[1])
-
-
 @pytest.fixture(scope="module")
 def simulated():
-    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", "serp_ohms", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
-    lines = [line for line in run.stdout.splitlines() if line.startswith("serp_ohms tt:")]
-    if run.returncode != 0 or len(lines) != 1:
-        pytest.fail(f"signoff sim failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
-    return lines[0]
+    return simulate("serp_ohms", "tt")
 
 
 @pytest.mark.parametrize("name", sorted(HAND))
