@@ -120,7 +120,7 @@ Two further cases were filed against the plan from reading alone. Neither could 
 Review of the amplifier as built
 --------------------------------
 
-After xo_amp was signed off, the built amplifier was reviewed against the core plan with short runs on the rc-extracted cell, modelled banks and ideal bias currents. The two findings changed the plan, and the benches and cells that carry their fixes are not built yet.
+These two findings come from short runs on the rc-extracted xo_amp with modelled banks and ideal bias currents, made after the amplifier was signed off and set against the core plan. Both changed the plan, and the benches and cells that carry their fixes are not built yet.
 
 .. list-table::
    :header-rows: 1
