@@ -16,8 +16,8 @@ pub const ROW_GAP: Nm = 600;
 /// Space between the Activ of two neighbouring rings, enough for NW.d1 and NW.f1 across a well edge.
 pub const GROUP_GAP: Nm = 2000;
 
-/// Rows stacked in one guard ring: the instance of each row, the ring's instance, and the outer edge
-/// of the ring's Activ.
+/// Rows stacked in one guard ring, with the instance of each row, the ring's instance and the outer
+/// edge of the ring's Activ.
 pub struct Group {
     pub rows: Vec<usize>,
     pub ring: usize,
