@@ -16,6 +16,25 @@ use crate::tiler::{self, Pattern};
 
 use super::{stack, RING_CLEARANCE};
 
+/// Brings the given ports of one instance and the tie of its ring to a channel left of `right`, each
+/// on the trunk of its net, the tie's trunk the wider.
+fn route(cell: &mut Cell, right: Nm, instance: usize, joins: &[(&str, &str)], ring: usize, tie: &str) -> Result<(), String> {
+    let mut trunks: Vec<(&str, Nm)> = Vec::new();
+    for net in joins.iter().map(|(_, net)| *net).chain([tie]) {
+        if !trunks.iter().any(|(known, _)| *known == net) {
+            trunks.push((net, if net == tie { 1000 } else { 400 }));
+        }
+    }
+    let mut channel = Channel::new(&trunks, right);
+    for (port, net) in joins {
+        let t = cell.terminal_of(instance, port);
+        channel.connect(cell, net, &t)?;
+    }
+    let t = cell.terminal_of(ring, "tie");
+    channel.connect(cell, tie, &t)?;
+    channel.finish(cell)
+}
+
 /// One hv device in its guard ring, with its source, drain and gate on separate ports.
 pub fn device(name: &str, polarity: Polarity, fingers: usize) -> Result<Rc<Cell>, String> {
     let (kind, body) = match polarity {
@@ -29,14 +48,7 @@ pub fn device(name: &str, polarity: Polarity, fingers: usize) -> Result<Rc<Cell>
     }
     cell.port(body, Direction::Supply);
     let group = stack(&mut cell, name, kind, 0, &[("m1", row, vec![("d", "d"), ("g", "g"), ("s", "s"), ("b", body)])], body, true, false)?;
-    let mut channel = Channel::new(&[("d", 400), ("g", 400), ("s", 400), (body, 1000)], group.outer.x0);
-    for port in ["d", "g", "s"] {
-        let t = cell.terminal_of(group.rows[0], port);
-        channel.connect(&mut cell, port, &t)?;
-    }
-    let t = cell.terminal_of(group.ring, "tie");
-    channel.connect(&mut cell, body, &t)?;
-    channel.finish(&mut cell)?;
+    route(&mut cell, group.outer.x0, group.rows[0], &[("d", "d"), ("g", "g"), ("s", "s")], group.ring, body)?;
     Ok(Rc::new(cell))
 }
 
@@ -49,14 +61,7 @@ pub fn mirror(name: &str, ratio: usize) -> Result<Rc<Cell>, String> {
     cell.port("vdd", Direction::Supply);
     let map = vec![("d1", "in"), ("d2", "out"), ("g", "in"), ("s", "vdd"), ("b", "vdd")];
     let group = stack(&mut cell, name, Ring::NWell, 0, &[("mirror", row, map)], "vdd", true, false)?;
-    let mut channel = Channel::new(&[("in", 400), ("out", 400), ("vdd", 1000)], group.outer.x0);
-    for (port, net) in [("d1", "in"), ("g", "in"), ("d2", "out"), ("s", "vdd")] {
-        let t = cell.terminal_of(group.rows[0], port);
-        channel.connect(&mut cell, net, &t)?;
-    }
-    let t = cell.terminal_of(group.ring, "tie");
-    channel.connect(&mut cell, "vdd", &t)?;
-    channel.finish(&mut cell)?;
+    route(&mut cell, group.outer.x0, group.rows[0], &[("d1", "in"), ("g", "in"), ("d2", "out"), ("s", "vdd")], group.ring, "vdd")?;
     Ok(Rc::new(cell))
 }
 
@@ -71,17 +76,11 @@ pub fn common_centroid() -> Result<Rc<Cell>, String> {
         cell.port(port, Direction::InOut);
     }
     cell.port("vss", Direction::Supply);
-    let mut map: Vec<(&str, &str)> = nets.iter().map(|n| (*n, *n)).collect();
+    let joins: Vec<(&str, &str)> = nets.iter().map(|n| (*n, *n)).collect();
+    let mut map = joins.clone();
     map.push(("b", "vss"));
     let group = stack(&mut cell, name, Ring::Substrate, 0, &[("pair", row, map)], "vss", true, false)?;
-    let mut channel = Channel::new(&[("da", 400), ("db", 400), ("g", 400), ("sa", 400), ("sb", 400), ("vss", 1000)], group.outer.x0);
-    for port in nets {
-        let t = cell.terminal_of(group.rows[0], port);
-        channel.connect(&mut cell, port, &t)?;
-    }
-    let t = cell.terminal_of(group.ring, "tie");
-    channel.connect(&mut cell, "vss", &t)?;
-    channel.finish(&mut cell)?;
+    route(&mut cell, group.outer.x0, group.rows[0], &joins, group.ring, "vss")?;
     Ok(Rc::new(cell))
 }
 
@@ -97,14 +96,7 @@ pub fn serpentine(name: &str, kind: Kind, bars: usize) -> Result<Rc<Cell>, Strin
     let guard = ring(&format!("{name}_ring"), Ring::Substrate, inner, &[], false)?;
     let body = cell.place_named("r", &serp, Place::at(0, 0), &[("a", "a"), ("b", "b"), ("bn", "vss")]);
     let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vss")]);
-    let mut channel = Channel::new(&[("a", 400), ("b", 400), ("vss", 1000)], inner.x0 - BAND);
-    for port in ["a", "b"] {
-        let t = cell.terminal_of(body, port);
-        channel.connect(&mut cell, port, &t)?;
-    }
-    let t = cell.terminal_of(tie, "tie");
-    channel.connect(&mut cell, "vss", &t)?;
-    channel.finish(&mut cell)?;
+    route(&mut cell, inner.x0 - BAND, body, &[("a", "a"), ("b", "b")], tie, "vss")?;
     Ok(Rc::new(cell))
 }
 
