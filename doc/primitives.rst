@@ -236,8 +236,9 @@ of a unit gives the side of its MIM as w and l, with the top plate first
 
 The bank unit is 18.805 um square. The kit's cmim_core card gives an area capacitance of 1.5 fF/um²
 at cap_typ and a perimeter capacitance of 0.04 fF/um, so a square of side a (in um) holds
-1.5·a² + 0.16·a fF. The side for 8/15 pF is 18.803 um, and 18.805 um is the nearest grid point. An
-ngspice run on the kit's model at cap_typ gives 533.45 fF, against 533.33 fF for 8/15 pF.
+1.5·a² + 0.16·a fF. The side for 8/15 pF is 18.803 um, and 18.805 um is the nearest grid point. By the
+same formula it holds 533.45 fF, against 533.33 fF for 8/15 pF. The cap_bank bench below reads each
+group of the extracted bank within 1.1 % of that, the rest being wiring.
 
 The live units are placed in common-centroid order. Positions are ranked by their distance from the
 centre of the array, and each group takes positions in pairs that are point-symmetric about the

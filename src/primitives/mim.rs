@@ -12,7 +12,7 @@ use crate::cell::{Cell, Direction, Guarded, Model, Size};
 use crate::geometry::{on_grid, snap_down, snap_nearest, snap_up, Nm, Rect};
 use crate::tech::*;
 
-/// Side of a bank unit: 8/15 pF at typical by the kit's cap_cmim model, 533.45 fF in ngspice.
+/// Side of a bank unit, 533.45 fF at typical by the kit's cap_cmim card against 8/15 pF wanted.
 pub const BANK_UNIT: Nm = 18_805;
 
 /// Typical capacitance of a square unit, in pF.
