@@ -9,7 +9,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules pending probe lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe lock clean
 
 all: signoff
 
@@ -43,10 +43,14 @@ check-layout: venv views
 check-rules: venv views
 	@$(call timed,check-rules,$(VENV)/bin/python checks/rules.py build/gds/*.gds)
 
+# the Rust sizing against an own scipy solve of eq. 11
+check-sizing: venv $(ACHXO)
+	@$(call timed,check-sizing,$(VENV)/bin/python checks/sizing.py $(ACHXO) spec.toml)
+
 pending:
 	@echo "signoff/pending, every row that is open:"; cat signoff/pending
 
-test: cargo-test pytest check-layout check-rules pending signoff
+test: cargo-test pytest check-layout check-rules check-sizing pending signoff
 
 # the amplifier's design bench on the extracted xo_amp, then at the budget's load of 18.1 pF
 probe: views

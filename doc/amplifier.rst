@@ -102,8 +102,11 @@ Sizing at the least margin
 --------------------------
 
 The amplifier is sized at ss_hot (3.0 V, 125 C, slow MOS, wcs capacitors) and code 15, where the plan's
-margin budget is tightest. The notation follows the plan: C1 and C2 are the loads on XI and XO, and
-C_L = C1 C2 / (C1 + C2) is the series load.
+margin budget is tightest. The notation follows the plan and the document Sizing: C1 and C2 are the
+loads on XI and XO, C_L = C1 C2 / (C1 + C2) is the series load, and C0 is the capacitance across the
+crystal. The figures of the crystal come from the sizing module, through ``achxo sizing --node-pf 2.1``,
+which adds the wcs bank's 1.6 pF and 0.5 pF of wiring to each node. The amplifier's own capacitance
+between XI and XO is left at zero there, since the probe below keeps it inside Zx.
 
 .. list-table::
    :header-rows: 1
@@ -112,21 +115,30 @@ C_L = C1 C2 / (C1 + C2) is the series load.
      - Value at ss_hot, code 15
    * - C1 = C2
      - 17.6 pF of bank and 0.5 pF of wiring, 18.1 pF
-   * - omega^2 C1 C2
-     - (2 pi 16 MHz)^2 x (18.1 pF)^2 = 3.31e-6 S/ohm
+   * - C_L, C0
+     - 9.05 pF, 3.0 pF
+   * - Gm_crit, exact root of eq. 12
+     - 0.294 mS
+   * - R_EQ, eq. 25
+     - 88.6 ohm
    * - 4 R_EQ, the margin row
-     - 378 ohm, as the plan's budget states
+     - 354.6 ohm
    * - bank switches, both nodes
-     - 41 ohm
+     - 10 ohm, with the switches sized for the plate dip
    * - R_F
      - 2 ohm
    * - target for -Re{Zx}
-     - 1.15 x (378 + 41 + 2) = 484 ohm
+     - 1.15 x (354.6 + 10 + 2) = 421.6 ohm
+   * - omega^2 C1 C2 at f_L
+     - (2 pi 16.0033 MHz)^2 x (18.1 pF)^2 = 3.31e-6 S/ohm
    * - Gm needed
-     - 484 ohm x 3.31e-6 S/ohm = 1.60 mS
+     - 421.6 ohm x 3.31e-6 S/ohm = 1.40 mS
 
 With the crystal removed, -Re{Zx} = Gm / (omega^2 C1 C2) for a bare transconductance, so the inverter
-needs Gm = gm_n + gm_p of at least 1.60 mS at ss_hot. Mismatch is not in this budget yet. It comes
+needs Gm = gm_n + gm_p of at least 1.40 mS at ss_hot. The same figure follows from the margin as
+Gm / Gm_crit in the small-Gm approximation, 1.15 x 0.294 mS x (4 + 12 ohm / R_EQ) = 1.40 mS. The
+amplifier was first sized against 41 ohm of switch loss, the budget before the bank switches were
+widened for the plate dip, which asked for 1.51 mS. Mismatch is not in this budget yet. It comes
 with the mismatch rows on xo_core.
 
 The header mirrors 12 times the 10 uA on ibias, so the inverter carries 120 uA. MN1 is wide, so at
@@ -135,8 +147,8 @@ subthreshold slope of the hv NMOS, 84 mV per decade in the SG13G2 Process Specif
 the hv NMOS, gives a slope factor n of 1.41. At 125 C, where kT/q is 34.3 mV, gm/I reaches
 1 / (n kT/q) = 20.7 per volt in weak inversion. Moderate inversion takes about a quarter of that away,
 so gm_n is about 15.5 per volt x 120 uA = 1.86 mS. MP1 is narrow and runs in strong inversion with an
-overdrive near 0.45 V, so gm_p = 2 I / V_ov is about 0.53 mS. Gm is then about 2.39 mS, which gives
--Re{Zx} of about 720 ohm, 1.49 times the target.
+overdrive near 0.45 V, so gm_p = 2 I / V_ov is about 0.53 mS. Gm is then about 2.39 mS, 8.1 times
+Gm_crit, which gives -Re{Zx} of about 720 ohm, 1.71 times the target.
 
 MP1 is kept narrow on purpose. The PMOS contribution reaches the output only in proportion
 1 / (1 + (gm_p / (omega C_dec))^2), and a wider MP1 gains less than it loses to the finite decoupling.
@@ -223,7 +235,7 @@ amp_probe --corner tt,ss_hot,ss_cold``.
      - 0.854
 
 At the budget's load, ``signoff sim signoff/xo_trim.toml amp_probe --corner ss_hot --at cload=18.1p``
-gives -Re{Zx} = 658 ohm with C_L = 8.82 pF, 1.36 times the target of 484 ohm. With R_EQ = Rm (1 +
+gives -Re{Zx} = 658 ohm with C_L = 8.82 pF, 1.56 times the target of 421.6 ohm. With R_EQ = Rm (1 +
 Cs / C_L)^2 = 89.8 ohm from that C_L, the bare amplifier has a margin of 7.3 before the bank losses.
 
 The measured gm at ss_hot, 2.31 mS, lies 3 % below the hand estimate of 2.39 mS. At tt the measured

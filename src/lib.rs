@@ -5,6 +5,7 @@ pub mod blocks;
 pub mod cell;
 pub mod geometry;
 pub mod primitives;
+pub mod sizing;
 pub mod spec;
 pub mod tech;
 pub mod tiler;

@@ -18,7 +18,7 @@ Two commands do all the set-up on a fresh machine of this kind (the chip machine
 $PDK_ROOT and the EDA tools on the PATH):
 
     make        # builds every view and runs the sign-off (the main job)
-    make test   # installs what the tests need, runs cargo test, pytest, the layout checks and the sign-off whole
+    make test   # installs what the tests need, runs cargo test, pytest, the own checks and the sign-off whole
 
 `make probe` runs the amplifier's design bench on the extracted xo_amp. `make lock` copies the locked
 specification from ../shared/lock.
@@ -26,6 +26,12 @@ specification from ../shared/lock.
 `achxo build [--spec spec.toml] [--out build]` writes build/gds/CELL.gds, build/spice/CELL.spice,
 build/pins/CELL.pins and build/groups/CELL.groups for every cell. A missing, misspelled or malformed
 entry of spec.toml stops it with a message that names the entry.
+
+`achxo sizing [--spec spec.toml] [--node-pf 0] [--cross-pf 0] [--json]` prints the load frequency,
+Gm_crit, Gm_max, Gm_opt and R_EQ of the crystal for codes 0 and 15 of the bank, with the given
+capacitance added to each node and between XI and XO. The document Sizing gives the equations.
+`make check-sizing` compares these figures with an own scipy solve of eq. 11 of "The Crystal-Clear
+Truth About Critical Transconductance".
 
 ## Sign-off
 
@@ -63,6 +69,7 @@ list or with other than one top cell) fails the run.
 | toml (spec.toml) | 1.2.3 |
 | pytest | 9.2.0, installed by `make test` into build/venv from requirements.txt |
 | klayout (Python module) | 0.30.12, installed into build/venv from requirements.txt |
+| scipy, numpy | 1.17.1 and 2.4.6, installed into build/venv from requirements.txt, for the sizing check |
 | kit | ihp-sg13g2 under $PDK_ROOT, read with PDK=ihp-sg13g2 |
 
 The SPICE views are written by the project's own netlister in src/views/spice.rs. The LEF view, and
@@ -73,11 +80,11 @@ lef21 yet.
 
 | path | contents |
 |---|---|
-| src/ | the crate: tech, geometry, cell, views, primitives, tiler, blocks, spec |
+| src/ | the crate: tech, geometry, cell, views, primitives, tiler, blocks, sizing, spec |
 | spec.toml | the crystal, the operating range, the banks and the eight trim codes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
-| checks/ | the project's own layout checks |
-| doc/ | the amplifier, the primitives, the design review and the CI timing |
+| checks/ | the project's own layout checks and the scipy check of the sizing |
+| doc/ | the amplifier, the primitives, the sizing, the design review and the CI timing |
 | tests/ | pytest cases and the planted faults (tests/faults) |
 | tests/cases/ | the inputs that the project wrote. The GDS cases of the layout checks are written there by tests/rule_cases.py and tests/layout_cases.py at the start of each pytest run and are not committed. The group lists in tests/cases/layout are written by tests/layout_cases.py and committed. |
