@@ -15,32 +15,39 @@ xload sense sense vload vload sg13_hv_pmos w=10u l=2u ng=2
 
 .control
 set num_threads=1
+
+* power-down, at the operating point with en low
 op
 let pd = -(i(vdd) + i(vsense)) * 1e9
 echo "idd_pd_na = $&pd"
+
 tran 1n 50u 0 20n
 let iout = -i(vsense) * 1e6
 let iown = -i(vdd) * 1e6
+let sumv = v(xdut.su) * 1e3
+let nglow = v(xdut.ng) * 1e3
+let pglow = (v(vdd) - v(xdut.pg)) * 1e3
+* a scale in ns, so that the measures print in ns
+let tns = time * 1e9
+setscale tns
 let half = v(vdd)[0] / 2
-meas tran end1 find iout at=14.9u
-meas tran end2 find iout at=29.9u
-meas tran end3 find iout at=44.9u
-meas tran own3 find iown at=44.9u
-let mark1 = 0.9 * end1
-let mark2 = 0.9 * end2
-let mark3 = 0.9 * end3
-meas tran rise1 trig v(en) val=$&half rise=1 td=4u targ iout val=$&mark1 rise=1 td=5u
-meas tran rise2 trig v(en) val=$&half rise=1 td=19u targ iout val=$&mark2 rise=1 td=20u
-meas tran rise3 trig v(en) val=$&half rise=1 td=34u targ iout val=$&mark3 rise=1 td=35u
-meas tran peak max iout from=35u to=45u
-let t1 = rise1 * 1e9
-let t2 = rise2 * 1e9
-let t3 = rise3 * 1e9
-echo "t90_1_ns = $&t1"
-echo "t90_2_ns = $&t2"
-echo "t90_3_ns = $&t3"
-echo "ibias_ua = $&end3"
+
+* the running state at the end of the last high phase
+meas tran ibias_ua find iout at=44900
+meas tran idd_own_ua find iown at=44900
+meas tran su_mv find sumv at=44900
+
+* the clamped state at the end of the last low phase
+meas tran ng_low_mv find nglow at=34900
+meas tran pg_low_mv find pglow at=34900
+
+let mark = 0.9 * ibias_ua
+meas tran t90_1_ns trig v(en) val=$&half rise=1 td=4000 targ iout val=$&mark rise=1 td=5000
+meas tran t90_2_ns trig v(en) val=$&half rise=1 td=19000 targ iout val=$&mark rise=1 td=20000
+meas tran t90_3_ns trig v(en) val=$&half rise=1 td=34000 targ iout val=$&mark rise=1 td=35000
+
+let third = iout * (tns gt 35000) * (tns lt 45000)
+let peak = vecmax(third)
 echo "ibias_peak_ua = $&peak"
-echo "idd_own_ua = $&own3"
 .endc
 .end
