@@ -37,7 +37,7 @@ impl Default for Sizes {
             k: 4,
             output_ratio: 2,
             mirror: (2_000, 4_000),
-            rb: Serpentine { kind: Kind::Rppd, w: 500, l: 6_000, bars: 7 },
+            rb: Serpentine { kind: Kind::Rppd, w: 500, l: 5_800, bars: 7 },
             pullup: (500, 30_000),
             start: (500, 5_000),
             switch: (500, 2),
