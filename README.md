@@ -6,10 +6,11 @@ cell is written from one description as GDS, a SPICE subcircuit, a pin list and 
 is a microcontroller team that duty-cycles its reference and needs a known start-up margin at every
 corner.
 
-The first block is the amplifier xo_amp. The primitives are the hv MOS row with its single, mirror,
-capacitor and common-centroid patterns, the resistor serpentine, the guard rings, the cap_cmim unit
-array with its ring of dummy units and the via-programmed ROM bit tile with its tiler. The bias, the
-load banks, the oscillator core, the trim ROM and the sequencer follow. signoff/pending lists every
+The first blocks are the amplifier xo_amp and bias, the constant-gm reference that sets its current
+and starts on every rise of en. The primitives are the hv MOS row with its single, mirror, capacitor
+and common-centroid patterns, the resistor serpentine, the guard rings, the cap_cmim unit array with
+its ring of dummy units and the via-programmed ROM bit tile with its tiler. The load banks, the
+oscillator core, the trim ROM and the sequencer follow. signoff/pending lists every
 row, cell, bench, view and fault that is not built or not met yet.
 
 ## Commands
@@ -85,6 +86,6 @@ lef21 yet.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
 | checks/ | the project's own layout checks and the scipy check of the sizing |
-| doc/ | the amplifier, the primitives, the sizing, the design review and the CI timing |
+| doc/ | the amplifier, the oscillator core, the primitives, the sizing, the design review and the CI timing |
 | tests/ | pytest cases and the planted faults (tests/faults) |
 | tests/cases/ | the inputs that the project wrote. The GDS cases of the layout checks are written there by tests/rule_cases.py and tests/layout_cases.py at the start of each pytest run and are not committed. The group lists in tests/cases/layout are written by tests/layout_cases.py and committed. |
