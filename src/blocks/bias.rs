@@ -38,6 +38,8 @@ impl Default for Sizes {
             output_ratio: 2,
             mirror: (2_000, 4_000),
             rb: Serpentine { kind: Kind::Rppd, w: 500, l: 5_800, bars: 7 },
+            // MPU is long to keep the standing current of the detector near 1 uA, and MS to limit the
+            // overshoot of the current while the loop starts
             pullup: (500, 30_000),
             start: (500, 5_000),
             switch: (500, 2),
