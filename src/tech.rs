@@ -35,6 +35,8 @@ pub const EXTBLOCK: Layer = layer(111, 0);
 pub const TOPVIA1: Layer = layer(125, 0);
 pub const TOPMETAL1: Layer = layer(126, 0);
 pub const POLYRES: Layer = layer(128, 0);
+pub const TOPVIA2: Layer = layer(133, 0);
+pub const TOPMETAL2: Layer = layer(134, 0);
 pub const VMIM: Layer = layer(129, 0);
 
 /// Pin purpose of a metal (datatype 2), which must lie inside its drawing.
@@ -63,6 +65,12 @@ pub const TOPVIA_SPACE: Nm = 420; // TV1.b
 pub const TM1_OVER_TOPVIA: Nm = 420; // TV1.d
 pub const TM1_WIDTH: Nm = 1640; // TM1.a
 pub const TM1_SPACE: Nm = 1640; // TM1.b
+pub const TOPVIA2_SIZE: Nm = 900; // TV2.a
+pub const TOPVIA2_SPACE: Nm = 1060; // TV2.b
+pub const TM1_OVER_TOPVIA2: Nm = 500; // TV2.c
+pub const TM2_OVER_TOPVIA2: Nm = 500; // TV2.d
+pub const TM2_WIDTH: Nm = 2000; // TM2.a
+pub const TM2_WIDE: Nm = 5000; // TM2.bR, the width above which a line needs the wide space
 
 // MIM capacitor
 pub const MIM_WIDTH: Nm = 1140; // MIM.a

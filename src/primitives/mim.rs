@@ -277,6 +277,7 @@ impl CapArray {
 
         // a track for each net in each live row, from its spine to its last finger
         let mut spans: Vec<(Nm, Nm)> = vec![(Nm::MAX, Nm::MIN); spine_nets.len()];
+        let mut joints: Vec<(String, Rect)> = Vec::new();
         for r in 1..=self.rows {
             for net in &tracks {
                 let Some(last) = (1..=self.cols).rev().find(|&c| nets[r - 1][c - 1] == *net) else { continue };
@@ -285,6 +286,7 @@ impl CapArray {
                 let (t0, t1) = track_y(net, r);
                 cell.add(METAL3, Rect::new(x0, t0, origin(last, r).0 + finger_x0 + finger, t1));
                 vias(&mut cell, VIA3, Rect::new(x0, t0, x1, t1));
+                joints.push((net.clone(), Rect::new(x0, t0, x1, t1)));
                 spans[k] = (spans[k].0.min(t0), spans[k].1.max(t1));
             }
         }
@@ -317,6 +319,11 @@ impl CapArray {
         let (x0, x1) = spine_x(0);
         vias(&mut cell, VIA4, Rect::new(x0, outer.y0, x1, outer.y1));
         cell.terminal("vss", METAL5, Rect::new(outer.x0, outer.y0, s + M5_OVER_MIM, outer.y1));
+
+        // where each track meets its spine, so that a parent may run Metal3 leftwards from there
+        for (net, joint) in joints {
+            cell.terminal(&net, METAL3, joint);
+        }
 
         // top plates
         let (last_x, last_y) = origin(self.cols, self.rows);
@@ -437,6 +444,20 @@ mod tests {
         };
         assert_eq!(cell.guarded, [guarded]);
         assert!(cell.shapes.iter().all(|s| s.rect.on_grid()));
+    }
+
+    #[test]
+    fn each_track_meets_its_spine_where_a_parent_may_take_it() {
+        let cell = bank(&BANK).build().unwrap();
+        let nets = bank(&BANK).nets().unwrap();
+        for (net, _) in BANK {
+            let found: Vec<_> = cell.terminals.iter().filter(|t| t.port == net).collect();
+            assert_eq!(found[0].layer, METAL4, "{net}: the spine must stay the first terminal");
+            let rows = nets.iter().filter(|row| row.iter().any(|n| n == net)).count();
+            let tracks: Vec<_> = found.iter().filter(|t| t.layer == METAL3).collect();
+            assert_eq!(tracks.len(), rows, "{net}");
+            assert!(tracks.iter().all(|t| found[0].rect.contains(&Rect::new(t.rect.x0, t.rect.y0, t.rect.x1, t.rect.y1)) || net == "vss"));
+        }
     }
 
     #[test]

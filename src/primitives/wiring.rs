@@ -39,6 +39,22 @@ pub fn via_stack(cell: &mut Cell, x: Nm, y: Nm, cuts: Nm, from: Layer, to: Layer
     }
 }
 
+/// A full array of vias of `layer` over `area`, centred, at the array space. Returns how many it drew.
+pub fn via_array(cell: &mut Cell, layer: Layer, area: Rect) -> usize {
+    let pitch = VIA_SIZE + VIA_ARRAY_SPACE;
+    let count = |length: Nm| if length < VIA_SIZE { 0 } else { (length - VIA_SIZE) / pitch + 1 };
+    let (nx, ny) = (count(area.width()), count(area.height()));
+    let start = |from: Nm, length: Nm, n: Nm| from + snap_down((length - VIA_SIZE - (n - 1) * pitch).div_euclid(2));
+    let (x0, y0) = (start(area.x0, area.width(), nx), start(area.y0, area.height(), ny));
+    for i in 0..nx {
+        for j in 0..ny {
+            let (x, y) = (x0 + i * pitch, y0 + j * pitch);
+            cell.add(layer, Rect::new(x, y, x + VIA_SIZE, y + VIA_SIZE));
+        }
+    }
+    (nx * ny) as usize
+}
+
 /// How many vias fit side by side from the first at x, within `right` less the end cap.
 fn cuts_within(x: Nm, right: Nm) -> Nm {
     ((right - VIA_ENDCAP - VIA_SIZE / 2 - x) / VIA_PITCH + 1).clamp(1, MOST_CUTS)
@@ -94,6 +110,33 @@ impl Channel {
         Ok(())
     }
 
+    /// The left and right edges of the trunk of a net.
+    pub fn trunk_edges(&self, net: &str) -> Result<(Nm, Nm), String> {
+        let (x, width) = self.trunk(net)?;
+        Ok((x - width / 2, x + width / 2))
+    }
+
+    /// Runs a wide Metal3 bar from the trunk of its net to the right end of `bar`, with a full array of
+    /// Via3 where it crosses the trunk. The caller joins the bar to what it serves.
+    pub fn connect_bar(&mut self, cell: &mut Cell, net: &str, bar: Rect) -> Result<(), String> {
+        let (tx, tw) = self.trunk(net)?;
+        let run = Rect::new(tx - tw / 2, bar.y0, bar.x1, bar.y1);
+        for (other, rect) in &self.stubs {
+            if other != net && rect.grow(MN_WIDE_SPACE).overlaps(&run) {
+                return Err(format!("the bar of {net} and a stub of {other} collide near y = {} nm", bar.y0));
+            }
+        }
+        let joint = Rect::new(tx - tw / 2, bar.y0, tx + tw / 2, bar.y1).grow(-VIA_ENDCAP);
+        if via_array(cell, VIA3, joint) == 0 {
+            return Err(format!("the bar of {net} at y = {} nm is too narrow for a Via3 on its trunk", bar.y0));
+        }
+        cell.add(METAL3, run);
+        self.stubs.push((net.to_string(), run));
+        let span = self.spans.entry(net.to_string()).or_insert((bar.y0, bar.y1));
+        *span = (span.0.min(bar.y0), span.1.max(bar.y1));
+        Ok(())
+    }
+
     /// Joins a terminal to its trunk from near the terminal's left end.
     pub fn connect(&mut self, cell: &mut Cell, net: &str, terminal: &Terminal) -> Result<(), String> {
         let x = snap_down(terminal.rect.x0 + VIA_SIZE / 2 + VIA_ENDCAP + 5) + 5;
@@ -111,5 +154,52 @@ impl Channel {
             }
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::Direction;
+
+    #[test]
+    fn a_via_array_fills_what_fits() {
+        let mut cell = Cell::new("vias");
+        assert_eq!(via_array(&mut cell, VIA3, Rect::new(0, 0, VIA_SIZE, VIA_SIZE)), 1);
+        let two = 2 * VIA_SIZE + VIA_ARRAY_SPACE;
+        assert_eq!(via_array(&mut cell, VIA3, Rect::new(0, 0, two, two)), 4);
+        assert_eq!(via_array(&mut cell, VIA3, Rect::new(0, 0, two - 5, two)), 2);
+        assert_eq!(via_array(&mut cell, VIA3, Rect::new(0, 0, VIA_SIZE - 5, two)), 0);
+        assert!(cell.shapes.iter().all(|s| s.rect.width() == VIA_SIZE && s.rect.height() == VIA_SIZE));
+    }
+
+    #[test]
+    fn a_bar_reaches_its_trunk_and_stretches_it() {
+        let mut cell = Cell::new("bars");
+        cell.port("a", Direction::InOut);
+        let mut channel = Channel::new(&[("a", 2000), ("b", 600)], 0);
+        channel.connect_bar(&mut cell, "a", Rect::new(5000, 10_000, 9000, 13_000)).unwrap();
+        let (left, right) = channel.trunk_edges("a").unwrap();
+        assert_eq!((left, right), (-2240, -240));
+        let metal3 = cell.flat_layer(METAL3);
+        assert_eq!(metal3, [Rect::new(left, 10_000, 9000, 13_000)]);
+        let vias = cell.flat_layer(VIA3);
+        assert!(!vias.is_empty() && vias.iter().all(|v| Rect::new(left, 10_000, right, 13_000).grow(-VIA_ENDCAP).contains(v)));
+        channel.finish(&mut cell).unwrap_or_else(|e| assert_eq!(e, "the trunk of b joins nothing"));
+        let trunk = cell.flat_layer(METAL4)[0];
+        assert!(trunk.y0 < 10_000 && trunk.y1 > 13_000, "{trunk}");
+    }
+
+    #[test]
+    fn a_bar_that_meets_another_net_or_holds_no_via_fails() {
+        let mut cell = Cell::new("bars");
+        let mut channel = Channel::new(&[("a", 2000), ("b", 600)], 0);
+        channel.connect_bar(&mut cell, "a", Rect::new(5000, 10_000, 9000, 13_000)).unwrap();
+        let close = channel.connect_bar(&mut cell, "b", Rect::new(5000, 13_000 + MN_WIDE_SPACE - 5, 9000, 14_000)).unwrap_err();
+        assert!(close.contains("the bar of b and a stub of a collide"), "{close}");
+        assert!(channel.connect_bar(&mut cell, "b", Rect::new(5000, 13_000 + MN_WIDE_SPACE, 9000, 14_000)).is_ok());
+        let thin = channel.connect_bar(&mut cell, "a", Rect::new(5000, 20_000, 9000, 20_000 + VIA_SIZE + 2 * VIA_ENDCAP - 5)).unwrap_err();
+        assert!(thin.contains("too narrow for a Via3"), "{thin}");
+        assert!(channel.connect_bar(&mut cell, "c", Rect::new(5000, 30_000, 9000, 31_000)).unwrap_err().contains("no trunk for c"));
     }
 }
