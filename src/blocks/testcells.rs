@@ -165,11 +165,9 @@ fn near_square(name: &str, units: usize) -> Result<(usize, usize), String> {
     Ok((cols, rows))
 }
 
-/// One load bank as spec.toml's [bank] sets it: the fixed units on vss and a binary group for each
-/// bit, in common-centroid order inside the dummy ring. The pins of the bottom-plate nets are the
-/// upper ends of the array's Metal4 spines, and top's pin lies on the TopMetal1 sheet.
-pub fn cap_bank(spec: &Spec) -> Result<Rc<Cell>, String> {
-    let name = "tc_cap_bank";
+/// The unit array of one load bank as spec.toml's [bank] sets it: the fixed units on vss and a binary
+/// group b0, b1, ... for each bit. Errors name `name`, the cell that asks for it.
+pub fn bank_array(name: &str, spec: &Spec) -> Result<CapArray, String> {
     let bank = &spec.bank;
     let steps = (1usize << bank.bits) - 1;
     let unit_pf = (bank.c_max_pf - bank.c_min_pf) / steps as f64;
@@ -183,7 +181,15 @@ pub fn cap_bank(spec: &Spec) -> Result<Rc<Cell>, String> {
     let mut groups = vec![("vss".to_string(), fixed.round() as usize)];
     groups.extend((0..bank.bits).map(|k| (format!("b{k}"), 1usize << k)));
     let (cols, rows) = near_square(name, fixed.round() as usize + steps)?;
-    let array = CapArray { unit: BANK_UNIT, cols, rows, groups }.build()?;
+    Ok(CapArray { unit: BANK_UNIT, cols, rows, groups })
+}
+
+/// One load bank as spec.toml's [bank] sets it: the fixed units on vss and a binary group for each
+/// bit, in common-centroid order inside the dummy ring. The pins of the bottom-plate nets are the
+/// upper ends of the array's Metal4 spines, and top's pin lies on the TopMetal1 sheet.
+pub fn cap_bank(spec: &Spec) -> Result<Rc<Cell>, String> {
+    let name = "tc_cap_bank";
+    let array = bank_array(name, spec)?.build()?;
 
     let mut cell = Cell::new(name);
     for port in &array.ports {
