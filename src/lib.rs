@@ -20,6 +20,7 @@ use cell::Cell;
 pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     let mut found = blocks::testcells::all(spec)?;
     found.push(blocks::xo_amp::build(&blocks::xo_amp::Sizes::default())?);
+    found.push(blocks::cl_bank::build(spec, &blocks::cl_bank::Sizes::default())?);
     Ok(found)
 }
 

@@ -1,5 +1,6 @@
 //! Blocks and the primitive test cells, built from the primitives.
 
+pub mod cl_bank;
 pub mod testcells;
 pub mod xo_amp;
 
