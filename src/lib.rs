@@ -21,6 +21,7 @@ pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     let mut found = blocks::testcells::all(spec)?;
     found.push(blocks::xo_amp::build(&blocks::xo_amp::Sizes::default())?);
     found.push(blocks::bias::build(&blocks::bias::Sizes::default())?);
+    found.push(blocks::cl_bank::build(spec, &blocks::cl_bank::Sizes::default())?);
     Ok(found)
 }
 

@@ -1,6 +1,7 @@
 //! Blocks and the primitive test cells, built from the primitives.
 
 pub mod bias;
+pub mod cl_bank;
 pub mod testcells;
 pub mod xo_amp;
 
