@@ -124,13 +124,15 @@ pub enum Guarded {
 }
 
 impl Guarded {
-    fn placed(&self, place: &Place) -> Guarded {
+    /// The part as a parent sees it through the instance `instance`, whose name goes before the group's,
+    /// so that two instances of one cell keep their groups apart.
+    fn placed(&self, instance: &str, place: &Place) -> Guarded {
         match self {
             Guarded::Mos { group, model, members } => {
-                Guarded::Mos { group: group.clone(), model: *model, members: members.iter().map(|r| place.rect(r)).collect() }
+                Guarded::Mos { group: format!("{instance}/{group}"), model: *model, members: members.iter().map(|r| place.rect(r)).collect() }
             }
             Guarded::Caps { group, cols, rows, pitch, unit, live } => {
-                Guarded::Caps { group: group.clone(), cols: *cols, rows: *rows, pitch: *pitch, unit: *unit, live: place.rect(live) }
+                Guarded::Caps { group: format!("{instance}/{group}"), cols: *cols, rows: *rows, pitch: *pitch, unit: *unit, live: place.rect(live) }
             }
         }
     }
@@ -249,7 +251,7 @@ impl Cell {
     pub fn flat_guarded(&self) -> Vec<Guarded> {
         let mut found = self.guarded.clone();
         for inst in &self.instances {
-            found.extend(inst.cell.flat_guarded().iter().map(|g| g.placed(&inst.place)));
+            found.extend(inst.cell.flat_guarded().iter().map(|g| g.placed(&inst.name, &inst.place)));
         }
         found
     }
@@ -326,6 +328,6 @@ mod tests {
         let mut top = Cell::new("top");
         top.place("u", &child, Place::mirrored(1000, 0), &[]);
         let found = top.flat_guarded();
-        assert_eq!(found, [Guarded::Mos { group: "g".into(), model: Model::HvNmos, members: vec![Rect::new(1000, -20, 1100, -10)] }]);
+        assert_eq!(found, [Guarded::Mos { group: "u/g".into(), model: Model::HvNmos, members: vec![Rect::new(1000, -20, 1100, -10)] }]);
     }
 }

@@ -22,6 +22,7 @@ pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     found.push(blocks::xo_amp::build(&blocks::xo_amp::Sizes::default())?);
     found.push(blocks::bias::build(&blocks::bias::Sizes::default())?);
     found.push(blocks::cl_bank::build(spec, &blocks::cl_bank::Sizes::default())?);
+    found.push(blocks::xo_core::build(spec)?);
     Ok(found)
 }
 

@@ -4,6 +4,7 @@ pub mod bias;
 pub mod cl_bank;
 pub mod testcells;
 pub mod xo_amp;
+pub mod xo_core;
 
 use std::rc::Rc;
 
