@@ -14,9 +14,9 @@ def read(line, name):
     return float(found[1])
 
 
-def simulate(bench, corner):
+def simulate(bench, corner, schematic=False):
     """The one line of figures that `signoff sim` prints for a design bench at one corner."""
-    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", bench, "--corner", corner],
+    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", bench, "--corner", corner, *["--schematic"] * schematic],
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     lines = [line for line in run.stdout.splitlines() if line.startswith(f"{bench} {corner}:")]
     if run.returncode != 0 or len(lines) != 1:
