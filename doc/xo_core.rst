@@ -1,0 +1,283 @@
+Oscillator core xo_core
+=======================
+
+Load bank cl_bank
+-----------------
+
+cl_bank is the load capacitance of one crystal node. xo_core holds two of them, one on XI and one
+on XO, with their code pins joined. The bank steps from 8.0 to 16.0 pF in 15 steps of 0.533 pF.
+
+The capacitors are the cap_cmim unit array of the document Primitives, built from the [bank] entry of
+spec.toml as for the test cell tc_cap_bank. Fifteen fixed units have their bottom plates on vss. Four
+binary groups of 1, 2, 4 and 8 units have the bottom plates b0 to b3. The 30 live units sit in
+common-centroid order inside a ring of 26 dummy units tied to vss. Every top plate faces ``top``.
+
+Each bottom plate b0 to b3 reaches vss through an hv NMOS switch MSW0 to MSW3 whose gate is its code
+bit. The switches are scaled 1, 2, 4 and 8 with the groups, so R_on C is the same in every group and
+every on group dips alike. An off group's bottom plate would otherwise float, so each plate is held
+at mid-rail by a divider of two equal rhigh serpentines, RU from the tap node vh and RD to vss. Seen
+from the plate the divider is 1 Mohm to vdd/2. The PMOS MPT feeds vh from vdd while en is high. An
+inverter of MPI and MNI makes its gate signal enb from en inside the cell.
+
+Each plate has a divider of its own, because a tap shared by all four plates would be loaded by the
+1 Mohm resistors of the on groups, whose plates sit at vss. With 1 Mohm from each on plate, a shared
+tap stiff enough to hold an off plate within 10 % of vdd/2 at code 7 would draw about 24 uA for each
+bank. The own dividers cost 16 Mohm of rhigh in place of 4 Mohm, and they hold every off plate at
+vdd/2 at every code.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - en
+     - input
+     - 1 feeds the mid-rail dividers, 0 is power-down
+   * - code0 to code3
+     - input
+     - 1 connects the group of 1, 2, 4 or 8 units, code0 being the least significant bit
+   * - top
+     - inout
+     - the oscillator node (XI or XO), on TopMetal2
+
+Devices
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W / L (um)
+     - Fingers
+     - Function
+   * - MSW0, MSW1, MSW2, MSW3
+     - sg13_hv_nmos
+     - 12, 24, 48, 96 / 0.45
+     - 2, 4, 8, 16
+     - switch from b0 to b3 to vss, gate on code0 to code3
+   * - C (30 live units)
+     - cap_cmim
+     - 18.805 / 18.805
+     -
+     - 15 fixed units on vss, groups of 1, 2, 4 and 8 units on b0 to b3, 0.533 pF each at typical
+   * - D (26 dummy units)
+     - cap_cmim
+     - 18.805 / 18.805
+     -
+     - both plates on vss
+   * - RU0 to RU3, RD0 to RD3
+     - rhigh
+     - 151 bars of 0.5 / 4
+     -
+     - 2.0 Mohm each, from vh to the plate and from the plate to vss
+   * - MPT
+     - sg13_hv_pmos
+     - 2 / 0.4
+     - 2
+     - feeds vh from vdd while enb is low
+   * - MPI, MNI
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 1 / 0.4, 1 / 0.45
+     - 2, 2
+     - inverter from en to enb
+
+Each switch is one row of 6 um fingers, hvnmos_w6000_l450_f2 to hvnmos_w6000_l450_f16, so the
+finger count carries the binary scaling. All eight halves of the dividers are instances of one
+serpentine cell, serp_rhigh_w500_l4000_n151, whose typical value the generator gives as 2.00 Mohm.
+
+Switch sizing
+~~~~~~~~~~~~~
+
+The switches are sized for the voltage on them, not for the loss. At the steady amplitude the falling
+edge of the node drives C_i dV/dt through R_on,i, so the bottom plate of an on group dips below vss
+while its gate sits at vdd, and |Vgd| of the switch exceeds vdd by the dip. The dip must stay under
+25 mV at ss, 125 C, wcs and 3.6 V, so that |Vgd| stays under the 3.63 V of the row device_voltage.
+With the node swinging 1.535 V about 1.145 V at 16 MHz, the 8-unit group carries about 0.72 mA at
+the steepest point at wcs, so its whole path to vss must stay under about 34 ohm.
+
+The switch alone at ss_hot and 3.6 V has R_on W of about 1,950 ohm um (20.3 ohm on the 96 um of
+MSW3, from ``signoff sim signoff/xo_trim.toml bank_dip --corner ss_hot --at vdd=3.6 --schematic``),
+so about 60 um would meet the dip with no wiring. The wiring of the drawn cell adds about a quarter to
+the dip, and the unit switch is 12 um wide (96 um in the 8-unit group), which leaves 18 mV on the
+extracted cell. That is 14.7 ohm on MSW3 at tt, less than the plan's 25 ohm, which left no room for
+the wiring.
+
+The drain and the source of every switch row are joined to their Metal4 trunks along the whole row,
+by Metal2 over every drain column and over the source strap with a Via1 and a Via2 on every via
+pitch, a Metal3 bar over the drains and a Metal4 plate over the row for the source. Every Metal3
+track of a group in the array meets its trunk, so the current of the upper rows does not run along
+the array's 2 um spine. With these joints the dips of the four groups lie within 6 % of each other
+on the extracted cell.
+
+R_on below is the switch alone at the corner's own supply. A DC test current into each plate of the
+schematic, where the plate node is the switch's drain, gives it. The figures come from ``signoff sim
+signoff/xo_trim.toml bank_dip --corner tt,ss_hot --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Units
+     - R_on at tt, 3.3 V (ohm)
+     - R_on at ss_hot, 3.0 V (ohm)
+   * - MSW0
+     - 1
+     - 117.4
+     - 181.9
+   * - MSW1
+     - 2
+     - 58.7
+     - 91.0
+   * - MSW2
+     - 4
+     - 29.3
+     - 45.5
+   * - MSW3
+     - 8
+     - 14.7
+     - 22.7
+
+R_on rises by 1.55 from tt to ss_hot, as the plan budgets. With R_on C equal in every group, the
+switch loss at code 15, the sum over the on groups of R_on,i (C_i / C_node)^2, is 15 R_on,0 C_u^2 /
+C_node^2 for a unit of C_u. The bench measures it as Re{Z} of top at 16 MHz and code 15. On the
+schematic at tt this equals the sum within 0.1 %, and the extracted cell adds the wiring of the
+switches and of the fixed units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loss at code 15, one bank
+     - tt, 3.3 V
+     - ss_hot, 3.0 V
+   * - C_node, the bank alone (pF)
+     - 16.0
+     - 17.6
+   * - switches alone, schematic (ohm)
+     - 1.96
+     - 3.02
+   * - extracted cell (ohm)
+     - 2.91
+     - 3.97
+
+The first two rows come from the schematic command above, the last from ``signoff sim
+signoff/xo_trim.toml bank_dip --corner tt,ss_hot``. In xo_core the amplifier adds its own capacitance
+to C_node, which lowers the loss by the square of the ratio. Both banks together give about 8 ohm at
+ss_hot against the 10 ohm of the margin budget. The wider switches add drain capacitance to the off
+groups, which the trim bench on xo_core must still show to be harmless.
+
+Mid-rail tap and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While en is high, MPT holds vh at vdd and each divider holds its plate at vdd/2. An off plate rests
+there and swings with the node, inside the rails. A plate whose group is on sits at vss, so its RU
+draws vdd / 2 Mohm, about 1.65 uA at 3.3 V, and its RD draws nothing. An off group draws vdd / 4 Mohm
+through both halves. The tap current of one bank is therefore 6.6 uA at code 15 and 3.3 uA at code 0
+at tt, 13 uA for both banks at code 15 against the 600 uA of core_current.
+
+While en is low, enb is at vdd and MPT is off, so vh floats and the RD halves pull every plate to
+vss. The switches may still be on, since the code bits may be high in power-down, but no device then
+joins vdd to vss. Only the leakage of MPT and of the inverter remains. The plates are at vss in
+power-down, as are XI and XO, which xo_amp pulls to vss, so no switch holds a voltage. When en rises,
+each off plate settles to vdd/2 with the time constant of 1 Mohm and its group, 4.3 us for the
+8-unit group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd at code 15 (uA)
+     - idd at code 0 (uA)
+     - idd with en low (nA)
+   * - tt, 3.3 V
+     - 6.55
+     - 3.28
+     - 0.0005
+   * - ss_hot, 3.0 V
+     - 6.00
+     - 3.01
+     - 0.053
+   * - ff_hot, 3.6 V
+     - 11.85
+     - 5.95
+     - 0.78
+
+The rows come from ``signoff sim signoff/xo_trim.toml bank_dip --corner tt,ss_hot`` and ``signoff
+sim signoff/xo_trim.toml bank_dip --corner ff_hot --at vdd=3.6``, on the extracted cell. rhigh is
+about 40 % lower at the bcs corner and 125 C, which raises the tap current at ff_hot. The current
+with en low is the same at code 15 and at code 0.
+
+Plate dip
+~~~~~~~~~
+
+The design bench benches/bank_dip.sp drives top of the extracted cl_bank from a voltage source at
+16 MHz with the steady swing of the design review, 1.535 V about 1.145 V (XI from -0.39 to 2.68 V at
+3.6 V). One copy runs at code 15, with every code bit and en at vdd, and another at code 0 with en at
+vdd. The transient runs 12 cycles at 100 points a cycle from the operating point, in which every
+plate already rests at its mean, and keeps the last 4 cycles. The bench first reads the extracted netlist with
+benches/bank_dip.py, which lists every piece of the plate nets b0 to b3, so that the deepest point of
+each plate is found wherever the extraction splits it.
+
+dip_mv is the deepest excursion of any on bottom plate below vss, and vgd_max the largest |Vgd| of
+an on switch, vdd plus the dip. off_lo_v and off_hi_v are the lowest and highest voltage of any off
+plate at code 0. The off switch holds off_hi_v as |Vgd| and |Vds|. The figures come from ``signoff
+sim signoff/xo_trim.toml bank_dip --corner ss_hot,tt,ff_cold --at vdd=3.6``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, at 3.6 V
+     - dip_mv
+     - vgd_max (V)
+     - off_lo_v (V)
+     - off_hi_v (V)
+   * - ss_hot, 125 C, wcs
+     - 18.4
+     - 3.618
+     - 0.343
+     - 3.237
+   * - tt, 27 C
+     - 12.7
+     - 3.613
+     - 0.353
+     - 3.231
+   * - ff_cold, -40 C, bcs
+     - 9.3
+     - 3.609
+     - 0.363
+     - 3.221
+
+The dip at ss_hot is 18.4 mV, under the 25 mV asked. The four groups dip 17.4, 17.6, 18.1 and
+18.4 mV there, in the order of their size. The same command with ``--schematic`` gives 14.4 to
+14.6 mV, so the wiring adds 21 to 26 %. The bank alone holds every device within the 3.63 V of device_voltage at
+this swing. The row itself is judged by xo_drive on xo_core at the amplitude that the crystal reaches.
+
+The bench takes about 3.5 CPU-minutes for each corner, since the rc extraction of the bank holds
+about 19,000 capacitors. It runs with the KLU solver, which finds the operating point of the
+extracted bank in about a second, where SPARSE had not finished after five minutes. On the
+schematic, where SPARSE is fast, both solvers give the same figures. The bench is a design bench, so ``signoff run`` does not run it. pytest runs it once on the
+schematic at tt, and checks that R_on halves from group to group, that each dip equals R_on,i C_i
+dV/dt within 5 %, and that the loss at code 15 equals the sum over the switches.
+
+Layout
+~~~~~~
+
+The cell is 207 um wide and 250 um tall (51,756 um^2). Its origin lies at the left end of the device
+rows, on the lower edge of the PMOS ring's Activ. From the bottom it holds MPT and MPI
+in an n-well ring, the eight divider halves in a thin-oxide substrate ring, MNI and the four switch
+rows in a substrate ring, and the unit array with its dummy ring on top. Every MOS group lies under
+ThickGateOx inside its guard ring, which ``make check-layout`` checks, as it checks the array's dummy
+ring. A channel of Metal4 trunks on the left carries every net. The vss trunk and the trunk of the
+8-unit group are the widest and lie nearest the devices.
+
+The pins of vdd, vss, en and code0 to code3 are the upper ends of their Metal4 trunks. The top plates
+share a TopMetal1 sheet, which the TopMetal1 ring of the dummies closes in, so top rises through
+TopVia2 to a TopMetal2 bar 4 um high across the sheet, which runs to the cell's right edge and
+carries the pin. The bar stays under 5 um, so TM2.bR asks nothing of a TopMetal2 line beside it.

@@ -6,10 +6,10 @@ cell is written from one description as GDS, a SPICE subcircuit, a pin list and 
 is a microcontroller team that duty-cycles its reference and needs a known start-up margin at every
 corner.
 
-The first block is the amplifier xo_amp. The primitives are the hv MOS row with its single, mirror,
+The blocks built so far are the amplifier xo_amp and the load bank cl_bank. The primitives are the hv MOS row with its single, mirror,
 capacitor and common-centroid patterns, the resistor serpentine, the guard rings, the cap_cmim unit
 array with its ring of dummy units and the via-programmed ROM bit tile with its tiler. The bias, the
-load banks, the oscillator core, the trim ROM and the sequencer follow. signoff/pending lists every
+oscillator core, the trim ROM and the sequencer follow. signoff/pending lists every
 row, cell, bench, view and fault that is not built or not met yet.
 
 ## Commands
@@ -85,6 +85,6 @@ lef21 yet.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
 | checks/ | the project's own layout checks and the scipy check of the sizing |
-| doc/ | the amplifier, the primitives, the sizing, the design review and the CI timing |
+| doc/ | the amplifier, the load bank (doc/xo_core.rst), the primitives, the sizing, the design review and the CI timing |
 | tests/ | pytest cases and the planted faults (tests/faults) |
 | tests/cases/ | the inputs that the project wrote. The GDS cases of the layout checks are written there by tests/rule_cases.py and tests/layout_cases.py at the start of each pytest run and are not committed. The group lists in tests/cases/layout are written by tests/layout_cases.py and committed. |
