@@ -223,7 +223,8 @@ Routing channel
 Blocks join their rows and rings through a channel on the left. Each net has a vertical trunk on
 Metal4. Each terminal is lifted by a via stack at its left end to a Metal3 stub, which runs left to the
 trunk. The channel refuses two stubs of different nets that come closer than the wide Metal3 space.
-The trunks lie left of a given x, and each port's pin is the upper 1 um of its trunk, labelled on
+Where a few ohms matter, a block may instead give a wide Metal3 bar of its own, which the channel runs
+left to the trunk and joins to it with a full array of Via3. The trunks lie left of a given x, and each port's pin is the upper 1 um of its trunk, labelled on
 Metal4.
 
 MIM capacitor array
@@ -289,8 +290,9 @@ of the MIM of the lower left dummy. The spines lie left of the frame and end 2 u
      - TopMetal1
      - the sheet over the live units
    * - each group's net
-     - Metal4
-     - its spine, left of the frame
+     - Metal4, and Metal3
+     - its spine, left of the frame, and the left end of each of its tracks, over the spine, from where
+       a parent may run Metal3 further left
    * - vss
      - Metal4
      - its spine, under the left side of the frame (the dummies' Metal5 ring is vss too)
