@@ -9,7 +9,7 @@ use crate::geometry::{snap_down, Nm, Place, Rect};
 use crate::primitives::guard::{Ring, BAND};
 use crate::primitives::mos::{Polarity, Row};
 use crate::primitives::serpentine::{Kind, Serpentine};
-use crate::primitives::wiring::Channel;
+use crate::primitives::wiring::{Channel, PAD, STUB};
 use crate::spec::Spec;
 use crate::tech::*;
 
@@ -79,10 +79,11 @@ fn via_line(cell: &mut Cell, layer: Layer, area: Rect, at: Nm, pitch: Nm, skip_a
     drawn
 }
 
-/// Joins the drain and the source of a switch row to their trunks on wide Metal3 bars. The row's own
-/// straps have one Via1 on each drain column and one joint at the row's end, several ohms in series
-/// with a switch of a few tens of ohms, so every drain column and the source strap get Metal2 over
-/// their whole length with a Via1 and a Via2 on each via pitch.
+/// Joins the drain and the source of a switch row to their trunks, the drain on a Metal3 bar and the
+/// source on a Metal3 bar and a Metal4 plate. The row's own straps have one Via1 on each drain column
+/// and one joint at the row's end, several ohms in series with a switch of a few tens of ohms, so every
+/// drain column and the source strap get Metal2 over their whole length with a Via1 and a Via2 on each
+/// via pitch.
 fn power_bars(cell: &mut Cell, channel: &mut Channel, row: usize, drain: &str) -> Result<(), String> {
     let inst = &cell.instances[row];
     let who = format!("cl_bank: switch row {}", inst.name);
@@ -93,10 +94,10 @@ fn power_bars(cell: &mut Cell, channel: &mut Channel, row: usize, drain: &str) -
     let source = cell.terminal_of(row, "s").rect;
     let pitch = VIA_SIZE + VIA_SPACE;
 
-    // the gate's stub, 0.3 um high, and its Metal2 pad, 0.39 um square, sit on the centre of its strap
+    // the channel puts the gate's stub and its Metal2 pad on the centre of the gate strap
     let gate_y = snap_down(gate.centre().y);
-    let bar_top = gate_y - 150 - MN_WIDE_SPACE;
-    let m2_top = gate_y - 195 - MN_WIDE_SPACE;
+    let bar_top = gate_y - STUB / 2 - MN_WIDE_SPACE;
+    let m2_top = gate_y - PAD / 2 - MN_WIDE_SPACE;
     let mut columns = Vec::new();
     for joint in &joints {
         let strip = *metal1.iter().find(|m| m.contains(joint) && m.height() > m.width()).ok_or_else(|| format!("{who}: no drain column under the Via1 at {joint}"))?;
@@ -116,6 +117,9 @@ fn power_bars(cell: &mut Cell, channel: &mut Channel, row: usize, drain: &str) -
         via_line(cell, VIA1, reach, at, pitch, true);
         cuts += via_line(cell, VIA2, reach, at, pitch, false);
     }
+    if cuts == 0 {
+        return Err(format!("{who}: no Via2 fits on the drain columns"));
+    }
     channel.connect_bar(cell, drain, bar).map_err(|e| format!("{who}: {e}"))?;
 
     cell.add(METAL2, source);
@@ -132,9 +136,6 @@ fn power_bars(cell: &mut Cell, channel: &mut Channel, row: usize, drain: &str) -
     via_line(cell, VIA3, line, along.x0, pitch, false);
     let (trunk_left, _) = channel.trunk_edges("vss")?;
     cell.add(METAL4, Rect::new(trunk_left, low.y0, source.x1, gate.y1));
-    if cuts == 0 {
-        return Err(format!("{who}: no Via2 fits on the drain columns"));
-    }
     Ok(())
 }
 

@@ -10,8 +10,8 @@ use crate::tech::*;
 pub const METALS: [Layer; 4] = [METAL1, METAL2, METAL3, METAL4];
 pub const VIAS: [Layer; 3] = [VIA1, VIA2, VIA3];
 
-const PAD: Nm = 390; // a landing pad of Metal2 or above that meets Mn.d on its own
-const STUB: Nm = 300;
+pub const PAD: Nm = 390; // a landing pad of Metal2 or above that meets Mn.d on its own
+pub const STUB: Nm = 300;
 const TRUNK_END: Nm = 1000; // beyond the outermost stub
 const PIN_LENGTH: Nm = 1000;
 
