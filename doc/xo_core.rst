@@ -22,8 +22,8 @@ inverter of MPI and MNI makes its gate signal enb from en inside the cell.
 Each plate has a divider of its own, because a tap shared by all four plates would be loaded by the
 1 Mohm resistors of the on groups, whose plates sit at vss. With 1 Mohm from each on plate, a shared
 tap stiff enough to hold an off plate within 10 % of vdd/2 at code 7 would draw about 24 uA for each
-bank. The own dividers cost 16 Mohm of rhigh in place of 4 Mohm, and they hold every off plate at
-vdd/2 at every code.
+bank at 3.6 V. The separate dividers cost 16 Mohm of rhigh in place of 4 Mohm, and they hold every
+off plate at vdd/2 at every code.
 
 Ports
 ~~~~~
