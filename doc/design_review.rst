@@ -18,7 +18,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - An NMOS keeper clamps only the troughs of the coupled swing, so an off plate moves from 2.45 to 4.45 V at tt and 3.3 V.
      - high
      - Each bottom plate is tied through about 1 Mohm of rhigh to a mid-rail tap that is off in power-down.
-     - xo_drive, row device_voltage. Held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+     - In part by the design bench bank_dip on the extracted cl_bank, whose off plates stay between 0.34 and 3.24 V at code 0, ss_hot and 3.6 V (the document Oscillator core). In full by xo_drive, row device_voltage, held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
    * - 2
      - CI budget written for eight cores
      - The stage table comes to about 140 minutes on two cores, well over the 60 minutes allowed.
@@ -36,13 +36,13 @@ The table holds the findings of the design review of the plan, with the case tha
      - At code 15 the margin falls to 3.74 at ss_hot, where the switch loss is 41 ohm instead of the 6 ohm budgeted.
      - medium
      - The margin budget is written at ss_hot with every loss listed, and negres_margin_mc includes ss_hot.
-     - xo_ac, rows negres_margin and negres_margin_mc, and the switch loss comparison. Held by ``unbuilt:bench:xo_ac``, ``xo_trim:spec:negres_margin`` and ``unbuilt:check:switch_loss``.
+     - xo_ac, rows negres_margin and negres_margin_mc, and the switch loss comparison. Held by ``unbuilt:bench:xo_ac``, ``xo_trim:spec:negres_margin`` and ``unbuilt:check:switch_loss``. The bank's own switch loss at code 15 is 3.97 ohm at ss_hot on the extracted cl_bank, from bank_dip.
    * - 5
      - Bias start-up conducts in power-down
      - With en low the mirror gates sit at their rails, which is the state where the start-up device conducts, and current flows between bursts.
      - medium
      - A series switch on en cuts off the start-up device, and the mirror gates are clamped while en is low.
-     - xo_pd, row pd_current, and the bias_start bench at ss_cold. Held by ``unbuilt:bench:xo_pd``, ``xo_trim:spec:pd_current`` and ``unbuilt:cell:bias``.
+     - xo_pd, row pd_current, at most 5.05 nA at ff_hot and 3.6 V, and the design bench bias_start at ss_cold, where the bias leaves its clamped state in 20.8 ns on each of three rises of en.
    * - 6
      - ROM bit lines float after the strobe
      - A bit line holding a 0 leaks 121 pA through each off cell and crosses mid-supply in about 50 us at ff_hot.
@@ -90,12 +90,12 @@ The table holds the findings of the design review of the plan, with the case tha
      - No case fails, and an example sizing gives 294 uA of core current at tt and 106 to 141 ppm of trim range.
      - noted
      - No change is needed.
-     - xo_supply, xo_trim and rom_read, rows core_current, trim_range, trim_monotonic and rom_access. Held by ``unbuilt:bench:xo_supply``, ``unbuilt:bench:xo_trim`` and ``unbuilt:bench:rom_read``. The MIM area of about 50,000 µm² has no row and is taken from the built banks, held by ``unbuilt:cell:cl_bank``.
+     - xo_supply, xo_trim and rom_read, rows core_current, trim_range, trim_monotonic and rom_access. Held by ``unbuilt:bench:xo_supply``, ``unbuilt:bench:xo_trim`` and ``unbuilt:bench:rom_read``. The MIM area of about 50,000 µm² has no row. The two unit arrays with their dummy rings take about 48,600 µm² by their pitch, and the two built banks 103,500 µm² with their switches and dividers.
 
 Second review of the plan
 -------------------------
 
-Two further cases were filed against the plan from reading alone. Neither could be simulated yet, because the bias, the sequencer and the drive bench that they concern are not built. Each holds for the plan as written, so its rule is taken into the description of the bench that will cover it, and the pending row of that bench states the rule.
+Two further cases were filed against the plan from reading alone, when the bias, the sequencer and the drive bench that they concern were not built. Each holds for the plan as written, so its rule is taken into the description of the bench that will cover it, and the pending row of that bench states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ Two further cases were filed against the plan from reading alone. Neither could 
      - Bias start is never confirmed before ready
      - At ss_cold a weak start-up device can leave the constant-gm reference at zero current, yet xo_ac, xo_supply and xo_trim start from an operating point with en high, and xo_growth and xo_drive are seeded, so every row can pass on a dead oscillator. xo_core has no output that tells the sequencer its amplifier runs.
      - At every corner, on first power-up and after a short spell with en low, top_seq counts an error unless the amplifier current reaches its operating-point value before ready rises. ready is delayed to suit.
-     - top_seq and the bias_start bench, not built yet. Held by ``unbuilt:bench:top_seq`` and ``unbuilt:cell:bias``.
+     - The design bench bias_start shows the bias reaching 90 % of its current 13 to 40 ns after en rises, at every corner. top_seq is not built yet and is held by ``unbuilt:bench:top_seq``.
    * - B
      - xo_drive has no defined trim code
      - At code 15 no group is off, so an off switch with its plate at vdd/2 is never seen, although it exceeds 3.63 V once the plate swings more than 1.83 V peak. Code 0 gives the larger swing (1.53 V peak on 8 pF, 116 uW) and code 15 the larger drive (1.25 V peak on 16 pF, 190 uW).
@@ -120,7 +120,7 @@ Two further cases were filed against the plan from reading alone. Neither could 
 Review of the amplifier as built
 --------------------------------
 
-These two findings come from short runs on the rc-extracted xo_amp with modelled banks and ideal bias currents, made after the amplifier was signed off and set against the core plan. Both changed the plan, and the benches and cells that carry their fixes are not built yet.
+These two findings come from short runs on the rc-extracted xo_amp with modelled banks and ideal bias currents, made after the amplifier was signed off and set against the core plan. Both changed the plan. The bank that carries the fix of finding 10 is built, and the drive and growth benches are not yet.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ These two findings come from short runs on the rc-extracted xo_amp with modelled
      - At code 15 and 3.6 V the falling node edge drives C dV/dt through R_on, so the bottom plate of an on group dips below vss while its gate is at vdd. With 100 ohm on the 8-unit switch the dip is 67 mV at tt (\|Vgd\| of 3.667 V) and 102 mV at ss, 125 C.
      - high
      - The cl_bank switches are sized for a dip under 25 mV at ss, 125 C and 3.6 V, about four times the width, which also lowers the switch loss at ss_hot from about 41 to about 10 ohm.
-     - A run of cl_bank alone, its node driven at the steady swing and slew at ss_hot conditions and 3.6 V, with the dip given in the bank's document, and xo_drive, which prints the on-switch \|Vgd\| on its own line. Held by ``unbuilt:cell:cl_bank``, ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+     - The design bench bank_dip on the extracted cl_bank alone, its node driven at the steady swing and slew, gives a dip of 18.4 mV and \|Vgd\| of 3.618 V at ss_hot and 3.6 V (the document Oscillator core). xo_drive will print the on-switch \|Vgd\| on its own line, and is held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
    * - 11
      - Growth and drive benches over the CI budget
      - One growth transient of the amplifier alone took 4.5 CPU-minutes at T/100 over 1,000 cycles and 2.1 CPU-minutes at T/1000 over 50 cycles, so five corners and the comparison would take about 64 CPU-minutes against the 15 budgeted.

@@ -1,6 +1,11 @@
 Oscillator core xo_core
 =======================
 
+xo_core is the Pierce core whose rows the specification measures. It holds the amplifier xo_amp,
+the bias that sets its current and a load bank cl_bank on each crystal pin. Both banks take the same
+code, so C1 and C2 step together from 8.0 to 16.0 pF. The document Amplifier describes xo_amp. This
+document describes the bias, the bank and the core as a whole.
+
 Bias
 ----
 
@@ -201,6 +206,13 @@ at tt and 3.3 V comes from ``signoff sim signoff/xo_trim.toml bias_start --corne
 Under device mismatch, ``signoff sim signoff/xo_trim.toml bias_start --corner ss_hot --samples 40``
 gives ibias from 10.61 to 12.76 uA at ss_hot, with a standard deviation of 0.43 uA. The least sample
 keeps the 10 uA for which xo_amp was sized.
+
+A hand calculation places the current. In strong inversion the reference current of a
+constant-gm pair is I_ref = 2 (1 - 1 / sqrt(K))^2 / (mu Cox (W/L) R_B^2), with (W/L) of MA. With an
+effective electron mobility of 250 cm^2/Vs under the 7.5 nm hv gate oxide, mu Cox is about 115 uA/V^2,
+and with W/L = 2, K = 4 and R_B = 21.6 kohm, I_ref is 4.7 uA. MNO sinks twice that, 9.3 uA, against
+the 10.61 uA simulated at tt and 3.3 V. The pair runs in moderate inversion, where the weak-inversion
+form n kT/q ln(K) / R_B gives the lower bound of 2.3 uA for I_ref.
 
 At tt and 3.3 V, xo_amp carries about 12 x 10.6 uA in its inverter and 10.6 uA in MPR, and the bias
 draws 10.8 uA of its own, about 150 uA in all before the taps of the banks.
@@ -442,7 +454,9 @@ signoff/xo_trim.toml bank_dip --corner tt,ss_hot --schematic``.
      - 14.7
      - 22.7
 
-R_on rises by 1.55 from tt to ss_hot, as the plan budgets. With R_on C equal in every group, the
+R_on rises by 1.55 from tt to ss_hot, as the plan budgets. By hand, the triode resistance 1 / (mu Cox
+(W/L) (V_gs - V_t)) of MSW3, with mu Cox of about 115 uA/V^2 as in the bias, W/L = 96 / 0.45 and 2.6 V
+of overdrive at tt, is 15.7 ohm, 7 % above the simulated 14.7 ohm. With R_on C equal in every group, the
 switch loss at code 15, the sum over the on groups of R_on,i (C_i / C_node)^2, is 15 R_on,0 C_u^2 /
 C_node^2 for a unit of C_u. The bench measures it as Re{Z} of top at 16 MHz and code 15. On the
 schematic at tt this equals the sum within 0.1 %, and the extracted cell adds the wiring of the
@@ -578,3 +592,112 @@ The pins of vdd, vss, en and code0 to code3 are the upper ends of their Metal4 t
 share a TopMetal1 sheet, which the TopMetal1 ring of the dummies closes in, so top rises through
 TopVia2 to a TopMetal2 bar 4 um high across the sheet, which runs to the cell's right edge and
 carries the pin. The bar stays under 5 um, so TM2.bR asks nothing of a TopMetal2 line beside it.
+
+Core
+----
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - en
+     - input
+     - 1 runs the bias, the amplifier and the mid-rail taps of the banks, 0 is power-down
+   * - code0 to code3
+     - input
+     - the load code code[3:0], code0 the least significant bit, 0 = 8 pF and 15 = 16 pF on each node
+   * - xi, xo
+     - inout
+     - crystal pins, the amplifier's input and output and the top plates of the two banks
+
+Instances
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Connections
+   * - bank_xi
+     - cl_bank
+     - top on xi
+   * - amp
+     - xo_amp
+     - ibias from the bias
+   * - bias
+     - bias
+     - ibias to the amplifier
+   * - bank_xo
+     - cl_bank
+     - top on xo
+
+Every other port of an instance joins the core's port of the same name. The net ibias is internal.
+
+Layout
+~~~~~~
+
+The blocks stand side by side on one baseline, from the left bank_xi, amp, bias and bank_xo, 5 um
+apart. Each block brings its pins to the upper ends of the Metal4 trunks of its routing channel. Above
+the blocks a bus of Metal5 lines runs across the core, from the bottom vss and vdd (5 um wide), en,
+code0 to code3 and ibias (1 um wide), 0.6 um apart. Each block's trunk is carried up on Metal4 to the
+line of its net and joined to it by an array of Via4. The core's pins of the supplies, en and the code
+are labelled at the left ends of the bus lines.
+
+xi and xo leave the amplifier on TopMetal2. Each of the amplifier's two trunks is carried up above the
+bus, where a stack of Via4, TopVia1 and TopVia2 brings it to a TopMetal2 line 4 um wide, below the 5 um
+at which TM2.bR asks for the wide space. The line runs to its bank and drops onto the bank's TopMetal2
+top bar. The pins xi and xo are labelled at the outer ends of these lines.
+
+The core is 558 um wide and 288 um tall. ``signoff run signoff/xo_trim.toml`` reports an area of
+160,720 um^2. The two banks take 103,500 um^2 of it. The layout check finds every MOS group of the
+four blocks in its closed ring, and both cap arrays inside their rings of dummy units.
+
+Power-down
+~~~~~~~~~~
+
+With en low, the bias clamps its mirror gates, xo_amp turns its header off and pulls xi and xo to
+vss, and each bank cuts the vdd end of its mid-rail dividers, so that its plates fall to vss. No path
+from vdd to vss remains at any code. benches/xo_pd.sp holds en low on two copies of the extracted
+core, one at code 0 and one at code 15, and prints the supply current of each as ``idd_na``. The row
+pd_current bounds both at 1000 nA at every corner at 3.6 V. The deck solves the operating point with
+KLU, because the default solver takes more than five minutes over the extracted core, and KLU about
+six seconds.
+
+The table comes from ``signoff run signoff/xo_trim.toml``, which runs xo_pd at every corner with vdd at
+3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 3.6 V
+     - Code 0 (nA)
+     - Code 15 (nA)
+   * - tt, 27 C
+     - 0.0041
+     - 0.0042
+   * - ss_hot, 125 C
+     - 1.35
+     - 1.35
+   * - ss_cold, -40 C
+     - 0.0002
+     - 0.0002
+   * - ff_cold, -40 C
+     - 0.010
+     - 0.010
+   * - ff_hot, 125 C
+     - 5.05
+     - 5.05
+
+The largest, 5.05 nA at ff_hot, is about a two-hundredth of the 1000 nA that pd_current allows. The
+parts add up to it. bias_start gives 1.03 nA for the bias alone at ff, 125 C and 3.6 V, bank_dip 0.78
+nA for each bank, and the rest, about 2.5 nA, is xo_amp, as the review of the built amplifier found
+for xo_amp alone at the same corner.
