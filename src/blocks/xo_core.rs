@@ -5,7 +5,7 @@ use std::rc::Rc;
 
 use crate::cell::{Cell, Direction};
 use crate::geometry::{snap_down, snap_up, Nm, Place, Rect};
-use crate::primitives::wiring::via_array;
+use crate::primitives::wiring::{cut_array, via_array};
 use crate::spec::Spec;
 use crate::tech::*;
 
@@ -87,7 +87,6 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
         placed.push(cell.place_named(name, block, Place::at(x - bbox.x0, -bbox.y0), map));
         x += snap_up(bbox.width()) + BLOCK_GAP;
     }
-    let width = x - BLOCK_GAP;
     let top = blocks.iter().map(|(_, b, _)| b.bbox().height()).max().unwrap_or(0);
 
     // bus lines above the blocks, each pin's Metal4 carried up to its line
@@ -138,23 +137,7 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
         cell.pin(net, TOPMETAL2, Rect::new(end, run.y0, end + PIN_LENGTH, run.y1));
         level = joint.y1 + CRYSTAL_SPACE;
     }
-    let _ = width;
     Ok(Rc::new(cell))
-}
-
-/// Cuts of `size` filling `area`, centred, `space` apart. Returns how many it drew.
-fn cuts(cell: &mut Cell, layer: Layer, size: Nm, space: Nm, area: Rect) -> usize {
-    let count = |length: Nm| ((length - size) / (size + space) + 1).max(0);
-    let (nx, ny) = (count(area.width()), count(area.height()));
-    let start = |from: Nm, length: Nm, n: Nm| from + snap_down((length - n * size - (n - 1) * space).div_euclid(2));
-    let (x0, y0) = (start(area.x0, area.width(), nx), start(area.y0, area.height(), ny));
-    for i in 0..nx {
-        for j in 0..ny {
-            let (x, y) = (x0 + i * (size + space), y0 + j * (size + space));
-            cell.add(layer, Rect::new(x, y, x + size, y + size));
-        }
-    }
-    (nx * ny) as usize
 }
 
 /// Via4, TopVia1 and TopVia2 over `joint`, the upper end of a Metal4 line, with pads of Metal5 and
@@ -165,11 +148,67 @@ fn up_to_topmetal2(cell: &mut Cell, joint: Rect) -> Result<Rect, String> {
     cell.add(TOPMETAL1, pad);
     let drawn = [
         via_array(cell, VIA4, joint.grow(-VIA_ENDCAP)),
-        cuts(cell, TOPVIA1, TOPVIA_SIZE, TOPVIA_SPACE, joint.grow_xy(-TOPVIA1_IN_METAL5, -TM1_OVER_TOPVIA)),
-        cuts(cell, TOPVIA2, TOPVIA2_SIZE, TOPVIA2_SPACE, pad.grow(-TM1_OVER_TOPVIA2.max(TM2_OVER_TOPVIA2))),
+        cut_array(cell, TOPVIA1, TOPVIA_SIZE, TOPVIA_SPACE, joint.grow_xy(-TOPVIA1_IN_METAL5, -TM1_OVER_TOPVIA)),
+        cut_array(cell, TOPVIA2, TOPVIA2_SIZE, TOPVIA2_SPACE, pad.grow(-TM1_OVER_TOPVIA2.max(TM2_OVER_TOPVIA2))),
     ];
     if drawn.contains(&0) {
         return Err(format!("xo_core: no room for the vias up to TopMetal2 in {joint}"));
     }
     Ok(pad)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn core() -> Rc<Cell> {
+        build(&Spec::parse(include_str!("../../spec.toml")).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn the_ports_are_those_of_the_core() {
+        let names: Vec<_> = core().ports.iter().map(|p| p.name.clone()).collect();
+        assert_eq!(names, ["vdd", "vss", "en", "code0", "code1", "code2", "code3", "xi", "xo"]);
+    }
+
+    #[test]
+    fn each_bank_sits_on_its_own_crystal_pin() {
+        let cell = core();
+        for (instance, node) in [("bank_xi", "xi"), ("bank_xo", "xo")] {
+            let inst = cell.instances.iter().find(|i| i.name == instance).unwrap();
+            let top = inst.cell.ports.iter().position(|p| p.name == "top").unwrap();
+            assert_eq!(inst.nets[top], node);
+        }
+        let amp = cell.instances.iter().find(|i| i.name == "amp").unwrap();
+        let bias = cell.instances.iter().find(|i| i.name == "bias").unwrap();
+        let net = |inst: &crate::cell::Instance, port: &str| inst.nets[inst.cell.ports.iter().position(|p| p.name == port).unwrap()].clone();
+        assert_eq!(net(amp, "ibias"), "ibias");
+        assert_eq!(net(bias, "ibias"), "ibias");
+    }
+
+    #[test]
+    fn every_port_has_a_pin_and_the_crystal_pins_are_on_topmetal2() {
+        let cell = core();
+        for port in &cell.ports {
+            let pin = cell.pins.iter().find(|p| p.port == port.name).unwrap_or_else(|| panic!("no pin for {}", port.name));
+            let wanted = if port.name.starts_with('x') { TOPMETAL2 } else { METAL5 };
+            assert_eq!(pin.metal, wanted, "{}", port.name);
+        }
+    }
+
+    #[test]
+    fn the_groups_of_the_two_banks_stay_apart() {
+        let groups: Vec<String> = core()
+            .flat_guarded()
+            .into_iter()
+            .map(|g| match g {
+                crate::cell::Guarded::Mos { group, .. } | crate::cell::Guarded::Caps { group, .. } => group,
+            })
+            .collect();
+        assert!(groups.iter().any(|g| g.starts_with("bank_xi/")) && groups.iter().any(|g| g.starts_with("bank_xo/")));
+        let mut unique = groups.clone();
+        unique.sort();
+        unique.dedup();
+        assert_eq!(unique.len(), groups.len());
+    }
 }

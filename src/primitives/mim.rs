@@ -11,6 +11,7 @@ use std::rc::Rc;
 use crate::cell::{Cell, Direction, Guarded, Model, Size};
 use crate::geometry::{on_grid, snap_down, snap_nearest, snap_up, Nm, Rect};
 use crate::tech::*;
+use crate::primitives::wiring::cut_array;
 
 /// Side of a bank unit, 533.45 fF at typical by the kit's cap_cmim card against 8/15 pF wanted.
 pub const BANK_UNIT: Nm = 18_805;
@@ -69,17 +70,8 @@ fn least_side() -> Nm {
 
 /// Cuts of `size` filling `area`, centred, `space` apart.
 fn cuts(cell: &mut Cell, layer: Layer, size: Nm, space: Nm, area: Rect) {
-    let count = |length: Nm| ((length - size) / (size + space) + 1).max(0);
-    let (nx, ny) = (count(area.width()), count(area.height()));
-    assert!(nx > 0 && ny > 0, "{}: no room for {layer:?} cuts in {area}", cell.name);
-    let start = |from: Nm, length: Nm, n: Nm| from + snap_down((length - n * size - (n - 1) * space).div_euclid(2));
-    let (x0, y0) = (start(area.x0, area.width(), nx), start(area.y0, area.height(), ny));
-    for i in 0..nx {
-        for j in 0..ny {
-            let (x, y) = (x0 + i * (size + space), y0 + j * (size + space));
-            cell.add(layer, Rect::new(x, y, x + size, y + size));
-        }
-    }
+    let drawn = cut_array(cell, layer, size, space, area);
+    assert!(drawn > 0, "{}: no room for {layer:?} cuts in {area}", cell.name);
 }
 
 /// Via3 or Via4 over the overlap of two metals, at the array space.

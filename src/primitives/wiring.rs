@@ -39,20 +39,26 @@ pub fn via_stack(cell: &mut Cell, x: Nm, y: Nm, cuts: Nm, from: Layer, to: Layer
     }
 }
 
-/// A full array of vias of `layer` over `area`, centred, at the array space. Returns how many it drew.
-pub fn via_array(cell: &mut Cell, layer: Layer, area: Rect) -> usize {
-    let pitch = VIA_SIZE + VIA_ARRAY_SPACE;
-    let count = |length: Nm| if length < VIA_SIZE { 0 } else { (length - VIA_SIZE) / pitch + 1 };
+/// Cuts of `size` filling `area`, centred, `space` apart. Returns how many it drew, which is none where
+/// the area is narrower than one cut.
+pub fn cut_array(cell: &mut Cell, layer: Layer, size: Nm, space: Nm, area: Rect) -> usize {
+    let pitch = size + space;
+    let count = |length: Nm| if length < size { 0 } else { (length - size) / pitch + 1 };
     let (nx, ny) = (count(area.width()), count(area.height()));
-    let start = |from: Nm, length: Nm, n: Nm| from + snap_down((length - VIA_SIZE - (n - 1) * pitch).div_euclid(2));
+    let start = |from: Nm, length: Nm, n: Nm| from + snap_down((length - size - (n - 1) * pitch).div_euclid(2));
     let (x0, y0) = (start(area.x0, area.width(), nx), start(area.y0, area.height(), ny));
     for i in 0..nx {
         for j in 0..ny {
             let (x, y) = (x0 + i * pitch, y0 + j * pitch);
-            cell.add(layer, Rect::new(x, y, x + VIA_SIZE, y + VIA_SIZE));
+            cell.add(layer, Rect::new(x, y, x + size, y + size));
         }
     }
     (nx * ny) as usize
+}
+
+/// A full array of vias of `layer` over `area`, centred, at the array space. Returns how many it drew.
+pub fn via_array(cell: &mut Cell, layer: Layer, area: Rect) -> usize {
+    cut_array(cell, layer, VIA_SIZE, VIA_ARRAY_SPACE, area)
 }
 
 /// How many vias fit side by side from the first at x, within `right` less the end cap.
