@@ -9,7 +9,7 @@ use crate::geometry::{snap_down, Nm, Place, Rect};
 use crate::primitives::guard::{Ring, BAND};
 use crate::primitives::mos::{Polarity, Row};
 use crate::primitives::serpentine::{Kind, Serpentine};
-use crate::primitives::wiring::{Channel, PAD, STUB};
+use crate::primitives::wiring::{cut_array, Channel, PAD, STUB};
 use crate::spec::Spec;
 use crate::tech::*;
 
@@ -139,22 +139,6 @@ fn power_bars(cell: &mut Cell, channel: &mut Channel, row: usize, drain: &str) -
     Ok(())
 }
 
-/// TopVia2 over `area` at the least pitch, centred.
-fn top_vias(cell: &mut Cell, area: Rect) -> usize {
-    let pitch = TOPVIA2_SIZE + TOPVIA2_SPACE;
-    let count = |length: Nm| if length < TOPVIA2_SIZE { 0 } else { (length - TOPVIA2_SIZE) / pitch + 1 };
-    let (nx, ny) = (count(area.width()), count(area.height()));
-    let start = |from: Nm, length: Nm, n: Nm| from + snap_down((length - TOPVIA2_SIZE - (n - 1) * pitch).div_euclid(2));
-    let (x0, y0) = (start(area.x0, area.width(), nx), start(area.y0, area.height(), ny));
-    for i in 0..nx {
-        for j in 0..ny {
-            let (x, y) = (x0 + i * pitch, y0 + j * pitch);
-            cell.add(TOPVIA2, Rect::new(x, y, x + TOPVIA2_SIZE, y + TOPVIA2_SIZE));
-        }
-    }
-    (nx * ny) as usize
-}
-
 pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let name = "cl_bank";
     if spec.bank.bits as usize != BITS {
@@ -281,7 +265,7 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let right = cell.bbox().x1;
     let bar = Rect::new(sheet.x0, y - TOP_BAR / 2, right, y + TOP_BAR / 2);
     let landing = Rect::new(sheet.x0, bar.y0, sheet.x1, bar.y1).grow(-TM1_OVER_TOPVIA2.max(TM2_OVER_TOPVIA2));
-    if top_vias(&mut cell, landing) == 0 {
+    if cut_array(&mut cell, TOPVIA2, TOPVIA2_SIZE, TOPVIA2_SPACE, landing) == 0 {
         return Err(format!("{name}: no TopVia2 fits on the sheet"));
     }
     cell.pin("top", TOPMETAL2, bar);

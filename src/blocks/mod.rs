@@ -11,6 +11,7 @@ use std::rc::Rc;
 use crate::cell::{Cell, Guarded, Model};
 use crate::geometry::{snap_up, Nm, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
+use crate::primitives::wiring::Channel;
 
 /// Clear space between a guard ring and the devices inside it.
 pub const RING_CLEARANCE: Nm = 1000;
@@ -70,4 +71,28 @@ pub fn stack(cell: &mut Cell, name: &str, kind: Ring, bottom: Nm, rows: &[Stacke
     let guard = ring(&format!("{name}_ring"), kind, inner, &between, oxide)?;
     let ring_index = cell.place_named(&format!("{name}_ring"), &guard, Place::at(0, 0), &[("tie", tie)]);
     Ok(Group { rows: placed, ring: ring_index, outer: inner.grow(BAND) })
+}
+
+/// Joins every terminal of the rows of `groups`, and each ring's tie to the net given with it, to the
+/// trunk of its net in one channel left of all the groups.
+pub fn route_groups(cell: &mut Cell, groups: &[(&Group, &str)], trunks: &[(&str, Nm)]) -> Result<(), String> {
+    let right = groups.iter().map(|(g, _)| g.outer.x0).min().unwrap_or(0);
+    let mut channel = Channel::new(trunks, right);
+    let mut joins: Vec<(usize, String, String)> = Vec::new();
+    for (group, tie) in groups {
+        joins.push((group.ring, "tie".into(), tie.to_string()));
+        for &row in &group.rows {
+            let inst = &cell.instances[row];
+            for (port, net) in inst.cell.ports.iter().zip(&inst.nets) {
+                if !cell.terminals_of(row, &port.name).is_empty() {
+                    joins.push((row, port.name.clone(), net.clone()));
+                }
+            }
+        }
+    }
+    for (instance, port, net) in joins {
+        let terminal = cell.terminal_of(instance, &port);
+        channel.connect(cell, &net, &terminal).map_err(|e| format!("{}: {e}", cell.name))?;
+    }
+    channel.finish(cell)
 }

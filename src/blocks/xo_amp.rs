@@ -8,9 +8,8 @@ use crate::geometry::Nm;
 use crate::primitives::guard::Ring;
 use crate::primitives::mos::{Polarity, Row};
 use crate::primitives::serpentine::{Kind, Serpentine};
-use crate::primitives::wiring::Channel;
 
-use super::{stack, Stacked, GROUP_GAP};
+use super::{route_groups, stack, Stacked, GROUP_GAP};
 
 /// The sizes of the amplifier, in nm.
 #[derive(Clone, Debug)]
@@ -111,25 +110,7 @@ pub fn build(sizes: &Sizes) -> Result<Rc<Cell>, String> {
 
     // every terminal to the trunk of its net
     let groups = [(&decap_group, "vss"), (&feedback_group, "vss"), (&nmos_group, "vss"), (&pmos_group, "vdd")];
-    let right = groups.iter().map(|(g, _)| g.outer.x0).min().unwrap_or(0);
     let trunks = [("vss", 2000), ("vdd", 2000), ("en", 600), ("enb", 600), ("ibias", 1000), ("hdr", 2000), ("xi", 2000), ("xo", 2000)];
-    let mut channel = Channel::new(&trunks, right);
-    let mut joins: Vec<(usize, String, String)> = Vec::new();
-    for (group, tie) in groups {
-        joins.push((group.ring, "tie".into(), tie.into()));
-        for &row in &group.rows {
-            let inst = &cell.instances[row];
-            for (port, net) in inst.cell.ports.iter().zip(&inst.nets) {
-                if !cell.terminals_of(row, &port.name).is_empty() {
-                    joins.push((row, port.name.clone(), net.clone()));
-                }
-            }
-        }
-    }
-    for (instance, port, net) in joins {
-        let terminal = cell.terminal_of(instance, &port);
-        channel.connect(&mut cell, &net, &terminal).map_err(|e| format!("xo_amp: {e}"))?;
-    }
-    channel.finish(&mut cell)?;
+    route_groups(&mut cell, &groups, &trunks)?;
     Ok(Rc::new(cell))
 }
