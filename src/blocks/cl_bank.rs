@@ -14,7 +14,7 @@ use crate::spec::Spec;
 use crate::tech::*;
 
 use super::testcells::bank_array;
-use super::{stack, Stacked, GROUP_GAP, RING_CLEARANCE};
+use super::{side_by_side, stack, Stacked, GROUP_GAP, RING_CLEARANCE};
 
 /// The sizes of the bank, in nm.
 #[derive(Clone, Debug)]
@@ -33,7 +33,7 @@ impl Default for Sizes {
     fn default() -> Self {
         Sizes {
             switch: (6_000, 2),
-            divider: Serpentine::for_resistance(Kind::Rhigh, 500, 4_000, 2.0e6),
+            divider: Serpentine::for_resistance(Kind::Rhigh, 500, 29_300, 2.0e6),
             tap: (1_000, 2),
             inverter: (500, 2),
         }
@@ -52,6 +52,9 @@ pub const PORTS: [(&str, Direction); 8] = [
 ];
 
 const BITS: usize = 4;
+/// Step from one divider half to the next. The stubs of neighbouring plates are then 0.7 um apart;
+/// at the 0.24 um of Mn.e they would add about 25 fF between b2 and b3.
+const DIVIDER_RISE: Nm = 1000;
 /// Height of the TopMetal2 bar that carries top, under the width at which TM2.bR asks for 5 um.
 const TOP_BAR: Nm = 4_000;
 
@@ -180,12 +183,14 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let plates: Vec<String> = (0..BITS).map(|k| format!("b{k}")).collect();
     let codes: Vec<String> = (0..BITS).map(|k| format!("code{k}")).collect();
     let halves: Vec<(String, String)> = (0..BITS).map(|k| (format!("ru{k}"), format!("rd{k}"))).collect();
+    // both halves end on their plate at the top, so that a plate's stub runs beside other plates and
+    // not beside vh or vss, where it would gain tens of fF to ground over the length of the group
     let mut dividers: Vec<Stacked> = Vec::new();
     for (k, (upper, lower)) in halves.iter().enumerate() {
         dividers.push((upper.as_str(), Rc::clone(&half), vec![("a", "vh"), ("b", plates[k].as_str()), ("bn", "vss")]));
-        dividers.push((lower.as_str(), Rc::clone(&half), vec![("a", plates[k].as_str()), ("b", "vss"), ("bn", "vss")]));
+        dividers.push((lower.as_str(), Rc::clone(&half), vec![("a", "vss"), ("b", plates[k].as_str()), ("bn", "vss")]));
     }
-    let divider_group = stack(&mut cell, "cl_bank_r", Ring::Substrate, pmos_group.outer.y1 + GROUP_GAP, &dividers, "vss", false, false)?;
+    let divider_group = side_by_side(&mut cell, "cl_bank_r", Ring::Substrate, pmos_group.outer.y1 + GROUP_GAP, &dividers, "vss", false, DIVIDER_RISE)?;
     let switch_names: Vec<String> = (0..BITS).map(|k| format!("msw{k}")).collect();
     let mut nmos_rows: Vec<Stacked> = vec![("mni", ninverter, vec![("d", "enb"), ("g", "en"), ("s", "vss"), ("b", "vss")])];
     for (k, row) in switches.iter().enumerate() {
@@ -325,10 +330,25 @@ mod tests {
             assert_eq!(halves.len(), 2, "{plate}");
             assert_eq!(halves[0].cell.name, halves[1].cell.name);
             let ends: Vec<_> = halves.iter().map(|i| (i.nets[0].as_str(), i.nets[1].as_str())).collect();
-            assert_eq!(ends, [("vh", plate.as_str()), (plate.as_str(), "vss")]);
+            assert_eq!(ends, [("vh", plate.as_str()), ("vss", plate.as_str())]);
         }
         let ohms = Sizes::default().divider.ohms();
         assert!((ohms - 2.0e6).abs() < 0.01e6, "{ohms}");
+    }
+
+    #[test]
+    fn the_dividers_hold_few_rhigh_bars_beside_each_other() {
+        let cell = bank();
+        let halves: Vec<_> = cell.instances.iter().filter(|i| i.cell.name.starts_with("serp_rhigh")).collect();
+        let bars: usize = halves.iter().map(|i| i.cell.devices.iter().filter(|d| d.model == Model::Rhigh).count()).sum();
+        assert_eq!(bars, 168);
+        let boxes: Vec<Rect> = halves.iter().map(|i| i.place.rect(&i.cell.bbox())).collect();
+        for (left, right) in boxes.iter().zip(&boxes[1..]) {
+            assert!(right.x0 >= left.x1 && right.y0 > left.y0, "{left} {right}");
+        }
+        let array = cell.instances.iter().find(|i| i.name == "bank").unwrap();
+        let ring = cell.instances.iter().find(|i| i.name == "cl_bank_r_ring").unwrap();
+        assert!(ring.place.rect(&ring.cell.bbox()).x1 <= array.place.rect(&array.cell.bbox()).x1);
     }
 
     #[test]
