@@ -43,5 +43,5 @@ The whole run took 646 s of user time, about 11 CPU-minutes. The sign-off judges
 primitive test cells, xo_amp, bias, cl_bank and xo_core, runs xo_pd on the rc-extracted xo_core at
 every corner, and plants four faults, each in its own copy, where it rebuilds what the fault touches
 and runs only its own check. amp_probe, serp_ohms, cap_bank, bias_start and bank_dip are design
-benches, so ``signoff run`` does not run them. bank_dip on the extracted cl_bank takes about 3.5
-CPU-minutes for each corner and is run by hand.
+benches, so ``signoff run`` does not run them. bank_dip on the extracted cl_bank takes under 20
+CPU-seconds for each corner and is run by hand.

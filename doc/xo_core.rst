@@ -384,7 +384,7 @@ Devices
      - both plates on vss
    * - RU0 to RU3, RD0 to RD3
      - rhigh
-     - 151 bars of 0.5 / 4
+     - 21 bars of 0.5 / 29.3
      -
      - 2.0 Mohm each, from vh to the plate and from the plate to vss
    * - MPT
@@ -400,7 +400,15 @@ Devices
 
 Each switch is one row of 6 um fingers, hvnmos_w6000_l450_f2 to hvnmos_w6000_l450_f16, so the
 finger count carries the binary scaling. All eight halves of the dividers are instances of one
-serpentine cell, serp_rhigh_w500_l4000_n151, whose typical value the generator gives as 2.00 Mohm.
+serpentine cell, serp_rhigh_w500_l29300_n21, whose typical value the generator gives as 2.00 Mohm.
+
+The bars are long so that the bank holds few rhigh devices (168), because every bar is an OSDI
+r3_cmc instance that costs simulation time in each analysis of the extracted core. The rc-extracted
+xo_core holds 353 rhigh devices and 7,007 capacitors, where halves of 151 bars of 4 um gave 2,433
+and 39,162, and one ``op`` and one ``ac lin 1 16meg 16meg`` with ``.options klu`` take 1.1 s and
+1.3 s in place of 1.8 s and 7.9 s. The times are the medians of eight runs of ``ngspice -b`` with
+num_threads=1 on a deck that instantiates build/signoff/xo_trim/netlists/xo_core.spice at tt, 3.3 V
+and code 7, with a 1 A AC current into xi.
 
 Switch sizing
 ~~~~~~~~~~~~~
@@ -508,16 +516,16 @@ each off plate settles to vdd/2 with the time constant of 1 Mohm and its group, 
      - idd at code 0 (uA)
      - idd with en low (nA)
    * - tt, 3.3 V
-     - 6.55
-     - 3.28
+     - 6.57
+     - 3.29
      - 0.0005
    * - ss_hot, 3.0 V
      - 6.00
      - 3.01
      - 0.053
    * - ff_hot, 3.6 V
-     - 11.85
-     - 5.95
+     - 11.98
+     - 6.02
      - 0.78
 
 The rows come from ``signoff sim signoff/xo_trim.toml bank_dip --corner tt,ss_hot`` and ``signoff
@@ -557,7 +565,7 @@ sim signoff/xo_trim.toml bank_dip --corner ss_hot,tt,ff_cold --at vdd=3.6``.
    * - tt, 27 C
      - 12.7
      - 3.613
-     - 0.353
+     - 0.352
      - 3.231
    * - ff_cold, -40 C, bcs
      - 9.3
@@ -570,8 +578,8 @@ The dip at ss_hot is 18.4 mV, under the 25 mV asked. The four groups dip 17.4, 1
 14.6 mV, so the wiring adds 21 to 26 %. The bank alone holds every device within the 3.63 V of device_voltage at
 this swing. The row itself is judged by xo_drive on xo_core at the amplitude that the crystal reaches.
 
-The bench takes about 3.5 CPU-minutes for each corner, since the rc extraction of the bank holds
-about 19,000 capacitors. It runs with the KLU solver, which finds the operating point of the
+The bench takes under 20 CPU-seconds for each corner on the rc extraction of the bank, which holds
+about 3,200 capacitors. It runs with the KLU solver, which finds the operating point of the
 extracted bank in about a second, where SPARSE had not finished after five minutes. On the
 schematic, where SPARSE is fast, both solvers give the same figures. The bench is a design bench, so ``signoff run`` does not run it. pytest runs it once on the
 schematic at tt, and checks that R_on halves from group to group, that each dip equals R_on,i C_i
@@ -580,13 +588,20 @@ dV/dt within 5 %, and that the loss at code 15 equals the sum over the switches.
 Layout
 ~~~~~~
 
-The cell is 207 um wide and 250 um tall (51,756 um^2). Its origin lies at the left end of the device
+The cell is 207 um wide and 242 um tall (50,009 um^2). Its origin lies at the left end of the device
 rows, on the lower edge of the PMOS ring's Activ. From the bottom it holds MPT and MPI
-in an n-well ring, the eight divider halves in a thin-oxide substrate ring, MNI and the four switch
-rows in a substrate ring, and the unit array with its dummy ring on top. Every MOS group lies under
+in an n-well ring, the eight divider halves side by side in a thin-oxide substrate ring, MNI and the
+four switch rows in a substrate ring, and the unit array with its dummy ring on top. Every MOS group lies under
 ThickGateOx inside its guard ring, which ``make check-layout`` checks, as it checks the array's dummy
 ring. A channel of Metal4 trunks on the left carries every net. The vss trunk and the trunk of the
 8-unit group are the widest and lie nearest the devices.
+
+The divider halves stand in the order RU0, RD0, RU1 and so on to RD3, from the channel outwards, each
+1 um higher than its left neighbour, so that the Metal3 stubs from the channel to their ends pass over
+the halves to their left 0.7 um apart. Both halves of a divider end on their plate at the top and on
+vh or vss at the bottom. A plate's stub therefore runs beside the stubs of other plates, which swing
+with it while their groups are off, and never beside vh or vss, where it would add tens of fF to
+ground.
 
 The pins of vdd, vss, en and code0 to code3 are the upper ends of their Metal4 trunks. The top plates
 share a TopMetal1 sheet, which the TopMetal1 ring of the dummies closes in, so top rises through
@@ -657,8 +672,8 @@ bus, where a stack of Via4, TopVia1 and TopVia2 brings it to a TopMetal2 line 4 
 at which TM2.bR asks for the wide space. The line runs to its bank and drops onto the bank's TopMetal2
 top bar. The pins xi and xo are labelled at the outer ends of these lines.
 
-The core is 558 um wide and 288 um tall. ``signoff run signoff/xo_trim.toml`` reports an area of
-160,720 um^2. The two banks take 103,500 um^2 of it. The layout check finds every MOS group of the
+The core is 558 um wide and 279 um tall. ``signoff run signoff/xo_trim.toml`` reports an area of
+156,010 um^2. The two banks take 100,020 um^2 of it. The layout check finds every MOS group of the
 four blocks in its closed ring, and both cap arrays inside their rings of dummy units.
 
 Power-down
@@ -682,7 +697,7 @@ The table comes from ``signoff run signoff/xo_trim.toml``, which runs xo_pd at e
      - Code 0 (nA)
      - Code 15 (nA)
    * - tt, 27 C
-     - 0.0041
+     - 0.0042
      - 0.0042
    * - ss_hot, 125 C
      - 1.35
