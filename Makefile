@@ -9,7 +9,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc lock clean
 
 all: signoff
 
@@ -56,6 +56,10 @@ test: cargo-test pytest check-layout check-rules check-sizing pending signoff
 probe: views
 	$(SIGNOFF) sim $(CONFIG) amp_probe --corner tt,ss_hot,ss_cold
 	$(SIGNOFF) sim $(CONFIG) amp_probe --corner ss_hot --at cload=18.1p
+
+# 1,000 mismatch samples of the probe at the corners of negres_margin_mc, outside CI
+mc: views
+	$(SIGNOFF) sim $(CONFIG) xo_ac --corner tt,ss_hot,ss_cold --samples 1000 --out build/mc
 
 # copies the locked specification from ../shared, as the lock check expects
 lock:

@@ -1,0 +1,65 @@
+xo_ac: -Re{Zx}, C_L and the margin over R_EQ at f_L for every trim code, with the crystal removed
+
+* the crystal of spec.toml, which tests/test_benches.py holds this deck to
+.param rm=50 cs=3p cm=5f fs=16meg
+.csparam rm={rm}
+.csparam cs={cs}
+.csparam cm={cm}
+.csparam fs={fs}
+.csparam supply={vdd}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+xdut vdd 0 en c0 c1 c2 c3 xi xo xo_core
+
+* 1 A from xo into xi, so that v(xi) - v(xo) is Zx
+iinj xo xi dc 0 ac 1
+
+.options klu
+.save v(xi) v(xo)
+
+.control
+set num_threads=1
+let code = 0
+while code < 16
+  * the code's bits on the code pins
+  let rest = code
+  let b3 = floor(rest / 8)
+  let rest = rest - 8 * b3
+  let b2 = floor(rest / 4)
+  let rest = rest - 4 * b2
+  let b1 = floor(rest / 2)
+  let b0 = rest - 2 * b1
+  let v0 = b0 * supply
+  let v1 = b1 * supply
+  let v2 = b2 * supply
+  let v3 = b3 * supply
+  alter vc0 dc = $&v0
+  alter vc1 dc = $&v1
+  alter vc2 dc = $&v2
+  alter vc3 dc = $&v3
+
+  * f_L by eq. 3 with the code's nominal bank on each node and Cs across the crystal
+  let bank = 8p + code * 8p / 15
+  let fl = fs * sqrt(1 + cm / (cs + bank / 2))
+  ac lin 1 $&fl $&fl
+  let zx = v(xi) - v(xo)
+  let negres = -real(zx)
+  let cl = -1 / (2 * pi * fl * imag(zx))
+  let req = rm * (1 + cs / cl) ^ 2
+  let margin = negres / req
+  let clpf = cl * 1e12
+  echo "code = $&code"
+  echo "negres_ohm = $&negres"
+  echo "cl_pf = $&clpf"
+  echo "r_eq_ohm = $&req"
+  echo "margin = $&margin"
+  destroy all
+  let code = code + 1
+end
+.endc
+.end

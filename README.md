@@ -22,8 +22,9 @@ $PDK_ROOT and the EDA tools on the PATH):
     make        # builds every view and runs the sign-off (the main job)
     make test   # installs what the tests need, runs cargo test, pytest, the own checks and the sign-off whole
 
-`make probe` runs the amplifier's design bench on the extracted xo_amp. `make lock` copies the locked
-specification from ../shared/lock.
+`make probe` runs the amplifier's design bench on the extracted xo_amp. `make mc` runs the probe
+bench xo_ac on 1,000 mismatch samples at tt, ss_hot and ss_cold, outside CI, since it takes many
+CPU-hours. `make lock` copies the locked specification from ../shared/lock.
 
 `achxo build [--spec spec.toml] [--out build]` writes build/gds/CELL.gds, build/spice/CELL.spice,
 build/pins/CELL.pins and build/groups/CELL.groups for every cell. A missing, misspelled or malformed
