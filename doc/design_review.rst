@@ -36,7 +36,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - At code 15 the margin falls to 3.74 at ss_hot, where the switch loss is 41 ohm instead of the 6 ohm budgeted.
      - medium
      - The margin budget is written at ss_hot with every loss listed, and negres_margin_mc includes ss_hot.
-     - xo_ac, rows negres_margin and negres_margin_mc, and the switch loss comparison. Held by ``unbuilt:bench:xo_ac``, ``xo_trim:spec:negres_margin`` and ``unbuilt:check:switch_loss``. The bank's own switch loss at code 15 is 3.97 ohm at ss_hot on the extracted cl_bank, from bank_dip.
+     - xo_ac, rows negres_margin and negres_margin_mc, least at ss_hot and code 15, 7.92 nominal and 7.44 in the worst of 40 mismatch samples. The bank's own switch loss at code 15 is 3.97 ohm at ss_hot on the extracted cl_bank, from bank_dip. The switch loss comparison is not built yet and is held by ``unbuilt:check:switch_loss``.
    * - 5
      - Bias start-up conducts in power-down
      - With en low the mirror gates sit at their rails, which is the state where the start-up device conducts, and current flows between bursts.
@@ -66,7 +66,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - A unit shorted in one bank only leaves the least step at 0.503 of the mean, which still passes the 0.5 row.
      - medium
      - The patch ties one unit's bottom plate to vss in the shared cl_bank description, and the step from code 7 to 8 falls to zero.
-     - The planted fault cl_unit_shorted against trim_monotonic. Held by ``unbuilt:fault:cl_unit_shorted``.
+     - The planted fault cl_unit_shorted, which trim_monotonic catches at every corner with a least step of 0.005 to 0.043 of the mean.
    * - N1
      - Amplitude not limited
      - The drive reaches 110 to 190 uW against the 100 uW stretch row, and XI swings from -0.39 to 2.68 V at 3.6 V.
@@ -78,19 +78,19 @@ The table holds the findings of the design review of the plan, with the case tha
      - Without C_dec the PMOS current follows its gate, and about 30 pF is needed to keep 90 % of a 1 mS gm_p.
      - noted
      - The plan, section Circuit, now states the decoupling, and the circuit is otherwise unchanged.
-     - In part by the amp_probe bench, which prints gm and -Re{Zx} at 16 MHz on the extracted xo_amp, and by the decoupling study in the amplifier's document. In full by xo_ac on xo_core, held by ``unbuilt:bench:xo_ac``.
+     - In part by the amp_probe bench, which prints gm and -Re{Zx} at 16 MHz on the extracted xo_amp, and by the decoupling study in the amplifier's document. In full by xo_ac on the extracted xo_core.
    * - N3
      - Two faults depend on the design
      - inverter_narrow is caught only if the margin at ss lies near the row, and mirror_length_step only on a mirror gate under 0.5 µm.
      - noted
      - The design is never weakened to catch a fault, and a miss stays listed with its figures.
-     - The planted faults. Held by ``unbuilt:fault:inverter_narrow`` and ``unbuilt:fault:mirror_length_step``.
+     - The planted faults. mirror_length_step is caught by lvs of xo_amp. inverter_narrow leaves a least margin of 6.27 at ss_hot and is a listed miss in signoff/pending.
    * - N4
      - Budgets that closed
      - No case fails, and an example sizing gives 294 uA of core current at tt and 106 to 141 ppm of trim range.
      - noted
      - No change is needed.
-     - xo_supply, xo_trim and rom_read, rows core_current, trim_range, trim_monotonic and rom_access. Held by ``unbuilt:bench:xo_supply``, ``unbuilt:bench:xo_trim`` and ``unbuilt:bench:rom_read``. The MIM area of about 50,000 µm² has no row. The two unit arrays with their dummy rings take about 48,600 µm² by their pitch, and the two built banks 103,500 µm² with their switches and dividers.
+     - xo_supply and xo_trim, 162 uA at tt, a trim range of 107 to 110 ppm and a least step of 0.56 of the mean. rom_read, row rom_access, is not built yet and is held by ``unbuilt:bench:rom_read``. The MIM area of about 50,000 µm² has no row. The two unit arrays with their dummy rings take about 48,600 µm² by their pitch, and the two built banks 103,500 µm² with their switches and dividers.
 
 Second review of the plan
 -------------------------

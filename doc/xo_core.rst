@@ -716,3 +716,236 @@ The largest, 5.05 nA at ff_hot, is about a two-hundredth of the 1000 nA that pd_
 parts add up to it. bias_start gives 1.03 nA for the bias alone at ff, 125 C and 3.6 V, bank_dip 0.78
 nA for each bank, and the rest, about 2.5 nA, is xo_amp, as the review of the built amplifier found
 for xo_amp alone at the same corner.
+
+Oscillator rows
+---------------
+
+Four benches measure the locked rows on the rc-extracted xo_core. Each is a plain ngspice deck in
+benches/, and ``signoff run`` runs it at every corner the row names. The trim codes are swept inside
+one run, by altering the code sources and repeating the analysis. The decks solve with KLU, as xo_pd
+does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - What it prints
+   * - xo_ac
+     - negres_margin, negres_margin_mc
+     - for each code, -Re{Zx} (``negres_ohm``), C_L read from Im{Zx} (``cl_pf``), R_EQ = Rm (1 + Cs /
+       C_L)^2 (``r_eq_ohm``) and their ratio ``margin``
+   * - xo_supply
+     - core_current
+     - the supply current at code 15 (``idd_ua``)
+   * - xo_trim
+     - trim_range, trim_monotonic
+     - for each code, C1, C2, the cross capacitance and f_L by eq. 3, then ``range_ppm`` and
+       ``min_step_lsb``
+   * - xo_pd
+     - pd_current
+     - the supply current with en low at codes 0 and 15
+
+xo_ac removes the crystal and drives 1 A of AC current from xo into xi, so that v(xi) - v(xo) is Zx.
+The amplifier's own capacitance between XI and XO stays inside Zx. Each code is probed at its own f_L,
+taken from eq. 3 with the code's nominal bank on each node and Cs across the crystal. The probe
+frequency moves -Re{Zx} by about twice its relative error, under 0.01 % for the 25 ppm or less by
+which the nominal load misses the extracted one.
+
+xo_trim reads both columns of the impedance matrix of XI and XO, one AC analysis with 1 A into XI
+and one with 1 A into XO, and inverts it. The negative of the imaginary part of Y12 over omega is the
+cross capacitance Cx, and the imaginary parts of Y11 and Y22 less Cx give C1 and C2. The
+transconductance of the amplifier enters only Y21, so these are the passive loads. f_L = fs sqrt(1 +
+Cm / (Cs + Cx + C_L)) with C_L = C1 C2 / (C1 + C2). range_ppm is f_L at code 0 less f_L at code 15,
+in ppm of fs, and min_step_lsb the least step between adjacent codes over the mean step.
+
+Note that at these loads the negative resistance is comparable to the reactance of the load, 3.4
+kohm against 2.5 kohm at code 0 and tt. C_L read from Im{Zx} therefore lies below the passive C_L
+(3.63 against 4.46 pF at code 0, tt), and R_EQ of the row, which takes the read value, is larger than
+the passive load would give, so the margin is on the safe side.
+
+Results
+~~~~~~~
+
+The tables come from ``signoff run signoff/xo_trim.toml`` on the rc-extracted xo_core. The margin is
+largest at code 0 and least at code 15 at every corner, and least of all at ss_hot and 3.0 V, where the
+amplifier was sized.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - margin, code 0
+     - margin, code 15
+     - -Re{Zx}, code 15 (ohm)
+     - C_L read, code 15 (pF)
+     - R_EQ, code 15 (ohm)
+   * - tt
+     - 3.0
+     - 20.03
+     - 10.44
+     - 1020.6
+     - 7.54
+     - 97.7
+   * - tt
+     - 3.6
+     - 20.44
+     - 10.76
+     - 1053.3
+     - 7.51
+     - 97.9
+   * - ss_hot
+     - 3.0
+     - 16.67
+     - 7.92
+     - 728.0
+     - 8.43
+     - 91.9
+   * - ss_hot
+     - 3.6
+     - 17.01
+     - 8.14
+     - 748.3
+     - 8.42
+     - 92.0
+   * - ss_cold
+     - 3.0
+     - 18.20
+     - 8.75
+     - 804.7
+     - 8.42
+     - 92.0
+   * - ss_cold
+     - 3.6
+     - 18.72
+     - 9.07
+     - 835.7
+     - 8.39
+     - 92.1
+   * - ff_cold
+     - 3.0
+     - 23.12
+     - 13.76
+     - 1458.1
+     - 6.58
+     - 106.0
+   * - ff_cold
+     - 3.6
+     - 23.47
+     - 14.18
+     - 1508.8
+     - 6.54
+     - 106.4
+   * - ff_hot
+     - 3.0
+     - 21.33
+     - 12.46
+     - 1317.1
+     - 6.61
+     - 105.7
+   * - ff_hot
+     - 3.6
+     - 21.59
+     - 12.75
+     - 1350.0
+     - 6.59
+     - 105.9
+
+Under mismatch, 40 samples at each corner of negres_margin_mc, the least margin over all codes is
+9.83 at tt, 7.44 at ss_hot and 7.94 at ss_cold, each at code 15. The worst sample at ss_hot lies 6 %
+below the nominal 7.92, so mismatch of the bias pair, the mirrors and the inverter costs less than a
+tenth of the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_L - fs, code 0 (ppm)
+     - f_L - fs, code 15 (ppm)
+     - range_ppm
+     - min_step_lsb
+     - cross capacitance, code 0 (pF)
+   * - tt
+     - 332.3
+     - 223.1
+     - 109.1
+     - 0.566
+     - 0.074
+   * - ss_hot
+     - 315.5
+     - 208.3
+     - 107.2
+     - 0.565
+     - 0.072
+   * - ss_cold
+     - 315.9
+     - 208.5
+     - 107.5
+     - 0.567
+     - 0.073
+   * - ff_cold
+     - 350.6
+     - 240.1
+     - 110.5
+     - 0.566
+     - 0.077
+   * - ff_hot
+     - 350.0
+     - 239.9
+     - 110.1
+     - 0.564
+     - 0.076
+
+The trim range holds at least 107 ppm against the row's 100 ppm, and the least step is 0.56 of the
+mean against 0.5. The least step is the same at every corner, so it comes from the layout and not from
+the devices. The wider switches of finding 10 add drain capacitance to the off groups, and these
+figures include it.
+
+xo_supply gives 162.0 uA at tt, 3.3 V and code 15, against the 600 uA of core_current. The parts add
+up to it: 12 x 10.6 uA in xo_amp's inverter and 10.6 uA in its mirror input, 10.8 uA for the bias's own
+branches and 13.1 uA for the mid-rail taps of both banks.
+
+Margin budget, measured
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's budget at ss_hot, code 15 and wcs capacitors set the amplifier's size. xo_ac measures the
+whole core there, with the bank switches, R_F and the mid-rail resistors in place, so their losses are
+inside its -Re{Zx}.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - Measured at ss_hot, 3.0 V, code 15
+   * - C_L
+     - 9.05 pF (18.1 pF on each node)
+     - 8.43 pF read from Im{Zx}
+   * - R_EQ
+     - 88.6 ohm
+     - 91.9 ohm
+   * - -Re{Zx} needed for the row, 4 R_EQ plus the losses
+     - 366.6 ohm
+     - 367.6 ohm for 4 R_EQ, the losses being inside the measured -Re{Zx}
+   * - bank switches, both nodes
+     - 10 ohm
+     - about 8 ohm, from bank_dip on the extracted bank (twice 3.97 ohm at the bank's own C_node)
+   * - -Re{Zx}
+     - 421.6 ohm with 15 % in hand
+     - 728.0 ohm
+   * - margin
+     - 4.6
+     - 7.92 nominal, 7.44 in the worst of 40 mismatch samples
+
+Planted faults
+~~~~~~~~~~~~~~
+
+cl_unit_shorted ties one unit of the 8-unit group to vss in the shared description of cl_bank, so both
+banks keep it at every code. The step from code 7 to code 8 then falls to almost nothing, and
+trim_monotonic catches it at every corner, with a least step of 0.005 to 0.043 of the mean.
+
+inverter_narrow draws MN1 and MP1 at 40 % of their width. The least margin falls from 7.92 to 6.27, at
+ss_hot, 3.0 V and code 15, which is still above the row's 4. The fault is therefore a listed miss in
+signoff/pending. MN1 runs between weak and moderate inversion, where gm depends little on width, so a
+40 % width keeps about 80 % of the margin. The design is not weakened to expose it.
