@@ -9,7 +9,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc plots lock clean
 
 all: signoff
 
@@ -60,6 +60,10 @@ probe: views
 # 1,000 mismatch samples of the probe at the corners of negres_margin_mc, outside CI
 mc: views
 	$(SIGNOFF) sim $(CONFIG) xo_ac --corner tt,ss_hot,ss_cold --samples 1000 --out build/mc
+
+# the plots of doc/xo_core.rst, from the folder of the last signoff run
+plots: venv
+	$(VENV)/bin/python measure/plot_core.py build/signoff/xo_trim doc
 
 # copies the locked specification from ../shared, as the lock check expects
 lock:

@@ -902,6 +902,16 @@ mean against 0.5. The least step is the same at every corner, so it comes from t
 the devices. The wider switches of finding 10 add drain capacitance to the off groups, and these
 figures include it.
 
+.. figure:: xo_core_margin.png
+
+   The margin of every code at every corner and both supplies, from ``signoff run
+   signoff/xo_trim.toml``, plotted by ``make plots``. The black line is the row's 4.
+
+.. figure:: xo_core_fl.png
+
+   f_L of every code at every corner, from the same run. ss_hot and ss_cold share the wcs
+   capacitors and lie on one curve, as do ff_cold and ff_hot with bcs.
+
 xo_supply gives 162.0 uA at tt, 3.3 V and code 15, against the 600 uA of core_current. The parts add
 up to it: 12 x 10.6 uA in xo_amp's inverter and 10.6 uA in its mirror input, 10.8 uA for the bias's own
 branches and 13.1 uA for the mid-rail taps of both banks.

@@ -24,7 +24,8 @@ $PDK_ROOT and the EDA tools on the PATH):
 
 `make probe` runs the amplifier's design bench on the extracted xo_amp. `make mc` runs the probe
 bench xo_ac on 1,000 mismatch samples at tt, ss_hot and ss_cold, outside CI, since it takes many
-CPU-hours. `make lock` copies the locked specification from ../shared/lock.
+CPU-hours. `make plots` draws the margin and f_L of every code from the last `signoff run` into
+doc/. `make lock` copies the locked specification from ../shared/lock.
 
 `achxo build [--spec spec.toml] [--out build]` writes build/gds/CELL.gds, build/spice/CELL.spice,
 build/pins/CELL.pins and build/groups/CELL.groups for every cell. A missing, misspelled or malformed
@@ -73,6 +74,7 @@ list or with other than one top cell) fails the run.
 | pytest | 9.2.0, installed by `make test` into build/venv from requirements.txt |
 | klayout (Python module) | 0.30.12, installed into build/venv from requirements.txt |
 | scipy, numpy | 1.17.1 and 2.4.6, installed into build/venv from requirements.txt, for the sizing check |
+| matplotlib | 3.11.2, installed into build/venv from requirements.txt, for `make plots` |
 | kit | ihp-sg13g2 under $PDK_ROOT, read with PDK=ihp-sg13g2 |
 
 The SPICE views are written by the project's own netlister in src/views/spice.rs. The LEF view, and
@@ -88,6 +90,7 @@ lef21 yet.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
 | checks/ | the project's own layout checks and the scipy check of the sizing |
+| measure/ | scripts that read the benches' results, such as the plots of the core's document |
 | doc/ | the amplifier, the oscillator core with its bias and load bank, the primitives, the sizing, the design review and the CI timing |
 | tests/ | pytest cases and the planted faults (tests/faults) |
 | tests/cases/ | the inputs that the project wrote. The GDS cases of the layout checks are written there by tests/rule_cases.py and tests/layout_cases.py at the start of each pytest run and are not committed. The group lists in tests/cases/layout are written by tests/layout_cases.py and committed. |
