@@ -1,0 +1,145 @@
+import importlib.util
+import math
+import shutil
+import subprocess
+
+import pytest
+
+from benchrun import ROOT
+
+CASES = ROOT / "tests" / "cases"
+OUT = ROOT / "build" / "eq10"
+spec = importlib.util.spec_from_file_location("eq10", ROOT / "measure" / "eq10.py")
+eq10 = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(eq10)
+
+SPEC = eq10.spec_values(ROOT / "spec.toml")
+
+
+@pytest.fixture(scope="module")
+def simulated():
+    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", "xo_ac", "xo_trim", "xo_gm", "--corner", "tt", "--samples", "0",
+                          "--at", "vdd=3.3", "-j", "1", "--out", "build/eq10"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    if run.returncode != 0:
+        pytest.fail(f"signoff sim failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
+    return OUT
+
+
+def test_the_probe_with_cs_meets_eq10_at_codes_0_and_15(simulated):
+    rows = eq10.compare_logs(simulated, eq10.RUN, SPEC)
+    assert [row["code"] for row in rows] == [0, 15]
+    for row in rows:
+        assert abs(row["difference"]) <= eq10.LIMIT, row
+    eq10.verdict(rows)
+
+
+def test_the_raw_probe_fails_eq10(simulated):
+    rows = eq10.compare_logs(simulated, eq10.RUN, SPEC, shunt=False)
+    with pytest.raises(eq10.Eq10Error, match="beyond 15 %"):
+        eq10.verdict(rows)
+
+
+def synthetic_folder(tmp_path, replace=None):
+    """The three case logs in the layout that signoff sim leaves, one of them altered."""
+    for bench in eq10.FIGURES:
+        text = (CASES / f"eq10_{bench}.txt").read_text()
+        if replace and replace[0] == bench:
+            text = text.replace(replace[1], replace[2])
+        folder = tmp_path / "spec" / bench / eq10.RUN
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("code, probe, expected", [(0, 771.1, 886.5), (15, 504.9, 548.3)])
+def test_the_case_logs_pass(tmp_path, code, probe, expected):
+    rows = {row["code"]: row for row in eq10.compare_logs(synthetic_folder(tmp_path), eq10.RUN, SPEC)}
+    assert rows[code]["probe_ohm"] == pytest.approx(probe, abs=0.1)
+    assert rows[code]["eq10_ohm"] == pytest.approx(expected, abs=0.1)
+    assert eq10.verdict(rows.values())["code"] == 0
+
+
+def test_the_raw_case_logs_fail(tmp_path):
+    rows = eq10.compare_logs(synthetic_folder(tmp_path), eq10.RUN, SPEC, shunt=False)
+    with pytest.raises(eq10.Eq10Error, match=r"code 0: the probe gives 3392.8 ohm against 886.5 ohm"):
+        eq10.verdict(rows)
+
+
+def test_the_hand_check_at_code_15():
+    omega = 2 * math.pi * eq10.probe_frequency(SPEC, 15)
+    raw = eq10.probed_zx(1035.0, 7.52, omega)
+    assert -eq10.with_shunt(raw, 3e-12, omega).real == pytest.approx(504, rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "replace, words",
+    [
+        (("xo_gm", "code = 15", "code = 14"), "no code 15"),
+        (("xo_gm", "gm_ms = 2.954\n", "gm_ms = 2.9.54\n"), r"cannot read 'gm_ms = 2.9.54'"),
+        (("xo_ac", "negres_ohm = 3392.81", "negres_ohm = nan"), r"cannot read 'negres_ohm = nan'"),
+        (("xo_trim", "cross_pf = 0.074959", "cross = 0.074959"), "code 15 has no cross_pf"),
+        (("xo_ac", "code = 0\n", "code = 0\ncode = 0\n"), "code 0 is not a new whole code"),
+    ],
+)
+def test_a_garbled_or_short_log_fails(tmp_path, replace, words):
+    with pytest.raises(eq10.Eq10Error, match=words):
+        eq10.compare_logs(synthetic_folder(tmp_path, replace), eq10.RUN, SPEC)
+
+
+def test_a_missing_log_fails(tmp_path):
+    folder = synthetic_folder(tmp_path)
+    (folder / "spec" / "xo_trim" / eq10.RUN / "run.log").unlink()
+    with pytest.raises(eq10.Eq10Error, match="xo_trim/tt_vdd_3.3/run.log: cannot read it"):
+        eq10.compare_logs(folder, eq10.RUN, SPEC)
+
+
+def test_a_missing_log_fails_from_the_command_line(tmp_path):
+    run = subprocess.run(["python3", ROOT / "measure" / "eq10.py", tmp_path, "--spec", ROOT / "spec.toml"], capture_output=True, text=True)
+    assert run.returncode == 1 and "FAIL" in run.stderr and "cannot read it" in run.stderr
+
+
+def gm_for(target_ohm, omega, c_l, c0):
+    """The smaller Gm at which eq. 10 gives target_ohm, from its quadratic in Gm."""
+    a = 4 * c_l**2
+    b = (4 * c0 * c_l + 4 * c_l**2) ** 2 * omega**2
+    return (a - math.sqrt(a * a - 4 * target_ohm**2 * c0**2 * b)) / (2 * target_ohm * c0**2)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.1499, True), (1.1501, False), (0.8501, True), (0.8499, False)])
+def test_the_limit_is_15_percent_either_way(ratio, passes):
+    ac = {"negres_ohm": 1035.0, "cl_pf": 7.52}
+    trim = {"c1_pf": 17.0, "c2_pf": 17.4, "cross_pf": 0.07}
+    omega = 2 * math.pi * eq10.probe_frequency(SPEC, 15)
+    probe = -eq10.with_shunt(eq10.probed_zx(1035.0, 7.52, omega), SPEC["cs_pf"], omega).real
+    c_l = 17.0 * 17.4 / 34.4 * 1e-12
+    gm = gm_for(probe / ratio, omega, c_l, SPEC["cs_pf"] + 0.07e-12)
+    row = eq10.compare(15, ac, trim, {"gm_ms": gm * 1e3}, SPEC)
+    assert row["difference"] == pytest.approx(ratio - 1, abs=1e-9)
+    if passes:
+        eq10.verdict([row])
+    else:
+        with pytest.raises(eq10.Eq10Error, match="code 15"):
+            eq10.verdict([row])
+
+
+def row(code, difference):
+    return {"code": code, "probe_ohm": 100 * (1 + difference), "eq10_ohm": 100.0, "difference": difference}
+
+
+@pytest.mark.parametrize("first, second", [(row(0, 0.05), row(15, -0.12)), (row(15, -0.12), row(0, 0.05))])
+def test_the_worst_code_is_found_in_either_order(first, second):
+    assert eq10.verdict([first, second])["code"] == 15
+
+
+@pytest.mark.parametrize("first, second", [(row(0, 0.20), row(15, 0.01)), (row(15, 0.01), row(0, 0.20))])
+def test_one_code_past_the_limit_fails_in_either_order(first, second):
+    with pytest.raises(eq10.Eq10Error, match=r"code 0: .* \+20.0 %"):
+        eq10.verdict([first, second])
+
+
+def test_a_spec_without_cs_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    shutil.copy(CASES / "spec_missing_cs.toml", path)
+    with pytest.raises(eq10.Eq10Error, match="crystal.cs_pf is missing"):
+        eq10.spec_values(path)
