@@ -30,7 +30,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - The probe leaves Cs out while eq. 10 includes it, so at tt and code 15 the probe reads 686 ohm against 350 ohm and a correct design fails.
      - high
      - Cs is put back in parallel with the probed Zx before the comparison.
-     - The eq. 10 comparison in pytest, which must also show the raw probe failing. Held by ``unbuilt:check:eq10_against_probe``.
+     - measure/eq10.py in tests/test_eq10.py on the extracted xo_core at tt and 3.3 V. With Cs put back the probe lies 13.0 % below eq. 10 at code 0 and 7.9 % below at code 15, within 15 %, and the raw probe fails by a factor of 3.8 and 1.9 (the document Oscillator core).
    * - 4
      - Least margin at ss_hot and switch loss too low
      - At code 15 the margin falls to 3.74 at ss_hot, where the switch loss is 41 ohm instead of the 6 ohm budgeted.

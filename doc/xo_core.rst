@@ -906,6 +906,61 @@ xo_supply gives 162.0 uA at tt, 3.3 V and code 15, against the 600 uA of core_cu
 up to it: 12 x 10.6 uA in xo_amp's inverter and 10.6 uA in its mirror input, 10.8 uA for the bias's own
 branches and 13.1 uA for the mid-rail taps of both banks.
 
+Eq. 10 against the probe
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+measure/eq10.py compares -Re{Zx} of xo_ac with eq. 10 of the reference article at tt, 3.3 V and
+codes 0 and 15. xo_ac removes the whole crystal, while eq. 10 includes its shunt capacitance. The
+script therefore rebuilds the probed Zx as -negres_ohm + 1/(j omega C_L), with C_L the cl_pf of
+xo_ac, and puts Cs from spec.toml back in parallel with it. Eq. 10 is taken with C_L = C1 C2 / (C1 +
+C2) and C0 = Cs + Cx from xo_trim, the Gm of xo_gm, and omega = 2 pi f_L at the frequency at which
+the benches probe each code. The difference is the probe over eq. 10, less one. The check fails when
+it exceeds 15 % either way, and also when a log, a code or a figure is missing or a line cannot be
+read.
+
+The design bench benches/xo_gm.sp drives xi with an AC voltage through 1 uF and holds xo at AC
+ground through a 0 V source in series with 1 uF, so that the core keeps its own DC point. For codes
+0 and 15 it prints ``gm_ms``, the real part of the current that the source delivers into xo over
+v(xi), at the code's f_L.
+
+The table comes from ``signoff sim signoff/xo_trim.toml xo_ac xo_trim xo_gm --corner tt --samples 0
+--at vdd=3.3 -j 1 --out build/eq10`` and ``python3 measure/eq10.py build/eq10``, which tests/test_eq10.py
+runs in turn. xo_ac otherwise runs at the supplies and samples of its rows, so the command names
+3.3 V and no samples, and the script reads the logs in build/eq10/spec/BENCH/tt_vdd_3.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - -Re{Zx}, raw probe (ohm)
+     - -Re{Zx} with Cs (ohm)
+     - Gm (mS)
+     - C_L (pF)
+     - C0 (pF)
+     - eq. 10 (ohm)
+     - Difference
+   * - 0
+     - 3392.8
+     - 771.1
+     - 2.953
+     - 4.449
+     - 3.074
+     - 886.5
+     - -13.0 %
+   * - 15
+     - 1037.1
+     - 504.9
+     - 2.954
+     - 8.128
+     - 3.075
+     - 548.3
+     - -7.9 %
+
+Both codes lie within 15 %, code 0 with the least room. The probe lies below eq. 10 at both codes.
+Eq. 10 models the amplifier as a transconductance alone, while the probe also holds R_F, the output
+conductance of the amplifier and the losses of the banks. The raw probe, without Cs, exceeds eq. 10
+by a factor of 3.8 at code 0 and 1.9 at code 15, and the check fails on it, as a test shows.
+
 Margin budget, measured
 ~~~~~~~~~~~~~~~~~~~~~~~
 
