@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+USAGE = "usage: switch_loss.py RUN_LOG     the run.log of xo_ac_shorted at ss_hot, 3.0 V"
+
+TOLERANCE = 0.20
+PLAN_OHM = 10.0
+UNITS = (1, 2, 4, 8)
+
+# R_on of MSW0 to MSW3 alone at ss_hot and 3.0 V, from bank_dip on the schematic
+R_ON_OHM = (181.9, 91.0, 45.5, 22.7)
+
+# one cap_cmim unit of 18.805 um at cap_wcs, 1.1 x 1.5 fF/um^2 of area and 0.04 fF/um of edge
+UNIT_PF = (1.1 * 1.5 * 18.805**2 + 0.04 * 4 * 18.805) * 1e-3
+
+# C1 on xi and C2 on xo at code 15, from xo_trim on the extracted core at ss_hot and 3.0 V
+NODE_PF = (18.0278, 17.6797)
+
+FIGURES = ("negres_ohm", "negres_shorted_ohm", "loss_ohm")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class LossError(Exception):
+    pass
+
+
+def budget_ohm(r_on_ohm, group_pf, node_pf):
+    """The sum over the on groups and the nodes of R_on,i (C_i / C_node)^2."""
+    if len(r_on_ohm) != len(group_pf):
+        raise LossError(f"{len(r_on_ohm)} switch resistances for {len(group_pf)} groups")
+    for name, values in (("R_on", r_on_ohm), ("C_i", group_pf), ("C_node", node_pf)):
+        if not values or any(not value > 0 for value in values):
+            raise LossError(f"{name} must hold positive values, not {list(values)}")
+    return sum(r * (c / node) ** 2 for node in node_pf for r, c in zip(r_on_ohm, group_pf))
+
+
+def design_budget_ohm():
+    return budget_ohm(R_ON_OHM, [units * UNIT_PF for units in UNITS], NODE_PF)
+
+
+def figures(text):
+    """The figures of the bench's log, each printed exactly once as "name = number"."""
+    found = {}
+    for name in FIGURES:
+        lines = re.findall(rf"(?m)^{name}\s*=\s*(.*?)\s*$", text)
+        if len(lines) != 1:
+            raise LossError(f"{name} is printed {len(lines)} times, not once")
+        if not re.fullmatch(NUMBER, lines[0]):
+            raise LossError(f"cannot read {name} = {lines[0]!r} as a number")
+        found[name] = float(lines[0])
+    if abs(found["negres_shorted_ohm"] - found["negres_ohm"] - found["loss_ohm"]) > 1e-3 * max(1.0, abs(found["loss_ohm"])):
+        raise LossError("loss_ohm is not negres_shorted_ohm less negres_ohm")
+    return found
+
+
+def within(measured_ohm, budget, tolerance=TOLERANCE):
+    return abs(measured_ohm - budget) <= tolerance * budget
+
+
+def switch_drains(netlist):
+    """The plate pieces on which the drain of a switch finger of the extracted xo_core lies."""
+    drains = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) < 6 or words[5] != "sg13_hv_nmos" or not re.fullmatch(r"code[0-3]\S*", words[2]):
+            continue
+        plates = [word for word in (words[1], words[3]) if re.match(r"xbank_x[io]_b[0-3]", word)]
+        if len(plates) != 1:
+            raise LossError(f"the switch {words[0]} has {len(plates)} terminals on a plate net, not one")
+        drains.add(plates[0])
+    if not drains:
+        raise LossError("the netlist holds no bank switch")
+    return drains
+
+
+def deck_ties(deck, copy="xshort"):
+    """The plate pieces that the deck ties to its ground."""
+    ties = set()
+    for line in deck.splitlines():
+        if not line.lower().startswith("vshort"):
+            continue
+        words = line.split()
+        if len(words) != 4 or words[2:] != ["0", "0"] or not words[1].startswith(f"{copy}."):
+            raise LossError(f"cannot read the tie {line!r}")
+        ties.add(words[1][len(copy) + 1:])
+    return ties
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(USAGE, file=sys.stderr)
+        return 2
+    try:
+        found = figures(Path(argv[1]).read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"switch_loss.py: cannot read {argv[1]}: {error}", file=sys.stderr)
+        return 2
+    except LossError as error:
+        print(f"switch_loss.py: {argv[1]}: {error}", file=sys.stderr)
+        return 2
+    budget = design_budget_ohm()
+    loss = found["loss_ohm"]
+    print(f"loss_ohm = {loss:.2f}")
+    print(f"budget_ohm = {budget:.2f}")
+    print(f"ratio = {loss / budget:.3f}")
+    print(f"plan_ohm = {PLAN_OHM:.2f}")
+    print(f"ratio_to_plan = {loss / PLAN_OHM:.3f}")
+    if not within(loss, budget):
+        print(f"switch loss fail: {loss:.2f} ohm measured against {budget:.2f} ohm budgeted, beyond {TOLERANCE:.0%}")
+        return 1
+    print(f"switch loss pass: {loss:.2f} ohm measured against {budget:.2f} ohm budgeted, within {TOLERANCE:.0%}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
