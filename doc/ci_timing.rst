@@ -3,8 +3,9 @@ CI timing
 
 The plan keeps the CI budget in CPU-minutes, so that it holds on two cores as well as on eight. This
 record is renewed whenever a bench is added. The figures below come from ``taskset -c 0,1 .ci/run``
-on a fresh clone with an empty HOME and CI=true, with a copy of shared/ beside it, after xo_core and
-its power-down bench xo_pd were added.
+on a fresh clone with an empty HOME and CI=true, with a copy of shared/ beside it, at the commit that
+added the benches xo_ac, xo_supply and xo_trim of xo_core and the planted faults cl_unit_shorted and
+inverter_narrow.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +17,7 @@ its power-down bench xo_pd were added.
      - 0
      - 8, with cargo build, unit tests and pytest
    * - cargo test, with the release build and the crate downloads
-     - 88
+     - 85
      -
    * - venv, pytest, klayout, scipy and numpy from requirements.txt
      - 28
@@ -26,22 +27,26 @@ its power-down bench xo_pd were added.
      -
    * - pytest, with one run each of the serp_ohms and cap_bank benches and one of bank_dip on the
        schematic
-     - 75
+     - 45
      -
    * - check-layout, check-rules and check-sizing
-     - 6
+     - 8
      -
-   * - signoff run, whole: lvs 22 s, drc 95 s, pex 113 s, xo_pd at five corners 158 s and the four
-       planted faults 68 s, partly side by side
-     - 227
-     - 15 for drc, lvs and pex of every cell, 10 for the benches of xo_core, 8 for the planted faults
+   * - signoff run, whole: lvs 49 s, drc 76 s and pex 78 s, partly side by side, then the rows 1185 s
+       and the six planted faults 227 s
+     - 1414
+     - 15 for drc, lvs and pex, 10 for the benches of xo_core at the corners, 15 for mismatch, 8 for
+       the planted faults
    * - total
-     - 425
+     - 1581
      - 89, at most 45 minutes on two cores
 
-The whole run took 646 s of user time, about 11 CPU-minutes. The sign-off judges the twelve
-primitive test cells, xo_amp, bias, cl_bank and xo_core, runs xo_pd on the rc-extracted xo_core at
-every corner, and plants four faults, each in its own copy, where it rebuilds what the fault touches
-and runs only its own check. amp_probe, serp_ohms, cap_bank, bias_start and bank_dip are design
-benches, so ``signoff run`` does not run them. bank_dip on the extracted cl_bank takes under 20
-CPU-seconds for each corner and is run by hand.
+The whole run took 2,959 s of user time, about 49 CPU-minutes, and 26 minutes on two cores. Most of
+it is the rows of xo_core. xo_ac runs 16 codes at five corners and two supplies, and at 40 mismatch
+samples at each of tt, ss_hot and ss_cold, 130 runs of about 20 CPU-seconds each. xo_trim runs 32 AC
+analyses at each corner. The planted faults inverter_narrow and cl_unit_shorted simulate their rows
+again in their own copies. amp_probe, serp_ohms, cap_bank, bias_start and bank_dip are design
+benches, so ``signoff run`` does not run them.
+
+The eq. 10 comparison, added after this run, adds to pytest one ``signoff sim`` of xo_ac, xo_trim
+and xo_gm at tt on one core, which took 1.5 minutes when it was written.

@@ -90,7 +90,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - No case fails, and an example sizing gives 294 uA of core current at tt and 106 to 141 ppm of trim range.
      - noted
      - No change is needed.
-     - xo_supply and xo_trim, 162 uA at tt, a trim range of 107 to 110 ppm and a least step of 0.56 of the mean. rom_read, row rom_access, is not built yet and is held by ``unbuilt:bench:rom_read``. The MIM area of about 50,000 µm² has no row. The two unit arrays with their dummy rings take about 48,600 µm² by their pitch, and the two built banks 103,500 µm² with their switches and dividers.
+     - xo_supply and xo_trim, 162 uA at tt, a trim range of 107 to 110 ppm and a least step of 0.56 of the mean. rom_read, row rom_access, is not built yet and is held by ``unbuilt:bench:rom_read``. The MIM area of about 50,000 µm² has no row. The two unit arrays with their dummy rings take about 48,600 µm² by their pitch, and the two built banks 100,020 µm² with their switches and dividers.
 
 Second review of the plan
 -------------------------

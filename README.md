@@ -36,6 +36,8 @@ Gm_crit, Gm_max, Gm_opt and R_EQ of the crystal for codes 0 and 15 of the bank, 
 capacitance added to each node and between XI and XO. The document Sizing gives the equations.
 `make check-sizing` compares these figures with an own scipy solve of eq. 11 of "The Crystal-Clear
 Truth About Critical Transconductance".
+pytest also runs measure/eq10.py, which compares the probe on the extracted xo_core with eq. 10 of
+that article. The document Oscillator core gives it.
 
 ## Sign-off
 
