@@ -48,5 +48,6 @@ analyses at each corner. The planted faults inverter_narrow and cl_unit_shorted 
 again in their own copies. amp_probe, serp_ohms, cap_bank, bias_start and bank_dip are design
 benches, so ``signoff run`` does not run them.
 
-The eq. 10 comparison, added after this run, adds to pytest one ``signoff sim`` of xo_ac, xo_trim
-and xo_gm at tt on one core, which took 1.5 minutes when it was written.
+Two comparisons were added to pytest after this run, each with one ``signoff sim``. The eq. 10
+comparison runs xo_ac, xo_trim and xo_gm at tt on one core, which took 1.5 minutes when it was
+written, and the switch-loss comparison runs xo_ac_shorted at ss_hot, which took 26 s.

@@ -36,7 +36,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - At code 15 the margin falls to 3.74 at ss_hot, where the switch loss is 41 ohm instead of the 6 ohm budgeted.
      - medium
      - The margin budget is written at ss_hot with every loss listed, and negres_margin_mc includes ss_hot.
-     - xo_ac, rows negres_margin and negres_margin_mc, least at ss_hot and code 15, 7.92 nominal and 7.44 in the worst of 40 mismatch samples. The bank's own switch loss at code 15 is 3.97 ohm at ss_hot on the extracted cl_bank, from bank_dip. The switch loss comparison is not built yet and is held by ``unbuilt:check:switch_loss``.
+     - xo_ac, rows negres_margin and negres_margin_mc, least at ss_hot and code 15, 7.92 nominal and 7.44 in the worst of 40 mismatch samples. The bank's own switch loss at code 15 is 3.97 ohm at ss_hot on the extracted cl_bank, from bank_dip. The switch loss comparison in pytest, with the design bench xo_ac_shorted on the extracted xo_core, gives 6.48 ohm at ss_hot and code 15 against 5.89 ohm budgeted, within 20 % (the document Oscillator core).
    * - 5
      - Bias start-up conducts in power-down
      - With en low the mirror gates sit at their rails, which is the state where the start-up device conducts, and current flows between bursts.

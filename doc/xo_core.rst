@@ -995,7 +995,7 @@ inside its -Re{Zx}.
      - 367.6 ohm for 4 R_EQ, the losses being inside the measured -Re{Zx}
    * - bank switches, both nodes
      - 10 ohm
-     - about 8 ohm, from bank_dip on the extracted bank (twice 3.97 ohm at the bank's own C_node)
+     - 6.5 ohm, from xo_ac_shorted on the extracted core (Switch loss against the budget)
    * - -Re{Zx}
      - 421.6 ohm with 15 % in hand
      - 728.0 ohm
@@ -1014,3 +1014,46 @@ inverter_narrow draws MN1 and MP1 at 40 % of their width. The least margin falls
 ss_hot, 3.0 V and code 15, which is still above the row's 4. The fault is therefore a listed miss in
 signoff/pending. MN1 runs between weak and moderate inversion, where gm depends little on width, so a
 40 % width keeps about 80 % of the margin. The design is not weakened to expose it.
+
+Switch loss against the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design bench benches/xo_ac_shorted.sp probes the extracted core at code 15 and f_L as xo_ac does,
+then probes it again with every bank switch shorted, and prints ``negres_ohm``,
+``negres_shorted_ohm`` and their difference ``loss_ohm``. The extraction names the pieces of a plate
+net anew on each run, so the shorted copy cannot be written into the deck. The deck instead calls
+measure/switch_loss.py, which reads the run's own deck and extracted netlist, finds every finger of
+the switches MSW0 to MSW3 of both banks by its gate on a code pin and its drain on a plate, and writes
+the deck again with a 0 V source from each finger's drain to its own source. The deck then loads that
+copy with ``source`` and repeats the probe. The shorted copy keeps every wire of the core, so only the
+switch channels leave the loop.
+
+measure/switch_loss.py also compares ``loss_ohm`` with the budgeted loss, the sum over the on groups
+and both nodes of R_on,i (C_i / C_node)^2. R_on,i is the switch alone at ss_hot and 3.0 V from the table
+in Switch sizing, C_i the group's units at 0.5865 pF each (cap_wcs), and C_node the C1 and C2 that
+xo_trim reads at code 15 and ss_hot, 18.03 and 17.68 pF. The check passes when the two agree within
+20 %. pytest runs the bench once at ss_hot and checks the comparison, that every finger of the run's
+netlist is shorted to its own source, and the script's cases of bad input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot, 3.0 V, code 15
+     - Value
+   * - -Re{Zx}, as built
+     - 728.0 ohm
+   * - -Re{Zx}, switches shorted
+     - 734.5 ohm
+   * - loss_ohm
+     - 6.48 ohm
+   * - budgeted loss
+     - 5.89 ohm
+   * - loss_ohm over the budget
+     - 1.10
+   * - loss_ohm over the plan's 10 ohm
+     - 0.65
+
+The figures come from ``signoff sim signoff/xo_trim.toml xo_ac_shorted --corner ss_hot --out
+build/switch_loss`` and ``python3 measure/switch_loss.py
+build/switch_loss/spec/xo_ac_shorted/ss_hot/run.log``. The measured loss lies 10 % above the budget,
+and below the plan's 10 ohm, because the switches are wider than the plan's for the plate dip.

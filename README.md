@@ -36,8 +36,9 @@ Gm_crit, Gm_max, Gm_opt and R_EQ of the crystal for codes 0 and 15 of the bank, 
 capacitance added to each node and between XI and XO. The document Sizing gives the equations.
 `make check-sizing` compares these figures with an own scipy solve of eq. 11 of "The Crystal-Clear
 Truth About Critical Transconductance".
-pytest also runs measure/eq10.py, which compares the probe on the extracted xo_core with eq. 10 of
-that article. The document Oscillator core gives it.
+pytest also runs two cross-checks of the probe on the extracted xo_core, measure/eq10.py against eq.
+10 of that article and measure/switch_loss.py against the bank's switch-loss budget. The document
+Oscillator core gives both.
 
 ## Sign-off
 
