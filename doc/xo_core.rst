@@ -1057,3 +1057,56 @@ The figures come from ``signoff sim signoff/xo_trim.toml xo_ac_shorted --corner 
 build/switch_loss`` and ``python3 measure/switch_loss.py
 build/switch_loss/spec/xo_ac_shorted/ss_hot/run.log``. The measured loss lies 10 % above the budget,
 and below the plan's 10 ohm, because the switches are wider than the plan's for the plate dip.
+
+f_L with the crystal in place
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design bench benches/xo_fl.sp puts the crystal of spec.toml back between xi and xo of the
+extracted core at code 15, Cs across the pins and the motional branch Rm, Lm and Cm in series, with
+Lm = 1 / ((2 pi fs)^2 Cm). A 1 V AC source in the motional branch reads the loop impedance, the branch
+in series with everything else that it sees. The AC run steps 1 ppm from 100 to 400 ppm above fs and
+prints ``fl_ppm``, the frequency at which the loop reactance crosses zero, and ``loop_ohm``, the loop's
+resistance there.
+
+measure/fl_check.py compares it with f_L by eq. 3 fed with the probed load. The load that the motional
+branch sees is Cs in parallel with the Zx of xo_ac at code 15, and the script takes its capacitance
+from the imaginary part of that parallel impedance. The check fails when the two differ by more than
+1 ppm either way, and when a log, the code or a figure is missing or a line cannot be read.
+tests/test_fl_check.py runs the benches and the check, and holds the cases of the limit, of a doubled
+pull and of a swapped sense.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, 3.3 V, code 15
+     - Value
+   * - load across the motional branch, Cs in parallel with Zx
+     - 9.401 pF
+   * - f_L - fs by eq. 3 with that load
+     - 265.898 ppm
+   * - f_L - fs where the loop reactance crosses zero
+     - 265.625 ppm
+   * - difference
+     - +0.273 ppm
+   * - loop resistance at the crossing
+     - -454.8 ohm
+   * - f_L - fs by eq. 3 with Cs and the probe's C_L added, not in parallel
+     - 237.5 ppm
+   * - f_L - fs of xo_trim, from the passive loads
+     - 223.1 ppm
+
+The figures come from ``signoff sim signoff/xo_trim.toml xo_ac xo_fl --corner tt --samples 0 --at
+vdd=3.3 -j 1 --out build/fl_check`` and ``python3 measure/fl_check.py build/fl_check``. The loop
+resistance, Rm less 504.8 ohm, agrees with the -Re{Zx} with Cs of Eq. 10 against the probe.
+
+The small-signal frequency lies 42.5 ppm above the f_L of xo_trim. xo_trim reads C1, C2 and the
+cross capacitance from the imaginary parts of the admittance matrix, where the amplifier's
+transconductance does not enter, so its f_L is that of the passive load. With the amplifier running at
+its bias, -Re{Zx} is comparable to the reactance of the load, and Cs in parallel with Zx has less
+capacitance than Cs plus C_L. The plain sum gives 237.5 ppm, 28 ppm from the crossing, and the check
+fails on it, as a test shows. At steady amplitude the amplifier's large-signal transconductance falls
+until the loop just sustains the oscillation, to about a tenth of its small-signal value where the
+margin is 10.6 (tt, code 15). The running frequency is therefore expected to lie between the two
+figures and near the passive one. That expectation is not measured here, because the drive and growth
+benches, which would measure it, are not built yet. trim_range and trim_monotonic are taken from the
+passive f_L of each code.

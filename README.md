@@ -36,9 +36,10 @@ Gm_crit, Gm_max, Gm_opt and R_EQ of the crystal for codes 0 and 15 of the bank, 
 capacitance added to each node and between XI and XO. The document Sizing gives the equations.
 `make check-sizing` compares these figures with an own scipy solve of eq. 11 of "The Crystal-Clear
 Truth About Critical Transconductance".
-pytest also runs two cross-checks of the probe on the extracted xo_core, measure/eq10.py against eq.
-10 of that article and measure/switch_loss.py against the bank's switch-loss budget. The document
-Oscillator core gives both.
+pytest also runs three cross-checks of the probe on the extracted xo_core, measure/eq10.py against eq.
+10 of that article, measure/switch_loss.py against the bank's switch-loss budget and
+measure/fl_check.py, f_L by eq. 3 against an AC run with the crystal in place. The document
+Oscillator core gives all three.
 
 ## Sign-off
 
