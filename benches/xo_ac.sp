@@ -19,7 +19,9 @@ xdut vdd 0 en c0 c1 c2 c3 xi xo xo_core
 * 1 A from xo into xi, so that v(xi) - v(xo) is Zx
 iinj xo xi dc 0 ac 1
 
-.options klu
+* 1 Tohm from every node to ground keeps the operating point off a spurious solution with the
+* rhigh joints near 1e17 V, which a few mismatch samples otherwise reach
+.options klu rshunt=1e12
 .save v(xi) v(xo)
 
 .control
