@@ -857,6 +857,50 @@ Under mismatch, 40 samples at each corner of negres_margin_mc, the least margin 
 below the nominal 7.92, so mismatch of the bias pair, the mirrors and the inverter costs less than a
 tenth of the margin.
 
+The long mismatch run of ``make mc`` draws 1,000 samples at each of tt, ss_hot and ss_cold, with xo_ac
+at the corner's own supply and every code. It was made one corner at a time, with ``signoff sim
+signoff/xo_trim.toml xo_ac --corner CORNER --samples 1000 --out build/mc_CORNER`` on six cores.
+
+Its first pass used xo_ac without a shunt option. 9 samples at tt and 6 at ss_hot, none at ss_cold,
+gave a margin below zero at one code each, while their other 15 codes lay near the rest. Sample 430 at
+tt is one of them. Run again alone at code 2, its operating point drew 0.65 A from vdd and put the
+joints between rhigh bars of the bank dividers near 1e17 V, with the OSDI model warning that their
+voltage exceeded its vmax. Such a point is a solution of the equations only through the models far
+outside their range, and the circuit cannot reach it. The rhigh model is nonlinear in its voltage,
+which is the likely way in, but this cause was not traced further. xo_ac now sets ``rshunt=1e12``, 1 Tohm from every node to ground, which leaves no such
+solution. The 15 samples run again at their own seeds with that option give margins of 7.86 to 8.27 at
+ss_hot and 10.23 to 10.94 at tt, each least at code 15, and the option changes sample 430's other
+codes by less than 1 in 10,000. ss_hot, the corner with the least margin, was then run whole again with
+the option. tt and ss_cold were not, and their figures below are the first pass with the 9 samples at
+tt replaced by their runs again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Least margin
+     - Sample, code
+     - Deck
+   * - tt
+     - 1,000
+     - 9.63
+     - 470, 15
+     - first pass, 9 samples run again with rshunt
+   * - ss_hot
+     - 1,000
+     - SSHOT_LEAST
+     - SSHOT_SAMPLE, 15
+     - run whole with rshunt
+   * - ss_cold
+     - 1,000
+     - 7.73
+     - 470, 15
+     - first pass, no sample below zero
+
+Every sample holds the row's 4 at every code. The least margin over 3,000 samples is SSHOT_LEAST at
+ss_hot, against 7.44 over the 40 samples of the row and 7.92 without mismatch.
+
 .. list-table::
    :header-rows: 1
 
@@ -1083,11 +1127,11 @@ pull and of a swapped sense.
    * - load across the motional branch, Cs in parallel with Zx
      - 9.401 pF
    * - f_L - fs by eq. 3 with that load
-     - 265.898 ppm
+     - 265.899 ppm
    * - f_L - fs where the loop reactance crosses zero
      - 265.625 ppm
    * - difference
-     - +0.273 ppm
+     - +0.274 ppm
    * - loop resistance at the crossing
      - -454.8 ohm
    * - f_L - fs by eq. 3 with Cs and the probe's C_L added, not in parallel

@@ -5,10 +5,9 @@ import subprocess
 
 import pytest
 
-from benchrun import ROOT
+from benchrun import ROOT, simulate_at_tt
 
 CASES = ROOT / "tests" / "cases"
-OUT = ROOT / "build" / "eq10"
 spec = importlib.util.spec_from_file_location("eq10", ROOT / "measure" / "eq10.py")
 eq10 = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(eq10)
@@ -18,12 +17,7 @@ SPEC = eq10.spec_values(ROOT / "spec.toml")
 
 @pytest.fixture(scope="module")
 def simulated():
-    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", "xo_ac", "xo_trim", "xo_gm", "--corner", "tt", "--samples", "0",
-                          "--at", "vdd=3.3", "-j", "1", "--out", "build/eq10"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    if run.returncode != 0:
-        pytest.fail(f"signoff sim failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
-    return OUT
+    return simulate_at_tt(["xo_ac", "xo_trim", "xo_gm"], "build/eq10")
 
 
 def test_the_probe_with_cs_meets_eq10_at_codes_0_and_15(simulated):

@@ -1,14 +1,12 @@
 import importlib.util
-import math
 import subprocess
 import sys
 
 import pytest
 
-from benchrun import ROOT
+from benchrun import ROOT, simulate_at_tt
 
 CASES = ROOT / "tests" / "cases"
-OUT = ROOT / "build" / "fl_check"
 sys.path.insert(0, str(ROOT / "measure"))
 spec = importlib.util.spec_from_file_location("fl_check", ROOT / "measure" / "fl_check.py")
 fl_check = importlib.util.module_from_spec(spec)
@@ -21,12 +19,7 @@ AC = {"negres_ohm": 1037.11, "cl_pf": 7.52426}
 
 @pytest.fixture(scope="module")
 def simulated():
-    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", "xo_ac", "xo_fl", "--corner", "tt", "--samples", "0",
-                          "--at", "vdd=3.3", "-j", "1", "--out", "build/fl_check"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    if run.returncode != 0:
-        pytest.fail(f"signoff sim failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
-    return OUT
+    return simulate_at_tt(["xo_ac", "xo_fl"], "build/fl_check")
 
 
 def test_eq3_with_the_probed_load_meets_the_crossing(simulated):
