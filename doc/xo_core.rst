@@ -889,8 +889,8 @@ tt replaced by their runs again.
      - first pass, 9 samples run again with rshunt
    * - ss_hot
      - 1,000
-     - SSHOT_LEAST
-     - SSHOT_SAMPLE, 15
+     - 7.31
+     - 470, 15
      - run whole with rshunt
    * - ss_cold
      - 1,000
@@ -898,8 +898,11 @@ tt replaced by their runs again.
      - 470, 15
      - first pass, no sample below zero
 
-Every sample holds the row's 4 at every code. The least margin over 3,000 samples is SSHOT_LEAST at
-ss_hot, against 7.44 over the 40 samples of the row and 7.92 without mismatch.
+Every sample holds the row's 4 at every code. The least margin over 3,000 samples is 7.31 at
+ss_hot, against 7.44 over the 40 samples of the row and 7.92 without mismatch. Sample 470 is the
+least at every corner, as the seed draws the same mismatch at each. Sample 822 gives 8.0058 at ss_hot
+both in the whole run and when run alone, so a sample run alone draws the same mismatch as in the
+whole run.
 
 .. list-table::
    :header-rows: 1
