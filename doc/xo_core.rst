@@ -867,12 +867,15 @@ tt is one of them. Run again alone at code 2, its operating point drew 0.65 A fr
 joints between rhigh bars of the bank dividers near 1e17 V, with the OSDI model warning that their
 voltage exceeded its vmax. Such a point is a solution of the equations only through the models far
 outside their range, and the circuit cannot reach it. The rhigh model is nonlinear in its voltage,
-which is the likely way in, but this cause was not traced further. xo_ac now sets ``rshunt=1e12``, 1 Tohm from every node to ground, which leaves no such
-solution. The 15 samples run again at their own seeds with that option give margins of 7.86 to 8.27 at
-ss_hot and 10.23 to 10.94 at tt, each least at code 15, and the option changes sample 430's other
-codes by less than 1 in 10,000. ss_hot, the corner with the least margin, was then run whole again with
-the option. tt and ss_cold were not, and their figures below are the first pass with the 9 samples at
-tt replaced by their runs again.
+which is the likely way in, but this cause was not traced further. xo_ac now sets ``rshunt=1e12``,
+1 Tohm from every node to ground, which leaves no such solution. The 15 samples were run again, each
+with its own deck and extracted netlist from the first pass, the option added and ``ngspice -b`` in a
+folder of its own. They give margins of 7.86 to 8.27 at ss_hot and 10.23 to 10.94 at tt, each least
+at code 15, and the option changes sample 430's other codes by less than 1 in 10,000. ss_hot, the
+corner with the least margin, was then run whole again with the option. tt and ss_cold were not. The
+figure for ss_hot is the least that signoff sim printed for the second pass, and the one for ss_cold
+the least of the first pass. The figure for tt is the least over the run.log files of the first pass,
+with the 9 samples taken from their runs again.
 
 .. list-table::
    :header-rows: 1
@@ -896,7 +899,7 @@ tt replaced by their runs again.
      - 1,000
      - 7.73
      - 470, 15
-     - first pass, no sample below zero
+     - first pass, no sample below 4
 
 Every sample holds the row's 4 at every code. The least margin over 3,000 samples is 7.31 at
 ss_hot, against 7.44 over the 40 samples of the row and 7.92 without mismatch. Sample 470 is the
