@@ -51,3 +51,10 @@ xo_ac_shorted and xo_fl, with xo_ac and xo_trim at tt, for the three comparisons
 Against the first timing with the oscillator benches, at commit 15002f7 (1,581 s), pytest grew by
 217 s with the three comparisons, and the rows by about 100 s. The machine was also running the long
 mismatch run on its other six cores during this run, so memory and cache were shared.
+
+A second run of the same kind at commit b84ebd7, which changed only tests and documents, took 1,513 s
+and 2,682 s of user time, about 45 CPU-minutes. Its stages took 65 s for cargo test, 26 s for the venv,
+169 s for pytest, 4 s for the three checks and 1,248 s for signoff run, of which the rows took 941 s
+and the planted faults 306 s. The long mismatch run had ended before it, and a helper's layout runs
+shared the other cores during its first 15 minutes. The difference between the two runs is the load on
+the machine's other cores, not the project.
