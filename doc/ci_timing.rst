@@ -55,6 +55,6 @@ mismatch run on its other six cores during this run, so memory and cache were sh
 A second run of the same kind at commit b84ebd7, which changed only tests and documents, took 1,513 s
 and 2,682 s of user time, about 45 CPU-minutes. Its stages took 65 s for cargo test, 26 s for the venv,
 169 s for pytest, 4 s for the three checks and 1,248 s for signoff run, of which the rows took 941 s
-and the planted faults 306 s. The long mismatch run had ended before it, and a helper's layout runs
-shared the other cores during its first 15 minutes. The two commits run the same simulations, so the
-difference comes from the load on the machine's other cores.
+and the planted faults 306 s. The long mismatch run had ended before it, and the layout runs of the
+logic gates shared the other cores during its first 15 minutes. The two commits run the same
+simulations, so the difference comes from the load on the machine's other cores.
