@@ -132,3 +132,11 @@ pub const CMIM_PERIMETER_CAP: f64 = 0.04;
 /// width delta twice, once in weff and once as the model's xw.
 pub const RHIGH_WIDTH_DELTA: Nm = -80;
 pub const RPPD_WIDTH_DELTA: Nm = 12;
+
+// hv logic gates
+pub const POLY_TO_ACTIV: Nm = 70; // Gat.d
+pub const NWELL_OVER_HV_PACTIV: Nm = 620; // NW.c1
+pub const NWELL_TO_HV_NACTIV: Nm = 620; // NW.d1
+pub const PSD_TO_NACTIV: Nm = 180; // pSD.d
+pub const PSD_TO_NACTIV_NWELL: Nm = 30; // pSD.d1
+pub const PSD_TO_HV_NGATE: Nm = 400; // pSD.j1

@@ -5,6 +5,7 @@ use std::rc::Rc;
 use crate::cell::{Cell, Direction, Guarded, Model, Terminal};
 use crate::geometry::{snap_down, snap_up, Nm, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
+use crate::primitives::logic::{self, GateSize};
 use crate::primitives::mim::{unit_side, CapArray, BANK_UNIT};
 use crate::primitives::mos::{Polarity, Row};
 use crate::primitives::rom::Tile;
@@ -210,6 +211,42 @@ pub fn cap_bank(spec: &Spec) -> Result<Rc<Cell>, String> {
     Ok(Rc::new(cell))
 }
 
+/// Hv logic gates abutted left to right on their shared rails, each gate's pads and output labelled
+/// on Metal1 as ports of their own. With one gate the ports keep the gate's names.
+pub fn gates(name: &str, kinds: &[logic::Kind], size: &GateSize) -> Result<Rc<Cell>, String> {
+    let mut cell = Cell::new(name);
+    let mut x: Nm = 0;
+    let mut rails = Vec::new();
+    for (k, kind) in kinds.iter().enumerate() {
+        let gate = logic::build(*kind, size)?;
+        let outline = gate.outline.ok_or_else(|| format!("{name}: {} has no outline", gate.name))?;
+        let prefix = if kinds.len() == 1 { String::new() } else { format!("g{k}") };
+        let nets: Vec<String> = gate.ports.iter().map(|p| if p.name.starts_with('v') { p.name.clone() } else { format!("{prefix}{}", p.name) }).collect();
+        for (port, net) in gate.ports.iter().zip(&nets) {
+            if !cell.has_port(net) {
+                cell.port(net, port.direction);
+            }
+        }
+        let refs: Vec<&str> = nets.iter().map(|n| n.as_str()).collect();
+        let at = cell.place(&format!("g{k}"), &gate, Place::at(x - outline.x0, -outline.y0), &refs);
+        for (port, net) in gate.ports.iter().zip(&nets) {
+            let t = cell.terminal_of(at, &port.name);
+            if port.name.starts_with('v') {
+                rails.push((net.clone(), t.rect));
+            } else {
+                cell.pin(net, METAL1, t.rect);
+            }
+        }
+        x += outline.width();
+    }
+    for rail in ["vdd", "vss"] {
+        let found: Vec<Rect> = rails.iter().filter(|(net, _)| net == rail).map(|(_, r)| *r).collect();
+        let first = found.first().ok_or_else(|| format!("{name}: no gate carries {rail}"))?;
+        cell.pin(rail, METAL1, Rect::new(first.x0, first.y0, first.x0 + 1000.min(first.width()), first.y1));
+    }
+    Ok(Rc::new(cell))
+}
+
 pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
     Ok(vec![
         device("tc_hvnmos", Polarity::N, 2)?,
@@ -224,6 +261,10 @@ pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
         cap_bank(spec)?,
         rom("tc_rom4x4", ROM_PATTERN_4X4, 1000)?,
         rom("tc_rom3x2_w500", ROM_PATTERN_3X2, 500)?,
+        gates("tc_inv_x1", &[logic::Kind::Inv(1)], &GateSize::DEFAULT)?,
+        gates("tc_inv_x2", &[logic::Kind::Inv(2)], &GateSize::DEFAULT)?,
+        gates("tc_inv_x4", &[logic::Kind::Inv(4)], &GateSize::DEFAULT)?,
+        gates("tc_inv_x1_wide", &[logic::Kind::Inv(1)], &GateSize { wn: 4000, wp: 8000, l: 1000 })?,
     ])
 }
 

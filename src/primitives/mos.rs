@@ -72,7 +72,7 @@ const M2_STRAP: Nm = 300;
 const M2_PITCH: Nm = M2_STRAP + MN_WIDE_SPACE;
 
 /// Contact positions along a span, centred, at least one.
-fn spread(from: Nm, to: Nm) -> Vec<Nm> {
+pub fn spread(from: Nm, to: Nm) -> Vec<Nm> {
     let count = ((to - from - CONT_SIZE) / CONT_PITCH + 1).max(1);
     let used = CONT_SIZE + (count - 1) * CONT_PITCH;
     let start = from + snap_down((to - from - used).div_euclid(2));
