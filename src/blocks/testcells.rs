@@ -247,6 +247,9 @@ pub fn gates(name: &str, kinds: &[logic::Kind], size: &GateSize) -> Result<Rc<Ce
     Ok(Rc::new(cell))
 }
 
+/// The gates of the row test cell, each kind once and every kind beside a different one.
+const GATE_ROW: [logic::Kind; 6] = [logic::Kind::Inv(1), logic::Kind::Nand2, logic::Kind::Nor2, logic::Kind::Nand3, logic::Kind::Inv(4), logic::Kind::Inv(2)];
+
 pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
     Ok(vec![
         device("tc_hvnmos", Polarity::N, 2)?,
@@ -265,6 +268,10 @@ pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
         gates("tc_inv_x2", &[logic::Kind::Inv(2)], &GateSize::DEFAULT)?,
         gates("tc_inv_x4", &[logic::Kind::Inv(4)], &GateSize::DEFAULT)?,
         gates("tc_inv_x1_wide", &[logic::Kind::Inv(1)], &GateSize { wn: 4000, wp: 8000, l: 1000 })?,
+        gates("tc_nand2", &[logic::Kind::Nand2], &GateSize::DEFAULT)?,
+        gates("tc_nand3", &[logic::Kind::Nand3], &GateSize::DEFAULT)?,
+        gates("tc_nor2", &[logic::Kind::Nor2], &GateSize::DEFAULT)?,
+        gates("tc_gate_row", &GATE_ROW, &GateSize::DEFAULT)?,
     ])
 }
 
