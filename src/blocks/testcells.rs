@@ -247,6 +247,23 @@ pub fn gates(name: &str, kinds: &[logic::Kind], size: &GateSize) -> Result<Rc<Ce
     Ok(Rc::new(cell))
 }
 
+/// The latch with each port labelled on the terminal that the latch gives it.
+pub fn latch(name: &str, size: &GateSize) -> Result<Rc<Cell>, String> {
+    let body = logic::latch(size)?;
+    let mut cell = Cell::new(name);
+    for port in &body.ports {
+        cell.port(&port.name, port.direction);
+    }
+    let nets: Vec<&str> = body.ports.iter().map(|p| p.name.as_str()).collect();
+    let at = cell.place("latch", &body, Place::at(0, 0), &nets);
+    for net in &nets {
+        let t = cell.terminal_of(at, net);
+        let rect = if net.starts_with('v') { Rect::new(t.rect.x0, t.rect.y0, t.rect.x0 + 1000, t.rect.y1) } else { t.rect };
+        cell.pin(net, t.layer, rect);
+    }
+    Ok(Rc::new(cell))
+}
+
 /// The gates of the row test cell, each kind once and every kind beside a different one.
 const GATE_ROW: [logic::Kind; 6] = [logic::Kind::Inv(1), logic::Kind::Nand2, logic::Kind::Nor2, logic::Kind::Nand3, logic::Kind::Inv(4), logic::Kind::Inv(2)];
 
@@ -272,6 +289,8 @@ pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
         gates("tc_nand3", &[logic::Kind::Nand3], &GateSize::DEFAULT)?,
         gates("tc_nor2", &[logic::Kind::Nor2], &GateSize::DEFAULT)?,
         gates("tc_gate_row", &GATE_ROW, &GateSize::DEFAULT)?,
+        latch("tc_latch", &GateSize::DEFAULT)?,
+        latch("tc_latch_small", &GateSize { wn: 500, wp: 500, l: HV_NMOS_LMIN })?,
     ])
 }
 

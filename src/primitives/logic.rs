@@ -54,8 +54,8 @@ const INNER_DIFF: Nm = 2 * ACTIV_CONT_TO_POLY + CONT_SIZE;
 const RAIL: Nm = 480;
 const TIE: Nm = 360;
 const TIE_CONT_MARGIN: Nm = 100;
-const STRIP: Nm = 200;
-const PAD_HEIGHT: Nm = 460; // 0.2 um wide, so M1.d holds
+const STRIP: Nm = 210; // wide enough for V1.c on a via
+const PAD_HEIGHT: Nm = 460;
 const BAR: Nm = 200;
 /// Lower edge of the NMOS Activ: pSD of the substrate tie stays pSD.j1 from the gates.
 const NMOS_Y: Nm = (RAIL + TIE) / 2 + PSD_OVER_PACTIV_PWELL + PSD_TO_HV_NGATE;
@@ -212,6 +212,7 @@ pub fn build(kind: Kind, size: &GateSize) -> Result<Rc<Cell>, String> {
 
     // diffusion columns
     let mut bar: Option<(Nm, Nm)> = None;
+    let mut tap: Option<Rect> = None;
     for (columns, activ, supply) in [(&plan.n, nmos, "vss"), (&plan.p, pmos, "vdd")] {
         let conts = spread(activ.y0 + CONT_IN_ACTIV, activ.y1 - CONT_IN_ACTIV);
         let (first, last) = (conts[0] - M1_ENDCAP_CONT, conts[conts.len() - 1] + CONT_SIZE + M1_ENDCAP_CONT);
@@ -229,7 +230,11 @@ pub fn build(kind: Kind, size: &GateSize) -> Result<Rc<Cell>, String> {
                 (false, true) => (first, f.bar + BAR),
                 (false, false) => (f.bar, last),
             };
-            cell.add(METAL1, Rect::new(x - STRIP / 2, y0, x + STRIP / 2, y1));
+            let strip = Rect::new(x - STRIP / 2, y0, x + STRIP / 2, y1);
+            cell.add(METAL1, strip);
+            if *net == "y" && supply == "vss" && tap.is_none() {
+                tap = Some(strip);
+            }
             if *net == "y" {
                 bar = Some(bar.map_or((x, x), |(a, b)| (a.min(x), b.max(x))));
             }
@@ -239,11 +244,101 @@ pub fn build(kind: Kind, size: &GateSize) -> Result<Rc<Cell>, String> {
     let bar = Rect::new(x0 - STRIP / 2, f.bar, x1 + STRIP / 2, f.bar + BAR);
     cell.add(METAL1, bar);
     cell.terminal("y", METAL1, bar);
+    // the NMOS output strip runs below the bar, where a via finds Metal1 on three sides
+    let tap = tap.ok_or_else(|| format!("{name}: no NMOS column carries the output"))?;
+    cell.terminal("y", METAL1, tap);
 
     // wells, implants and oxide
     cell.add(PSD, pmos.grow_xy(PSD_OVER_PACTIV_NWELL, PSD_OVER_HV_PGATE));
     cell.add(NWELL, Rect::new(-NWELL_OVER_HV_TIE, pmos.y0 - NWELL_OVER_HV_PACTIV, width + NWELL_OVER_HV_TIE, top - (RAIL - TIE) / 2 + NWELL_OVER_HV_TIE));
     cell.add(THICKGATEOX, Rect::new(-TGO_OVER_ACTIV, (RAIL - TIE) / 2 - TGO_OVER_ACTIV, width + TGO_OVER_ACTIV, top - (RAIL - TIE) / 2 + TGO_OVER_ACTIV));
+    Ok(Rc::new(cell))
+}
+
+const TRACK_Y: Nm = 600;
+const TRACK_PITCH: Nm = 420;
+const LINE: Nm = 200;
+const LEAST_LINE: Nm = 750; // 0.2 um wide, so Mn.d holds
+
+/// A transparent D latch with an active-high enable and an active-high clear, from six abutted gates.
+/// The set and reset NANDs are gated by the enable, and the inverted clear holds the set side high and
+/// the cross-coupled pair at q = 0. Every net that joins gates runs on its own Metal3 track across the
+/// cell, reached on Metal2 from each pad or output.
+pub fn latch(size: &GateSize) -> Result<Rc<Cell>, String> {
+    let name = format!("latch_clr_wn{}_wp{}_l{}", size.wn, size.wp, size.l);
+    size.check(&name)?;
+    let parts: [(Kind, &[&str]); 6] = [
+        (Kind::Inv(1), &["d", "db"]),
+        (Kind::Nand3, &["d", "en", "clrn", "sn"]),
+        (Kind::Nand2, &["db", "en", "rn"]),
+        (Kind::Nand2, &["sn", "qb", "q"]),
+        (Kind::Nand3, &["rn", "q", "clrn", "qb"]),
+        (Kind::Inv(1), &["clr", "clrn"]),
+    ];
+    let tracks = ["d", "en", "db", "sn", "rn", "q", "qb", "clrn"];
+
+    let mut cell = Cell::new(&name);
+    for port in ["d", "en", "clr"] {
+        cell.port(port, Direction::Input);
+    }
+    cell.port("q", Direction::Output);
+    cell.port("vdd", Direction::Supply);
+    cell.port("vss", Direction::Supply);
+
+    // gates
+    let mut x = 0;
+    let mut points: Vec<(String, Nm, Nm)> = Vec::new();
+    let mut placed = Vec::new();
+    for (k, (kind, nets)) in parts.iter().enumerate() {
+        let gate = build(*kind, size)?;
+        let outline = gate.outline.ok_or_else(|| format!("{name}: {} has no outline", gate.name))?;
+        let mut map: Vec<&str> = nets.to_vec();
+        map.extend(["vdd", "vss"]);
+        let at = cell.place(&format!("g{k}"), &gate, crate::geometry::Place::at(x - outline.x0, -outline.y0), &map);
+        for (port, net) in gate.ports.iter().zip(nets.iter()) {
+            let found = cell.terminals_of(at, &port.name);
+            let point = if port.direction == Direction::Output {
+                let strip = found.get(1).ok_or_else(|| format!("{name}: {} has no output strip", gate.name))?.rect;
+                (strip.centre().x, strip.y1 - VIA_ENDCAP - VIA_SIZE / 2)
+            } else {
+                let pad = found[0].rect;
+                (pad.centre().x, pad.centre().y)
+            };
+            points.push((net.to_string(), point.0, point.1));
+        }
+        placed.push(at);
+        x += outline.width();
+    }
+    let width = x;
+    let top = height(size);
+    cell.outline = Some(Rect::new(0, 0, width, top));
+    cell.terminal("vss", METAL1, Rect::new(0, 0, width, RAIL));
+    cell.terminal("vdd", METAL1, Rect::new(0, top - RAIL, width, top));
+
+    // tracks
+    let half = VIA_SIZE / 2;
+    for (i, net) in tracks.iter().enumerate() {
+        let y = TRACK_Y + i as Nm * TRACK_PITCH;
+        let mine: Vec<&(String, Nm, Nm)> = points.iter().filter(|(n, ..)| n == net).collect();
+        if mine.len() < 2 {
+            return Err(format!("{name}: net {net} has {} points to join", mine.len()));
+        }
+        for (_, px, py) in &mine {
+            cell.add(VIA1, Rect::new(px - half, py - half, px + half, py + half));
+            cell.add(VIA2, Rect::new(px - half, y - half, px + half, y + half));
+            let (low, high) = ((*py).min(y) - half - VIA_ENDCAP, (*py).max(y) + half + VIA_ENDCAP);
+            let high = high.max(low + LEAST_LINE);
+            cell.add(METAL2, Rect::new(px - LINE / 2, low, px + LINE / 2, high));
+        }
+        let (x0, x1) = (mine.iter().map(|p| p.1).min().unwrap() - half - VIA_ENDCAP, mine.iter().map(|p| p.1).max().unwrap() + half + VIA_ENDCAP);
+        let track = Rect::new(x0, y - LINE / 2, x1.max(x0 + LEAST_LINE), y + LINE / 2);
+        cell.add(METAL3, track);
+        if cell.has_port(net) {
+            cell.terminal(net, METAL3, track);
+        }
+    }
+    let pad = cell.terminal_of(placed[5], "a").rect;
+    cell.terminal("clr", METAL1, pad);
     Ok(Rc::new(cell))
 }
 
@@ -302,6 +397,22 @@ mod tests {
         let outline = cell.outline.unwrap();
         let rails: Vec<_> = cell.terminals.iter().filter(|t| t.port.starts_with('v')).map(|t| t.rect).collect();
         assert_eq!(rails, [Rect::new(0, 0, outline.x1, RAIL), Rect::new(0, outline.y1 - RAIL, outline.x1, outline.y1)]);
+    }
+
+    #[test]
+    fn the_latch_joins_its_gates() {
+        let cell = latch(&GateSize::DEFAULT).unwrap();
+        assert_eq!(cell.name, "latch_clr_wn1000_wp2000_l450");
+        let ports: Vec<_> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["d", "en", "clr", "q", "vdd", "vss"]);
+        let nets: Vec<_> = cell.instances.iter().map(|i| i.nets.join(" ")).collect();
+        assert_eq!(nets[3], "sn qb q vdd vss");
+        assert_eq!(nets[4], "rn q clrn qb vdd vss");
+        assert_eq!(cell.flat_layer(METAL3).len(), 8);
+        let outline = cell.outline.unwrap();
+        let widths: Nm = cell.instances.iter().map(|i| i.cell.outline.unwrap().width()).sum();
+        assert_eq!((outline.width(), outline.height()), (widths, height(&GateSize::DEFAULT)));
+        assert!(latch(&GateSize { l: 447, ..GateSize::DEFAULT }).unwrap_err().starts_with("latch_clr_wn1000_wp2000_l447: gate length 447 nm"));
     }
 
     #[test]
