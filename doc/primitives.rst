@@ -339,6 +339,100 @@ vss.
      - 8082.9
      - 81.1
 
+Logic gates
+-----------
+
+The logic gates are static CMOS gates of sg13_hv_nmos and sg13_hv_pmos for the sense stage of the trim
+ROM. Each gate has a vss rail along its lower edge and a vdd rail along its upper edge, both on Metal1
+and 0.48 um wide. A substrate tie runs under the vss rail and an n-well tie under the vdd rail, each
+0.36 um of Activ with contacts along its length, so every gate ties its own substrate and well (LU.a,
+LU.b) and needs no guard ring. The NMOS lies above the vss rail and the PMOS below the vdd rail, the
+PMOS inside an n-well that also holds the vdd tie. Every input is one vertical poly line across both
+devices, contacted between them. The whole gate lies under ThickGateOx.
+
+The outline runs from the lower edge of the vss rail to the upper edge of the vdd rail and across the
+full length of both rails, and the origin is its lower left corner. The device Activ stays 0.105 um
+inside the outline on both sides. Gates of one size share a height, so they abut side by side in a
+row, where their rails and ties merge into one. The NWell, pSD and ThickGateOx reach past the outline
+and merge with those of the neighbours. A size gives the finger width of the NMOS (wn) and of the PMOS
+(wp) and the gate length (l) of both. Finger widths must lie between 0.5 um and 10 um and the length
+between 0.45 um and 2 um, all on the grid. A gate is named from its kind and size, as
+nand2_wn1000_wp2000_l450.
+
+The table gives every gate at the default size of wn = 1 um, wp = 2 um and l = 0.45 um. The height is
+then 5.94 um, and each further poly line adds 0.83 um to the width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Ports
+     - NMOS (W / L, fingers)
+     - PMOS (W / L, fingers)
+     - Width (um)
+   * - inv_x1
+     - a, y, vdd, vss
+     - MNA 1 / 0.45, 1
+     - MPA 2 / 0.45, 1
+     - 1.34
+   * - inv_x2
+     - a, y, vdd, vss
+     - MNA 2 / 0.45, 2
+     - MPA 4 / 0.45, 2
+     - 2.17
+   * - inv_x4
+     - a, y, vdd, vss
+     - MNA 4 / 0.45, 4
+     - MPA 8 / 0.45, 4
+     - 3.83
+   * - nand2
+     - a, b, y, vdd, vss
+     - MNA, MNB in series, each 1 / 0.45, 1
+     - MPA, MPB in parallel, each 2 / 0.45, 1
+     - 2.17
+   * - nand3
+     - a, b, c, y, vdd, vss
+     - MNA, MNB, MNC in series, each 1 / 0.45, 1
+     - MPA, MPB, MPC in parallel, each 2 / 0.45, 1
+     - 3.00
+   * - nor2
+     - a, b, y, vdd, vss
+     - MNA, MNB in parallel, each 1 / 0.45, 1
+     - MPA, MPB in series, each 2 / 0.45, 1
+     - 2.17
+   * - latch_clr
+     - d, en, clr, q, vdd, vss
+     - the gates below
+     - the gates below
+     - 13.02
+
+A device's A, B or C names the input on its gate. In a series stack the device on input a lies next to
+the supply. The inner nodes of a stack (n1 and n2 in the NMOS, p1 in the PMOS) have no contacts. The
+fingers of one inverter input are joined by a poly bar at their contacts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Layer and place
+   * - each input
+     - Metal1 pad of 0.21 um by 0.46 um over the poly contact, between the NMOS and the PMOS
+   * - y
+     - Metal1 bar across the output columns, above the input pads, and the first NMOS output column
+       below the bar, where a Via1 can land
+   * - vdd, vss
+     - the Metal1 rails over the full width
+
+latch_clr is a transparent D latch with an active-high enable (en) and an active-high clear (clr). It
+is six abutted gates in this order: an inverter (d to db), a NAND3 (d, en and clrn to sn), a NAND2 (db
+and en to rn), a NAND2 (sn and qb to q), a NAND3 (rn, q and clrn to qb) and an inverter (clr to clrn).
+While en is high, q follows d. While en is low, the cross-coupled pair holds q. While clr is high, sn
+and qb are high, so q is low whatever en and d do. The eight nets that join gates (d, en, db, sn, rn,
+q, qb and clrn) each run on a Metal3 track 0.2 um wide across the cell, 0.42 um apart from y = 0.6 um
+upwards. Each pad or output reaches its track through a Via1, a vertical Metal2 line 0.2 um wide and
+a Via2. The terminals of d, en and q are their tracks, and the terminal of clr is the input pad of the
+last inverter.
+
 Test cells
 ----------
 
@@ -349,7 +443,10 @@ rows start at x = 0. In the serpentine and ROM cells the primitive's own origin 
 with the ring drawn around it. Each of these cells brings its ports to a channel left of its ring, and
 every port is a pin on Metal4 at the upper end of its trunk. tc_cap_bank has no ring, since no rule asks
 for a tie under a MIM array. Its top pin lies on the TopMetal1 sheet and the others on the upper ends of
-the array's Metal4 spines.
+the array's Metal4 spines. The logic test cells have no ring and no channel, because each gate ties
+its own substrate and well and its inputs share one height, so their stubs would meet in a channel.
+Their pins lie on the gates' own terminals, on Metal1 for the pads, outputs and rails and on Metal3 for
+the latch's tracks.
 
 .. list-table::
    :header-rows: 1
@@ -394,6 +491,22 @@ the array's Metal4 spines.
        tests/cases/rom_pattern_3x2.txt (10, 01, 10), so one pair of mirrored rows and a row alone, in a
        substrate ring
      - wl0 to wl2, bl0 and bl1, vss
+   * - tc_inv_x1, tc_inv_x2, tc_inv_x4, tc_nand2, tc_nand3, tc_nor2
+     - one gate of the default size
+     - the gate's ports
+   * - tc_inv_x1_wide
+     - inv_x1 of wn = 4 um, wp = 8 um and l = 1 um
+     - a, y, vdd, vss
+   * - tc_gate_row
+     - inv_x1, nand2, nor2, nand3, inv_x4 and inv_x2 abutted in that order, each gate's inputs and output
+       on ports of their own, named from its place in the row (g0a to g5y)
+     - g0a, g0y, g1a, g1b, g1y, g2a, g2b, g2y, g3a, g3b, g3c, g3y, g4a, g4y, g5a, g5y, vdd, vss
+   * - tc_latch
+     - latch_clr of the default size
+     - d, en, clr, q, vdd, vss
+   * - tc_latch_small
+     - latch_clr of wn = wp = 0.5 um, the narrowest fingers
+     - d, en, clr, q, vdd, vss
    * - tc_cap_bank
      - one load bank from spec.toml's [bank], 6 by 5 live cap_cmim units of 18.805 um (15 on vss and
        groups of 1, 2, 4 and 8) in a ring of 26 dummies, 179.3 um by 153.1 um with its spines
