@@ -433,6 +433,12 @@ upwards. Each pad or output reaches its track through a Via1, a vertical Metal2 
 a Via2. The terminals of d, en and q are their tracks, and the terminal of clr is the input pad of the
 last inverter.
 
+The design bench benches/latch_logic.sp drives the extracted tc_latch through a clear, a 1 and a 0
+each taken and held, and a clear while en and d are high, and reads q at the end of each step.
+``signoff sim signoff/xo_trim.toml latch_logic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` finds q on
+the expected side of half the supply at every step in all five corners (latch_errors = 0). The least
+high level is 0.99996 of the supply (ss_hot) and the highest low level is 4.3e-6 of it (tt).
+
 Test cells
 ----------
 
