@@ -6,7 +6,7 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction, Model, Size};
-use crate::geometry::{on_grid, Nm, Rect};
+use crate::geometry::{on_grid, Nm, Place, Rect};
 use crate::primitives::mos::spread;
 use crate::tech::*;
 
@@ -294,7 +294,7 @@ pub fn latch(size: &GateSize) -> Result<Rc<Cell>, String> {
         let outline = gate.outline.ok_or_else(|| format!("{name}: {} has no outline", gate.name))?;
         let mut map: Vec<&str> = nets.to_vec();
         map.extend(["vdd", "vss"]);
-        let at = cell.place(&format!("g{k}"), &gate, crate::geometry::Place::at(x - outline.x0, -outline.y0), &map);
+        let at = cell.place(&format!("g{k}"), &gate, Place::at(x - outline.x0, -outline.y0), &map);
         for (port, net) in gate.ports.iter().zip(nets.iter()) {
             let found = cell.terminals_of(at, &port.name);
             let point = if port.direction == Direction::Output {
