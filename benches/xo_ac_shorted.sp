@@ -13,7 +13,7 @@ xdut vdd 0 en vdd vdd vdd vdd xi xo xo_core
 * 1 A from xo into xi, so that v(xi) - v(xo) is Zx
 iinj xo xi dc 0 ac 1
 
-.options klu
+.options klu rshunt=1e12
 .save v(xi) v(xo)
 
 .control

@@ -19,7 +19,7 @@ rmot m1 m2 {rm}
 lmot m2 m3 {1 / ((2 * 3.14159265358979 * fs) ** 2 * cm)}
 cmot m3 xo {cm}
 
-.options klu
+.options klu rshunt=1e12
 .save i(vloop)
 
 .control

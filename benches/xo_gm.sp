@@ -21,7 +21,7 @@ cdrive drive xi 1u
 vhold hold xo dc 0
 chold hold 0 1u
 
-.options klu
+.options klu rshunt=1e12
 .save v(xi) i(vhold)
 
 .control

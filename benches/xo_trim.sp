@@ -19,8 +19,8 @@ xdut vdd 0 en c0 c1 c2 c3 xi xo xo_core
 ii 0 xi dc 0 ac 1
 io 0 xo dc 0 ac 0
 
-.options klu
-.save v(xi) v(xo)
+.options klu rshunt=1e12 keepopinfo
+.save v(xi) v(xo) i(vdd)
 
 .control
 set num_threads=1
@@ -48,6 +48,16 @@ while code < 16
   alter ii ac = 1
   alter io ac = 0
   ac lin 1 $&probe $&probe
+
+  * the supply current of the operating point, which keepopinfo leaves in the plot before
+  setplot previous
+  let idd = -i(vdd) * 1e6
+  set supply_ua = $&idd
+  setplot next
+  echo "idd_ua = $supply_ua"
+  if $supply_ua > 10000
+    set spurious = $&code
+  end
   let part = real(v(xi))
   set z11r = $&part
   let part = imag(v(xi))
@@ -99,10 +109,15 @@ while code < 16
   let code = code + 1
 end
 
-* the range and the least step between adjacent codes over the mean step
-let range = $first - $previous
-let lsb = $least / (range / 15)
-echo "range_ppm = $&range"
-echo "min_step_lsb = $&lsb"
+* the range and the least step between adjacent codes over the mean step, unless an operating point
+* drew more than 10 mA, which the core can't, so that such a run fails for want of its figures
+if $?spurious
+  echo "xo_trim: an operating point drew over 10 mA, last at code $spurious, so no range or step is printed"
+else
+  let range = $first - $previous
+  let lsb = $least / (range / 15)
+  echo "range_ppm = $&range"
+  echo "min_step_lsb = $&lsb"
+end
 .endc
 .end

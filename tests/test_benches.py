@@ -73,3 +73,19 @@ def test_a_garbled_deck_fails(text, words):
 def test_a_spec_without_the_crystal_fails():
     with pytest.raises(DeckError, match="no crystal.rm_ohm"):
         spec_crystal("[bank]\nbits = 4\n")
+
+
+@pytest.mark.parametrize("bench", ["xo_ac.sp", "xo_trim.sp", "xo_gm.sp", "xo_ac_shorted.sp", "xo_fl.sp"])
+def test_the_ac_decks_shunt_every_node(bench):
+    options = [line for line in (BENCHES / bench).read_text().splitlines() if line.startswith(".options")]
+    assert len(options) == 1 and "rshunt=1e12" in options[0].split()
+
+
+def test_xo_trim_prints_no_range_after_a_spurious_operating_point():
+    text = (BENCHES / "xo_trim.sp").read_text()
+    guard = text.index("if $supply_ua > 10000")
+    refusal = text.index("if $?spurious")
+    otherwise = text.index("else", refusal)
+    assert "keepopinfo" in text and guard < refusal
+    for figure in ('echo "range_ppm', 'echo "min_step_lsb'):
+        assert text.count(figure) == 1 and otherwise < text.index(figure)
