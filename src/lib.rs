@@ -23,6 +23,7 @@ pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     found.push(blocks::bias::build(&blocks::bias::Sizes::default())?);
     found.push(blocks::cl_bank::build(spec, &blocks::cl_bank::Sizes::default())?);
     found.push(blocks::xo_core::build(spec)?);
+    found.push(blocks::trim_rom::build(spec, &blocks::trim_rom::Sizes::default())?);
     Ok(found)
 }
 

@@ -5,6 +5,7 @@ use std::rc::Rc;
 use crate::cell::{Cell, Direction};
 use crate::geometry::{bounds, snap_down, Nm, Place, Rect};
 use crate::primitives::rom::Tile;
+use crate::spec::WORDS;
 use crate::tech::*;
 
 /// Bits in rows and columns: row r is read by word line r, column c drives bit line c.
@@ -81,6 +82,30 @@ impl Pattern {
             })
             .collect()
     }
+}
+
+/// Bits of one trim word: the load code in the low half and its complement, the check nibble, in the
+/// high half.
+pub const CODE_BITS: usize = 4;
+
+/// The trim ROM's pattern: row w holds word w, column b its bit b, from the codes of spec.toml. Each
+/// code fills bits 3 to 0 and its complement bits 7 to 4. A last column of ones is the replica.
+pub fn trim_words(who: &str, codes: &[u32]) -> Result<Pattern, String> {
+    if codes.len() != WORDS {
+        return Err(format!("{who}: {} codes given where the ROM holds {WORDS} words", codes.len()));
+    }
+    let top = (1u32 << CODE_BITS) - 1;
+    let mut bits = Vec::new();
+    for (w, &code) in codes.iter().enumerate() {
+        if code > top {
+            return Err(format!("{who}: code {code} of word {w} is over {top}"));
+        }
+        let word = (!code & top) << CODE_BITS | code;
+        let mut row: Vec<bool> = (0..2 * CODE_BITS).map(|b| word >> b & 1 == 1).collect();
+        row.push(true);
+        bits.push(row);
+    }
+    Pattern::new(who, bits)
 }
 
 /// The most that a vss strap may drop, in volts, between its fed end and its far cell.
@@ -290,5 +315,43 @@ mod tests {
         assert!(error.contains(": 27 columns drop 107 mV along a vss strap, over the 100 mV"), "{error}");
         let wide = Tile::new(2000, 450).unwrap();
         assert!(rom(&wide, &Pattern::new("t", vec![vec![true; 20]]).unwrap()).err().unwrap().contains("20 columns drop"));
+    }
+
+    const CODES: [u32; 8] = [8, 0, 3, 5, 7, 10, 12, 15];
+
+    fn word(pattern: &Pattern, row: usize) -> u32 {
+        (0..8).filter(|&b| pattern.bit(row, b)).map(|b| 1 << b).sum()
+    }
+
+    #[test]
+    fn the_trim_words_hold_each_code_and_its_complement() {
+        let pattern = trim_words("trim_rom", &CODES).unwrap();
+        assert_eq!((pattern.rows(), pattern.columns()), (8, 9));
+        let words: Vec<u32> = (0..8).map(|w| word(&pattern, w)).collect();
+        assert_eq!(words, [0x78, 0xF0, 0xC3, 0xA5, 0x87, 0x5A, 0x3C, 0x0F]);
+        assert!((0..8).all(|w| pattern.bit(w, 8)), "the replica column holds a 1 in every row");
+    }
+
+    #[test]
+    fn the_committed_codes_make_the_committed_words() {
+        let spec = crate::spec::Spec::parse(include_str!("../spec.toml")).unwrap();
+        assert_eq!(trim_words("trim_rom", &spec.codes).unwrap(), trim_words("trim_rom", &CODES).unwrap());
+    }
+
+    #[test]
+    fn a_code_over_fifteen_fails_with_its_value() {
+        let mut codes = CODES;
+        codes[3] = 15;
+        assert_eq!(word(&trim_words("trim_rom", &codes).unwrap(), 3), 0x0F);
+        codes[3] = 16;
+        assert_eq!(trim_words("trim_rom", &codes).unwrap_err(), "trim_rom: code 16 of word 3 is over 15");
+    }
+
+    #[test]
+    fn a_list_not_of_eight_codes_fails() {
+        assert_eq!(trim_words("trim_rom", &CODES[..7]).unwrap_err(), "trim_rom: 7 codes given where the ROM holds 8 words");
+        let nine = [CODES.as_slice(), &[1]].concat();
+        assert_eq!(trim_words("trim_rom", &nine).unwrap_err(), "trim_rom: 9 codes given where the ROM holds 8 words");
+        assert!(trim_words("trim_rom", &[]).unwrap_err().contains("0 codes given"));
     }
 }

@@ -3,6 +3,7 @@
 pub mod bias;
 pub mod cl_bank;
 pub mod testcells;
+pub mod trim_rom;
 pub mod xo_amp;
 pub mod xo_core;
 

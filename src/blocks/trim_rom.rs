@@ -1,0 +1,358 @@
+//! The trim ROM: eight words of eight bits in a via-programmed NOR array, read once on the rising edge
+//! of en and held in latches until en falls. A replica column, programmed in every row, times the read.
+
+use std::rc::Rc;
+
+use crate::cell::{Cell, Direction, Guarded, Model, Size};
+use crate::geometry::{bounds, on_grid, snap_down, snap_up, Nm, Place, Rect};
+use crate::primitives::guard::{ring, Ring, BAND};
+use crate::primitives::logic::{self, GateSize, Kind};
+use crate::primitives::mos::spread;
+use crate::primitives::rom::Tile;
+use crate::spec::{Spec, WORDS};
+use crate::tech::*;
+use crate::tiler::{self, place, CODE_BITS};
+
+use super::{GROUP_GAP, RING_CLEARANCE};
+
+/// The sizes that a sizing study changes, in nm.
+#[derive(Clone, Debug)]
+pub struct Sizes {
+    /// Width and length of a bit cell.
+    pub bit: (Nm, Nm),
+    /// Total width, length and finger count of each precharge PMOS.
+    pub precharge: (Nm, Nm, usize),
+    /// Inverters between the replica's sense inverter and the strobe, an even number.
+    pub delay_stages: usize,
+    pub gate: GateSize,
+}
+
+impl Default for Sizes {
+    fn default() -> Self {
+        Sizes { bit: (1000, 450), precharge: (2000, 450, 2), delay_stages: 4, gate: GateSize::DEFAULT }
+    }
+}
+
+pub const PORTS: [(&str, Direction); 15] = [
+    ("vdd", Direction::Supply),
+    ("vss", Direction::Supply),
+    ("en", Direction::Input),
+    ("sel0", Direction::Input),
+    ("sel1", Direction::Input),
+    ("sel2", Direction::Input),
+    ("q0", Direction::Output),
+    ("q1", Direction::Output),
+    ("q2", Direction::Output),
+    ("q3", Direction::Output),
+    ("q4", Direction::Output),
+    ("q5", Direction::Output),
+    ("q6", Direction::Output),
+    ("q7", Direction::Output),
+    ("done", Direction::Output),
+];
+
+const NAME: &str = "trim_rom";
+const BITS: usize = 2 * CODE_BITS;
+const SELECTS: usize = 3;
+/// Sense bits in each row of gates.
+const BITS_PER_ROW: usize = 2;
+/// Words decoded in each row of gates.
+const WORDS_PER_ROW: usize = 4;
+
+/// A gate placed in a row: its instance name, its cell and the net of each of its ports.
+struct Part {
+    name: String,
+    cell: Rc<Cell>,
+    nets: Vec<(String, String)>,
+}
+
+fn part(name: String, cell: &Rc<Cell>, nets: &[(&str, &str)]) -> Part {
+    let mut nets: Vec<(String, String)> = nets.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect();
+    nets.extend([("vdd".to_string(), "vdd".to_string()), ("vss".to_string(), "vss".to_string())]);
+    Part { name, cell: Rc::clone(cell), nets }
+}
+
+/// The rows of gates, top to bottom: the sense rows, the control and replica row, the decoder rows.
+fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
+    let size = &sizes.gate;
+    let inv1 = logic::build(Kind::Inv(1), size)?;
+    let inv2 = logic::build(Kind::Inv(2), size)?;
+    let inv4 = logic::build(Kind::Inv(4), size)?;
+    let nand3 = logic::build(Kind::Nand3, size)?;
+    let nor2 = logic::build(Kind::Nor2, size)?;
+    let latch = logic::latch(size)?;
+    let mut rows = Vec::new();
+
+    // sense
+    for first in (0..BITS).step_by(BITS_PER_ROW) {
+        let mut row = Vec::new();
+        for b in first..first + BITS_PER_ROW {
+            let (bl, d, q) = (format!("bl{b}"), format!("d{b}"), format!("q{b}"));
+            row.push(part(format!("inv_bl{b}"), &inv1, &[("a", &bl), ("y", &d)]));
+            row.push(part(format!("latch_q{b}"), &latch, &[("d", &d), ("en", "act"), ("clr", "enb"), ("q", &q)]));
+        }
+        rows.push(row);
+    }
+
+    // control and replica
+    let mut row = vec![
+        part("inv_enb".into(), &inv1, &[("a", "en"), ("y", "enb")]),
+        part("nor_act".into(), &nor2, &[("a", "enb"), ("b", "done"), ("y", "act")]),
+        part("inv_actb".into(), &inv2, &[("a", "act"), ("y", "actb")]),
+        part("inv_pre".into(), &inv4, &[("a", "actb"), ("y", "pre")]),
+        part("inv_r0".into(), &inv1, &[("a", "rbl"), ("y", "r0")]),
+    ];
+    for k in 1..=sizes.delay_stages {
+        let (from, to) = (format!("r{}", k - 1), if k == sizes.delay_stages { "trig".to_string() } else { format!("r{k}") });
+        row.push(part(format!("inv_r{k}"), &inv1, &[("a", &from), ("y", &to)]));
+    }
+    row.push(part("latch_done".into(), &latch, &[("d", "vdd"), ("en", "trig"), ("clr", "enb"), ("q", "done")]));
+    rows.push(row);
+
+    // decoder and word-line drivers
+    for first in (0..WORDS).step_by(WORDS_PER_ROW) {
+        let mut row = Vec::new();
+        if first == 0 {
+            for k in 0..SELECTS {
+                let (sel, selb) = (format!("sel{k}"), format!("selb{k}"));
+                row.push(part(format!("inv_selb{k}"), &inv1, &[("a", &sel), ("y", &selb)]));
+            }
+        }
+        for w in first..first + WORDS_PER_ROW {
+            let pick = |k: usize| if w >> k & 1 == 1 { format!("sel{k}") } else { format!("selb{k}") };
+            let (dec, wl) = (format!("dec{w}"), format!("wl{w}"));
+            row.push(part(format!("nand_dec{w}"), &nand3, &[("a", &pick(2)), ("b", &pick(1)), ("c", &pick(0)), ("y", &dec)]));
+            row.push(part(format!("nor_wl{w}"), &nor2, &[("a", &dec), ("b", "actb"), ("y", &wl)]));
+        }
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+fn check(sizes: &Sizes) -> Result<(), String> {
+    if sizes.delay_stages < 2 || sizes.delay_stages % 2 != 0 {
+        return Err(format!("{NAME}: {} delay stages must be an even number of at least 2", sizes.delay_stages));
+    }
+    Ok(())
+}
+
+// drawn distances of the precharge, up from its source line as in the bit tile
+const SOURCE_HALF: Nm = CONT_SIZE / 2 + ACTIV_CONT_TO_POLY;
+const PAD_LENGTH: Nm = 580; // Metal1 on the gate's contact, as at the array's word lines
+const STRAP_END: Nm = 500;
+
+/// One precharge PMOS for each bit line of an array of `tile`, drawn at the array's column pitch so
+/// that the bit lines run straight through. Each finger is a row of the same kind as the array's, its
+/// gate horizontal, and rows pair about a shared vdd line. Ports bl0.., pre, vdd.
+pub fn precharge(tile: &Tile, columns: usize, (w, l, fingers): (Nm, Nm, usize)) -> Result<Rc<Cell>, String> {
+    let name = format!("precharge{columns}_w{w}_l{l}_f{fingers}");
+    let finger = if fingers == 0 { 0 } else { w / fingers as Nm };
+    if fingers == 0 || finger * fingers as Nm != w || finger % 10 != 0 || finger < 500 || finger > tile.w {
+        return Err(format!("{name}: {fingers} fingers of {w} nm make no finger from 0.5 um to the bit width of {} nm in steps of 10 nm", tile.w));
+    }
+    if l < HV_PMOS_LMIN || !on_grid(l) {
+        return Err(format!("{name}: gate length {l} nm is under the hv minimum or off the grid"));
+    }
+    if columns == 0 {
+        return Err(format!("{name}: no bit lines to precharge"));
+    }
+    let (px, _) = tile.pitch();
+    let (g0, g1) = (SOURCE_HALF, SOURCE_HALF + l);
+    let (d0, d1) = (g1 + ACTIV_CONT_TO_POLY, g1 + ACTIV_CONT_TO_POLY + CONT_SIZE);
+    let py = d1 + CONT_IN_ACTIV + ACTIV_SPACE / 2;
+    let (ax0, ax1) = ((px - finger) / 2, (px + finger) / 2);
+
+    let mut cell = Cell::new(name);
+    for c in 0..columns {
+        cell.port(&format!("bl{c}"), Direction::InOut);
+    }
+    cell.port("pre", Direction::Input);
+    cell.port("vdd", Direction::Supply);
+    for c in 0..columns {
+        let bl = format!("bl{c}");
+        cell.device(&format!("MP{c}"), Model::HvPmos, Size::Mos { w, l, fingers: fingers as u32 }, &[&bl, "pre", "vdd", "vdd"]);
+    }
+
+    // one finger in each column of each row
+    let activ = Rect::new(ax0, -CONT_SIZE / 2 - CONT_IN_ACTIV, ax1, d1 + CONT_IN_ACTIV);
+    let xs = spread(ax0 + CONT_IN_ACTIV, ax1 - CONT_IN_ACTIV);
+    let centre = px / 2;
+    let pad_x0 = (xs[0] - M1_ENDCAP_CONT).min(centre - VIA_SIZE / 2 - VIA_ENDCAP);
+    let pad_x1 = (xs[xs.len() - 1] + CONT_SIZE + M1_ENDCAP_CONT).max(centre + VIA_SIZE / 2 + VIA_ENDCAP);
+    let height = (CONT_SIZE + 2 * M1_ENDCAP_CONT).max(snap_up((M1_AREA / (pad_x1 - pad_x0) as i128) as Nm + 1));
+    let drain_pad = Rect::new(pad_x0, d1 + M1_ENDCAP_CONT - height, pad_x1, d1 + M1_ENDCAP_CONT);
+    let via_y = (d0 + d1) / 2 - VIA_SIZE / 2;
+    let via = Rect::new(centre - VIA_SIZE / 2, via_y, centre + VIA_SIZE / 2, via_y + VIA_SIZE);
+    let (b0, b1) = tile.bit_line();
+    let mut activs = Vec::new();
+    for r in 0..fingers {
+        for c in 0..columns {
+            let at = place((px, py), r, c);
+            cell.add(ACTIV, at.rect(&activ));
+            activs.push(at.rect(&activ));
+            for &x in &xs {
+                cell.add(CONT, at.rect(&Rect::new(x, -CONT_SIZE / 2, x + CONT_SIZE, CONT_SIZE / 2)));
+                cell.add(CONT, at.rect(&Rect::new(x, d0, x + CONT_SIZE, d1)));
+            }
+            cell.add(METAL1, at.rect(&drain_pad));
+            cell.add(VIA1, at.rect(&via));
+        }
+    }
+
+    // gates with their contacts at the left, vdd lines fed at the right
+    let gate_y = snap_down((g0 + g1) / 2);
+    let pad = Rect::new(-M1_WIDE_SPACE - PAD_LENGTH, gate_y - 150, -M1_WIDE_SPACE, gate_y + 150);
+    let cont_x1 = (pad.x1 - M1_ENDCAP_CONT).min(ax0 - POLY_CONT_TO_ACTIV);
+    let cont = Rect::new(cont_x1 - CONT_SIZE, gate_y - CONT_SIZE / 2, cont_x1, gate_y + CONT_SIZE / 2);
+    let right = columns as Nm * px;
+    let gate = Rect::new(cont.x0 - CONT_IN_POLY, g0, right - px + ax1 + POLY_ENDCAP, g1);
+    for r in 0..fingers {
+        let at = place((px, py), r, 0);
+        cell.add(GATPOLY, at.rect(&gate));
+        cell.add(CONT, at.rect(&cont));
+        cell.add(METAL1, at.rect(&pad));
+        cell.terminal("pre", METAL1, at.rect(&pad));
+        if r % 2 == 1 || r + 1 == fingers {
+            cell.add(METAL1, at.rect(&Rect::new(0, -SOURCE_HALF, right, SOURCE_HALF)));
+            let end = at.rect(&Rect::new(right, -SOURCE_HALF, right + STRAP_END, SOURCE_HALF));
+            cell.add(METAL1, end);
+            cell.terminal("vdd", METAL1, end);
+        }
+    }
+    let top = (2 * fingers.div_ceil(2)) as Nm * py;
+    for c in 0..columns {
+        let line = Rect::new(c as Nm * px + b0, 0, c as Nm * px + b1, top);
+        cell.add(METAL2, line);
+        cell.terminal(&format!("bl{c}"), METAL2, line);
+    }
+
+    // implant and oxide
+    let devices = bounds(&activs).expect("at least one finger");
+    cell.add(PSD, devices.grow(PSD_OVER_HV_PGATE));
+    cell.add(THICKGATEOX, devices.grow(TGO_OVER_GATE));
+    cell.outline = Some(Rect::new(0, 0, right, top));
+    Ok(Rc::new(cell))
+}
+
+/// A cell of `ring`'s kind drawn around `contents`, the bounding box of what it guards, at the ring
+/// clearance. Returns the ring and the clear area inside it.
+fn guard(name: &str, kind: Ring, contents: Rect) -> Result<(Rc<Cell>, Rect), String> {
+    let inner = contents.grow(RING_CLEARANCE);
+    let inner = Rect::new(snap_down(inner.x0), snap_down(inner.y0), snap_up(inner.x1), snap_up(inner.y1));
+    Ok((ring(name, kind, inner, &[], true)?, inner))
+}
+
+pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
+    check(sizes)?;
+    let mut cell = Cell::new(NAME);
+    for (port, direction) in PORTS {
+        cell.port(port, direction);
+    }
+    let tile = Tile::new(sizes.bit.0, sizes.bit.1).map_err(|e| format!("{NAME}: {e}"))?;
+    let pattern = tiler::trim_words(NAME, &spec.codes)?;
+    let array = tiler::rom(&tile, &pattern)?;
+    let columns = pattern.columns();
+    let line_nets: Vec<String> = (0..columns).map(|c| if c < BITS { format!("bl{c}") } else { "rbl".to_string() }).collect();
+
+    // array in its substrate ring, its vss straps run into the ring's right side
+    let mut nets: Vec<String> = (0..pattern.rows()).map(|r| format!("wl{r}")).collect();
+    nets.extend(line_nets.iter().cloned());
+    nets.push("vss".into());
+    let refs: Vec<&str> = nets.iter().map(|n| n.as_str()).collect();
+    let body = cell.place("array", &array.cell, Place::at(0, 0), &refs);
+    cell.guarded.push(Guarded::Mos { group: format!("{NAME}_array"), model: Model::HvNmos, members: array.rows.clone() });
+    let (array_ring, inner) = guard(&format!("{NAME}_array_ring"), Ring::Substrate, array.cell.bbox())?;
+    cell.place_named("array_ring", &array_ring, Place::at(0, 0), &[("tie", "vss")]);
+    for strap in cell.terminals_of(body, "vss") {
+        cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, inner.x1 + BAND, strap.rect.y1));
+    }
+    let array_top = inner.y1 + BAND;
+
+    // precharge above the array in its n-well ring
+    let pre = precharge(&tile, columns, sizes.precharge)?;
+    let pre_box = pre.bbox();
+    let lift = snap_up(array_top + GROUP_GAP + BAND + RING_CLEARANCE - pre_box.y0);
+    let mut map: Vec<(&str, &str)> = line_nets.iter().enumerate().map(|(c, net)| (pre.ports[c].name.as_str(), net.as_str())).collect();
+    map.extend([("pre", "pre"), ("vdd", "vdd")]);
+    let pre_at = cell.place_named("precharge", &pre, Place::at(0, lift), &map);
+    let placed = Place::at(0, lift).rect(&pre_box);
+    cell.guarded.push(Guarded::Mos { group: format!("{NAME}_precharge"), model: Model::HvPmos, members: vec![placed] });
+    let (pre_ring, pre_inner) = guard(&format!("{NAME}_precharge_ring"), Ring::NWell, placed)?;
+    cell.place_named("precharge_ring", &pre_ring, Place::at(0, 0), &[("tie", "vdd")]);
+    for strap in cell.terminals_of(pre_at, "vdd") {
+        cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, pre_inner.x1 + BAND, strap.rect.y1));
+    }
+
+    // rows of gates below the array
+    let rows = logic_rows(sizes)?;
+    let height = logic::height(&sizes.gate);
+    let mut y = inner.y0 - BAND - 6000;
+    for row in &rows {
+        y -= height;
+        let mut x = 0;
+        for gate in row {
+            let outline = gate.cell.outline.ok_or_else(|| format!("{NAME}: {} has no outline", gate.cell.name))?;
+            let map: Vec<(&str, &str)> = gate.nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
+            cell.place_named(&gate.name, &gate.cell, Place::at(x - outline.x0, y - outline.y0), &map);
+            x += outline.width();
+        }
+        y -= 6000;
+    }
+    Ok(Rc::new(cell))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn spec() -> Spec {
+        Spec::parse(include_str!("../../spec.toml")).unwrap()
+    }
+
+    #[test]
+    fn the_netlist_joins_the_read_path() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let ports: Vec<_> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["vdd", "vss", "en", "sel0", "sel1", "sel2", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "done"]);
+        let nets = |name: &str| cell.instances.iter().find(|i| i.name == name).unwrap_or_else(|| panic!("no {name}")).nets.join(" ");
+        assert_eq!(nets("nor_act"), "enb done act vdd vss");
+        assert_eq!(nets("inv_pre"), "actb pre vdd vss");
+        assert_eq!(nets("nand_dec5"), "sel2 selb1 sel0 dec5 vdd vss");
+        assert_eq!(nets("nor_wl5"), "dec5 actb wl5 vdd vss");
+        assert_eq!(nets("latch_q3"), "d3 act enb q3 vdd vss");
+        assert_eq!(nets("inv_r4"), "r3 trig vdd vss");
+        assert_eq!(nets("latch_done"), "vdd trig enb done vdd vss");
+        assert!(nets("array").ends_with("bl7 rbl vss"));
+        assert_eq!(nets("precharge"), "bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rbl pre vdd");
+    }
+
+    #[test]
+    fn each_bit_line_has_one_precharge_device() {
+        let tile = Tile::new(1000, 450).unwrap();
+        let cell = precharge(&tile, 9, (2000, 450, 2)).unwrap();
+        assert_eq!(cell.name, "precharge9_w2000_l450_f2");
+        assert_eq!(cell.devices.len(), 9);
+        assert_eq!(cell.devices[8].nets, ["bl8", "pre", "vdd", "vdd"]);
+        assert_eq!(cell.devices[0].size, Size::Mos { w: 2000, l: 450, fingers: 2 });
+        assert_eq!(cell.flat_layer(VIA1).len(), 18);
+        assert_eq!(cell.outline.unwrap().width(), 9 * tile.pitch().0);
+    }
+
+    #[test]
+    fn a_precharge_finger_wider_than_the_bit_fails() {
+        let tile = Tile::new(1000, 450).unwrap();
+        assert!(precharge(&tile, 9, (1000, 450, 1)).is_ok());
+        let wide = precharge(&tile, 9, (2010, 450, 2)).unwrap_err();
+        assert_eq!(wide, "precharge9_w2010_l450_f2: 2 fingers of 2010 nm make no finger from 0.5 um to the bit width of 1000 nm in steps of 10 nm");
+        assert!(precharge(&tile, 9, (2000, 450, 0)).is_err());
+        assert!(precharge(&tile, 9, (2000, 395, 2)).unwrap_err().contains("gate length 395 nm"));
+    }
+
+    #[test]
+    fn an_odd_delay_fails() {
+        for stages in [0, 3] {
+            let error = build(&spec(), &Sizes { delay_stages: stages, ..Sizes::default() }).unwrap_err();
+            assert_eq!(error, format!("trim_rom: {stages} delay stages must be an even number of at least 2"));
+        }
+    }
+}
