@@ -217,6 +217,12 @@ word line are interchangeable when nothing else touches their drains. A via that
 adds to a 0 or leaves off a 1 changes the bit line's devices and fails LVS. A wrong bit in the
 description reaches both views and is found only by the read bench.
 
+The trim ROM's pattern is written from the codes of spec.toml, so no word is typed by hand. Row w holds
+word w, with the code in bits 3 to 0 and its complement in bits 7 to 4, and column b holds bit b. A
+ninth column of ones is the replica. The committed codes give the words 0x78, 0xF0, 0xC3, 0xA5, 0x87,
+0x5A, 0x3C and 0x0F. A code over 15, or a list of other than eight codes, is refused with a message that
+names the value.
+
 Routing channel
 ---------------
 
@@ -526,3 +532,87 @@ The design bench benches/serp_ohms.sp measures the two five-bar serpentines afte
 pytest compares them with a hand calculation from the process specification within 2 %. At tt,
 ``signoff sim signoff/xo_trim.toml serp_ohms --corner tt`` gives 82.55 kohm for rhigh and 13.40 kohm
 for rppd, against 82.55 kohm and 13.40 kohm by hand.
+
+trim_rom
+--------
+
+trim_rom is the trim store of xo_top, a NOR ROM of eight words of eight bits with a replica column. It
+is built by src/blocks/trim_rom.rs from the tiler's array, a precharge row and the hv logic gates. The
+sizes that a sizing study changes (bit cell, precharge PMOS, delay stages, gate size) are held in one
+struct at the top of that file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - en
+     - input
+     - a rising edge starts a read, and low clears the latches and precharges the bit lines
+   * - sel0, sel1, sel2
+     - input
+     - the word to read
+   * - q0 to q7
+     - output
+     - the latched word, q0 the least significant bit
+   * - done
+     - output
+     - high once the word is latched
+
+The ports are in the order above, which is the order of the subcircuit. Every port is a pin on the
+upper 1 um of its Metal4 trunk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Nets
+   * - array
+     - word lines wl0 to wl7 (row w is word w), bit lines bl0 to bl7 (blb holds bit b), replica bit line
+       rbl in the last column, programmed in every row
+   * - precharge
+     - one hv PMOS on each bit line and on rbl, source and body vdd, gate pre, 2 um by 0.45 um in two
+       fingers
+   * - control
+     - enb = inv_x1(en), act = nor2(enb, done), actb = inv_x2(act), pre = inv_x4(actb)
+   * - decoder
+     - selbk = inv_x1(selk) for k = 0 to 2, decw = nand3 of sel2 or selb2, sel1 or selb1 and sel0 or
+       selb0 as the bits of w choose, wlw = nor2(decw, actb)
+   * - sense
+     - db = inv_x1(blb) for b = 0 to 7, and a latch_clr with d = db, en = act and clr = enb drives qb
+   * - replica
+     - r0 = inv_x1(rbl), four more inv_x1 from r0 to trig, and a latch_clr with d = vdd, en = trig and
+       clr = enb drives done
+
+The precharge row is drawn at the array's column pitch, so the bit lines run straight from the array
+into it on Metal2. Each finger is a PMOS whose gate runs horizontally across all columns, like a word
+line, with its drain reached from the bit line through a Via1 and its source on a vdd line of Metal1.
+The two fingers of a device lie in two rows mirrored about one shared vdd line. The gates are
+contacted at their left ends and the vdd line is fed at its right end. A finger may be at most as wide
+as the bit cell. The cell is named from its size, as precharge9_w2000_l450_f2. Its origin is the lower
+left corner of its outline, which spans its columns at the array's pitch and its rows.
+
+The array lies in a substrate ring and the precharge row above it in an n-well ring, 2 um apart. The
+word lines are driven from their left ends, so the replica column, the last, lies at their far end.
+Below the array the gates stand in seven abutted rows. From the top they hold the decoder of words 0 to
+3 with the three select inverters, the decoder of words 4 to 7, the control gates with the replica's
+inverters and its latch, and four rows of two sense bits each. Every gate ties its own substrate and
+well, so the rows need no ring. Each row has a band of Metal3 tracks below it. Every input pad and
+output of a gate is taken down to the track of its net by a Via1, a vertical Metal2 line 0.2 um wide
+and a Via2, and a latch's d, en and q tracks are reached by extending downwards the Metal2 line of
+their leftmost point. Nets that stay within one row share tracks where their spans keep apart. The bit
+lines are taken down in the same way to a band of their own below the array ring.
+
+A channel of Metal4 trunks left of everything joins the rows, the array and the precharge row. Each
+net that leaves its row or block, and each port, has a trunk. The tracks of such a net run left to it,
+and the word-line pads, the precharge gate pads, the rails at each row's left end and the ring ties
+reach their trunks by Metal3 stubs. The vdd and vss trunks are 1 um wide and the others 0.3 um.
+
+The origin of trim_rom is the lower left corner of the array's outline, so the rows of gates lie at
+negative y and the channel at negative x. The cell is 53.3 um by 101.2 um. ``signoff run signoff/xo_trim.toml --only drc,lvs,pex`` passes drc, lvs
+and pex on it and gives an area of 5,389 um². The array and the precharge row are recorded as guarded
+groups, so the layout check finds each in its ring.

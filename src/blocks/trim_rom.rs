@@ -1,13 +1,15 @@
 //! The trim ROM: eight words of eight bits in a via-programmed NOR array, read once on the rising edge
 //! of en and held in latches until en falls. A replica column, programmed in every row, times the read.
 
+use std::collections::BTreeSet;
 use std::rc::Rc;
 
-use crate::cell::{Cell, Direction, Guarded, Model, Size};
+use crate::cell::{Cell, Direction, Guarded, Model, Size, Terminal};
 use crate::geometry::{bounds, on_grid, snap_down, snap_up, Nm, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
 use crate::primitives::logic::{self, GateSize, Kind};
 use crate::primitives::mos::spread;
+use crate::primitives::wiring::Channel;
 use crate::primitives::rom::Tile;
 use crate::spec::{Spec, WORDS};
 use crate::tech::*;
@@ -72,7 +74,7 @@ fn part(name: String, cell: &Rc<Cell>, nets: &[(&str, &str)]) -> Part {
     Part { name, cell: Rc::clone(cell), nets }
 }
 
-/// The rows of gates, top to bottom: the sense rows, the control and replica row, the decoder rows.
+/// The rows of gates, top to bottom: the decoder rows, the control and replica row, the sense rows.
 fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
     let size = &sizes.gate;
     let inv1 = logic::build(Kind::Inv(1), size)?;
@@ -82,32 +84,6 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
     let nor2 = logic::build(Kind::Nor2, size)?;
     let latch = logic::latch(size)?;
     let mut rows = Vec::new();
-
-    // sense
-    for first in (0..BITS).step_by(BITS_PER_ROW) {
-        let mut row = Vec::new();
-        for b in first..first + BITS_PER_ROW {
-            let (bl, d, q) = (format!("bl{b}"), format!("d{b}"), format!("q{b}"));
-            row.push(part(format!("inv_bl{b}"), &inv1, &[("a", &bl), ("y", &d)]));
-            row.push(part(format!("latch_q{b}"), &latch, &[("d", &d), ("en", "act"), ("clr", "enb"), ("q", &q)]));
-        }
-        rows.push(row);
-    }
-
-    // control and replica
-    let mut row = vec![
-        part("inv_enb".into(), &inv1, &[("a", "en"), ("y", "enb")]),
-        part("nor_act".into(), &nor2, &[("a", "enb"), ("b", "done"), ("y", "act")]),
-        part("inv_actb".into(), &inv2, &[("a", "act"), ("y", "actb")]),
-        part("inv_pre".into(), &inv4, &[("a", "actb"), ("y", "pre")]),
-        part("inv_r0".into(), &inv1, &[("a", "rbl"), ("y", "r0")]),
-    ];
-    for k in 1..=sizes.delay_stages {
-        let (from, to) = (format!("r{}", k - 1), if k == sizes.delay_stages { "trig".to_string() } else { format!("r{k}") });
-        row.push(part(format!("inv_r{k}"), &inv1, &[("a", &from), ("y", &to)]));
-    }
-    row.push(part("latch_done".into(), &latch, &[("d", "vdd"), ("en", "trig"), ("clr", "enb"), ("q", "done")]));
-    rows.push(row);
 
     // decoder and word-line drivers
     for first in (0..WORDS).step_by(WORDS_PER_ROW) {
@@ -126,6 +102,32 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
         }
         rows.push(row);
     }
+    // control and replica
+    let mut row = vec![
+        part("inv_enb".into(), &inv1, &[("a", "en"), ("y", "enb")]),
+        part("nor_act".into(), &nor2, &[("a", "enb"), ("b", "done"), ("y", "act")]),
+        part("inv_actb".into(), &inv2, &[("a", "act"), ("y", "actb")]),
+        part("inv_pre".into(), &inv4, &[("a", "actb"), ("y", "pre")]),
+        part("inv_r0".into(), &inv1, &[("a", "rbl"), ("y", "r0")]),
+    ];
+    for k in 1..=sizes.delay_stages {
+        let (from, to) = (format!("r{}", k - 1), if k == sizes.delay_stages { "trig".to_string() } else { format!("r{k}") });
+        row.push(part(format!("inv_r{k}"), &inv1, &[("a", &from), ("y", &to)]));
+    }
+    row.push(part("latch_done".into(), &latch, &[("d", "vdd"), ("en", "trig"), ("clr", "enb"), ("q", "done")]));
+    rows.push(row);
+
+    // sense
+    for first in (0..BITS).step_by(BITS_PER_ROW) {
+        let mut row = Vec::new();
+        for b in first..first + BITS_PER_ROW {
+            let (bl, d, q) = (format!("bl{b}"), format!("d{b}"), format!("q{b}"));
+            row.push(part(format!("inv_bl{b}"), &inv1, &[("a", &bl), ("y", &d)]));
+            row.push(part(format!("latch_q{b}"), &latch, &[("d", &d), ("en", "act"), ("clr", "enb"), ("q", &q)]));
+        }
+        rows.push(row);
+    }
+
     Ok(rows)
 }
 
@@ -140,6 +142,22 @@ fn check(sizes: &Sizes) -> Result<(), String> {
 const SOURCE_HALF: Nm = CONT_SIZE / 2 + ACTIV_CONT_TO_POLY;
 const PAD_LENGTH: Nm = 580; // Metal1 on the gate's contact, as at the array's word lines
 const STRAP_END: Nm = 500;
+
+// routing
+const TRUNK: Nm = 300;
+const SUPPLY_TRUNK: Nm = 1000;
+const TRACK: Nm = 300;
+const TRACK_PITCH: Nm = TRACK + MN_WIDE_SPACE;
+const LEAST_TRACK: Nm = 480; // Mn.d on a track 0.3 um wide
+const LINE: Nm = 200; // Metal2 from a tap to its track, as in the latch
+/// Between a band and the Metal3 stub of a rail or ring tie above or below it.
+const BAND_MARGIN: Nm = 300;
+/// Metal1 of each rail beyond the row's left end, where the rail's vias stay clear of the taps.
+const LEAD: Nm = 1500;
+/// The least space between two rows of gates: NW.f1 from the upper row's substrate tie to the lower
+/// row's n-well, and TGO.e between their oxides.
+const ROW_SPACE: Nm = 1500;
+const JOIN: Nm = 100;
 
 /// One precharge PMOS for each bit line of an array of `tile`, drawn at the array's column pitch so
 /// that the bit lines run straight through. Each finger is a row of the same kind as the array's, its
@@ -262,7 +280,7 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let body = cell.place("array", &array.cell, Place::at(0, 0), &refs);
     cell.guarded.push(Guarded::Mos { group: format!("{NAME}_array"), model: Model::HvNmos, members: array.rows.clone() });
     let (array_ring, inner) = guard(&format!("{NAME}_array_ring"), Ring::Substrate, array.cell.bbox())?;
-    cell.place_named("array_ring", &array_ring, Place::at(0, 0), &[("tie", "vss")]);
+    let array_ring_at = cell.place_named("array_ring", &array_ring, Place::at(0, 0), &[("tie", "vss")]);
     for strap in cell.terminals_of(body, "vss") {
         cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, inner.x1 + BAND, strap.rect.y1));
     }
@@ -278,27 +296,176 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let placed = Place::at(0, lift).rect(&pre_box);
     cell.guarded.push(Guarded::Mos { group: format!("{NAME}_precharge"), model: Model::HvPmos, members: vec![placed] });
     let (pre_ring, pre_inner) = guard(&format!("{NAME}_precharge_ring"), Ring::NWell, placed)?;
-    cell.place_named("precharge_ring", &pre_ring, Place::at(0, 0), &[("tie", "vdd")]);
+    let pre_ring_at = cell.place_named("precharge_ring", &pre_ring, Place::at(0, 0), &[("tie", "vdd")]);
     for strap in cell.terminals_of(pre_at, "vdd") {
         cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, pre_inner.x1 + BAND, strap.rect.y1));
     }
 
-    // rows of gates below the array
+    // a trunk for every net that leaves its row or block
     let rows = logic_rows(sizes)?;
+    let mut places: Vec<(String, usize)> = nets.iter().map(|n| (n.clone(), 0)).collect();
+    places.extend(map.iter().map(|(_, n)| (n.to_string(), 1)));
+    for (k, row) in rows.iter().enumerate() {
+        for gate in row {
+            let signals = gate.nets.iter().filter(|(port, _)| gate.cell.ports.iter().any(|p| p.name == *port && p.direction != Direction::Supply));
+            places.extend(signals.map(|(_, net)| (net.clone(), k + 2)));
+        }
+    }
+    let trunks = trunks(&places);
+    let trunk_refs: Vec<(&str, Nm)> = trunks.iter().map(|(n, w)| (n.as_str(), *w)).collect();
+    let left = inner.x0.min(pre_inner.x0) - BAND;
+    let mut channel = Channel::new(&trunk_refs, left);
+
+    // word lines, precharge gates and ring ties to the channel
+    for r in 0..pattern.rows() {
+        let net = format!("wl{r}");
+        for t in cell.terminals_of(body, &net) {
+            channel.connect(&mut cell, &net, &t)?;
+        }
+    }
+    for t in cell.terminals_of(pre_at, "pre") {
+        channel.connect(&mut cell, "pre", &t)?;
+    }
+    let t = cell.terminal_of(array_ring_at, "tie");
+    channel.connect(&mut cell, "vss", &t)?;
+    let t = cell.terminal_of(pre_ring_at, "tie");
+    channel.connect(&mut cell, "vdd", &t)?;
+
+    // bit lines up to the precharge and down to their band
+    let mut taps = Vec::new();
+    for (c, net) in line_nets.iter().enumerate() {
+        let port = format!("bl{c}");
+        let low = cell.terminal_of(body, &port).rect;
+        let high = cell.terminal_of(pre_at, &port).rect;
+        cell.add(METAL2, Rect::new(low.x0, low.y1 - JOIN, low.x1, high.y0 + JOIN));
+        taps.push(Tap { net: net.clone(), x: low.centre().x, y: low.y0 + JOIN, via: false, width: low.width() });
+    }
+    let mut bottom = band(&mut cell, &mut channel, &taps, inner.y0 - BAND - BAND_MARGIN)?;
+
+    // rows of gates, each above its own band
     let height = logic::height(&sizes.gate);
-    let mut y = inner.y0 - BAND - 6000;
+    let start = left + LEAD;
+    let mut top = bottom - BAND_MARGIN;
     for row in &rows {
-        y -= height;
-        let mut x = 0;
+        let y = top - height;
+        let mut x = start;
+        let mut placed = Vec::new();
         for gate in row {
             let outline = gate.cell.outline.ok_or_else(|| format!("{NAME}: {} has no outline", gate.cell.name))?;
             let map: Vec<(&str, &str)> = gate.nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
-            cell.place_named(&gate.name, &gate.cell, Place::at(x - outline.x0, y - outline.y0), &map);
+            placed.push(cell.place_named(&gate.name, &gate.cell, Place::at(x - outline.x0, y - outline.y0), &map));
             x += outline.width();
         }
-        y -= 6000;
+        for rail in ["vss", "vdd"] {
+            let r = cell.terminal_of(placed[0], rail).rect;
+            cell.add(METAL1, Rect::new(left, r.y0, r.x0 + JOIN, r.y1));
+            channel.connect(&mut cell, rail, &Terminal { port: rail.into(), layer: METAL1, rect: Rect::new(left, r.y0, r.x0, r.y1) })?;
+        }
+        let mut taps = Vec::new();
+        for &at in &placed {
+            taps.extend(taps_of(&cell, at)?);
+        }
+        bottom = band(&mut cell, &mut channel, &taps, y - BAND_MARGIN)?;
+        top = (bottom - BAND_MARGIN).min(y - ROW_SPACE);
     }
+    channel.finish(&mut cell)?;
     Ok(Rc::new(cell))
+}
+
+/// The trunks of the channel from right to left: vss and vdd, each other net that `places` finds in
+/// more than one row or block, and last the ports, so that their pins lie leftmost.
+fn trunks(places: &[(String, usize)]) -> Vec<(String, Nm)> {
+    let mut found: Vec<(String, Nm)> = vec![("vss".into(), SUPPLY_TRUNK), ("vdd".into(), SUPPLY_TRUNK)];
+    let ports: Vec<&str> = PORTS.iter().map(|(p, _)| *p).filter(|p| !found.iter().any(|(n, _)| n == p)).collect();
+    for (net, _) in places {
+        let spread: BTreeSet<usize> = places.iter().filter(|(n, _)| n == net).map(|(_, k)| *k).collect();
+        if spread.len() > 1 && !ports.contains(&net.as_str()) && !found.iter().any(|(n, _)| n == net) {
+            found.push((net.clone(), TRUNK));
+        }
+    }
+    found.extend(ports.iter().map(|p| (p.to_string(), TRUNK)));
+    found
+}
+
+/// A place where a net leaves a row for the band below it: a Via1 onto Metal1, or else the end of a
+/// line of Metal2 that the child already has. The Metal2 runs down from there to the net's track.
+struct Tap {
+    net: String,
+    x: Nm,
+    y: Nm,
+    via: bool,
+    width: Nm,
+}
+
+/// The taps of every port of a placed gate or latch but its rails.
+fn taps_of(cell: &Cell, instance: usize) -> Result<Vec<Tap>, String> {
+    let inst = &cell.instances[instance];
+    let mut found = Vec::new();
+    for (port, net) in inst.cell.ports.iter().zip(&inst.nets) {
+        if port.direction == Direction::Supply {
+            continue;
+        }
+        let terminals = cell.terminals_of(instance, &port.name);
+        let first = terminals.first().ok_or_else(|| format!("{NAME}: {} has no terminal {}", inst.name, port.name))?.rect;
+        let tap = |x: Nm, y: Nm, via: bool| Tap { net: net.clone(), x, y, via, width: LINE };
+        found.push(match (terminals[0].layer, port.direction) {
+            // the leftmost point of a latch's track, where its own Metal2 already meets it
+            (METAL3, _) => tap(first.x0 + VIA_SIZE / 2 + VIA_ENDCAP, first.centre().y, false),
+            // the output's NMOS strip below its bar
+            (METAL1, Direction::Output) => {
+                let strip = terminals.get(1).ok_or_else(|| format!("{NAME}: {} has no output strip", inst.name))?.rect;
+                tap(strip.centre().x, strip.y1 - VIA_ENDCAP - VIA_SIZE / 2, true)
+            }
+            (METAL1, _) => tap(first.centre().x, first.centre().y, true),
+            (layer, _) => return Err(format!("{NAME}: terminal {} of {} lies on {layer:?}", port.name, inst.name)),
+        });
+    }
+    Ok(found)
+}
+
+/// Draws the tracks of a band whose upper edge is `top`, one track for each net unless two nets' spans
+/// keep apart, and joins every tap to its track. A net with a trunk runs to it. Returns the lower edge.
+fn band(cell: &mut Cell, channel: &mut Channel, taps: &[Tap], top: Nm) -> Result<Nm, String> {
+    let end = VIA_SIZE / 2 + VIA_ENDCAP;
+    let mut nets: Vec<&str> = Vec::new();
+    for tap in taps {
+        if !nets.contains(&tap.net.as_str()) {
+            nets.push(&tap.net);
+        }
+    }
+    let mut tracks: Vec<Vec<(Nm, Nm)>> = Vec::new();
+    for net in nets {
+        let mine: Vec<&Tap> = taps.iter().filter(|t| t.net == net).collect();
+        let x1 = mine.iter().map(|t| t.x).max().unwrap_or(0) + end;
+        let trunk = channel.trunk_edges(net).ok();
+        let x0 = trunk.map_or(mine.iter().map(|t| t.x).min().unwrap_or(0) - end, |(left, _)| left);
+        let x1 = x1.max(x0 + LEAST_TRACK);
+        let k = tracks
+            .iter()
+            .position(|spans| spans.iter().all(|(a, b)| x1 + MN_WIDE_SPACE <= *a || *b + MN_WIDE_SPACE <= x0))
+            .unwrap_or_else(|| {
+                tracks.push(Vec::new());
+                tracks.len() - 1
+            });
+        tracks[k].push((x0, x1));
+        let centre = top - TRACK / 2 - k as Nm * TRACK_PITCH;
+        let track = Rect::new(x0, centre - TRACK / 2, x1, centre + TRACK / 2);
+        if trunk.is_some() {
+            channel.connect_bar(cell, net, track).map_err(|e| format!("{NAME}: {e}"))?;
+        } else {
+            cell.add(METAL3, track);
+        }
+        for tap in mine {
+            let half = VIA_SIZE / 2;
+            if tap.via {
+                cell.add(VIA1, Rect::new(tap.x - half, tap.y - half, tap.x + half, tap.y + half));
+            }
+            let upper = if tap.via { tap.y + end } else { tap.y };
+            cell.add(METAL2, Rect::new(tap.x - tap.width / 2, centre - end, tap.x + tap.width / 2, upper));
+            cell.add(VIA2, Rect::new(tap.x - half, centre - half, tap.x + half, centre + half));
+        }
+    }
+    Ok(top - tracks.len() as Nm * TRACK_PITCH + MN_WIDE_SPACE)
 }
 
 #[cfg(test)]
@@ -354,5 +521,55 @@ mod tests {
             let error = build(&spec(), &Sizes { delay_stages: stages, ..Sizes::default() }).unwrap_err();
             assert_eq!(error, format!("trim_rom: {stages} delay stages must be an even number of at least 2"));
         }
+    }
+
+    #[test]
+    fn the_replica_lies_at_the_far_end_of_the_word_lines() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let array = cell.instances.iter().position(|i| i.name == "array").unwrap();
+        let lines: Vec<Nm> = (0..9).map(|c| cell.terminal_of(array, &format!("bl{c}")).rect.x0).collect();
+        let pads: Vec<Nm> = (0..8).map(|r| cell.terminal_of(array, &format!("wl{r}")).rect.x1).collect();
+        assert!(pads.iter().all(|p| p < &lines[0]), "{pads:?}");
+        assert_eq!(lines.iter().max(), Some(&lines[8]));
+        assert_eq!(cell.instances[array].nets[16], "rbl");
+    }
+
+    #[test]
+    fn every_port_is_a_pin_on_its_trunk() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let pins: Vec<_> = cell.pins.iter().map(|p| p.port.as_str()).collect();
+        for (port, _) in PORTS {
+            assert_eq!(pins.iter().filter(|p| **p == port).count(), 1, "{port}");
+        }
+        assert!(cell.pins.iter().all(|p| p.metal == METAL4));
+    }
+
+    #[test]
+    fn the_array_and_the_precharge_are_guarded() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let groups: Vec<_> = cell
+            .flat_guarded()
+            .into_iter()
+            .map(|g| match g {
+                Guarded::Mos { group, model, members } => (group, model, members.len()),
+                Guarded::Caps { group, .. } => panic!("{group} is no MOS group"),
+            })
+            .collect();
+        assert_eq!(groups, [("trim_rom_array".into(), Model::HvNmos, 8), ("trim_rom_precharge".into(), Model::HvPmos, 1)]);
+    }
+
+    #[test]
+    fn a_bad_bit_size_names_the_cell_and_the_value() {
+        let error = build(&spec(), &Sizes { bit: (995, 450), ..Sizes::default() }).unwrap_err();
+        assert_eq!(error, "trim_rom: rombit1_w995_l450: width 995 nm is under 0.5 um or not a multiple of 10 nm");
+        let error = build(&spec(), &Sizes { precharge: (3000, 450, 2), ..Sizes::default() }).unwrap_err();
+        assert!(error.starts_with("precharge9_w3000_l450_f2: 2 fingers of 3000 nm"), "{error}");
+    }
+
+    #[test]
+    fn a_longer_delay_adds_inverters_before_the_strobe() {
+        let cell = build(&spec(), &Sizes { delay_stages: 6, ..Sizes::default() }).unwrap();
+        let chain: Vec<_> = cell.instances.iter().filter(|i| i.name.starts_with("inv_r")).map(|i| i.nets[1].as_str()).collect();
+        assert_eq!(chain, ["r0", "r1", "r2", "r3", "r4", "r5", "trig"]);
     }
 }

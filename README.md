@@ -8,10 +8,10 @@ corner.
 
 The blocks built so far are the amplifier xo_amp, bias, the constant-gm reference that sets its
 current and starts on every rise of en, the load bank cl_bank and the oscillator core xo_core, which
-holds them all. The primitives are the hv MOS row with its single, mirror, capacitor and
-common-centroid patterns, the resistor serpentine, the guard rings, the cap_cmim unit array with its
-ring of dummy units and the via-programmed ROM bit tile with its tiler. The trim ROM and the sequencer
-follow. signoff/pending lists every
+holds them all. The trim ROM trim_rom holds the load codes. The primitives are the hv MOS row with
+its single, mirror, capacitor and common-centroid patterns, the resistor serpentine, the guard rings,
+the cap_cmim unit array with its ring of dummy units, the via-programmed ROM bit tile with its tiler
+and the hv logic gates. The sequencer follows. signoff/pending lists every
 row, cell, bench, view and fault that is not built or not met yet.
 
 ## Commands
