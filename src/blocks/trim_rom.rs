@@ -102,6 +102,7 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
         }
         rows.push(row);
     }
+
     // control and replica
     let mut row = vec![
         part("inv_enb".into(), &inv1, &[("a", "en"), ("y", "enb")]),
@@ -127,7 +128,6 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
         }
         rows.push(row);
     }
-
     Ok(rows)
 }
 
@@ -252,7 +252,7 @@ pub fn precharge(tile: &Tile, columns: usize, (w, l, fingers): (Nm, Nm, usize)) 
     Ok(Rc::new(cell))
 }
 
-/// A cell of `ring`'s kind drawn around `contents`, the bounding box of what it guards, at the ring
+/// A guard ring of `kind` around `contents`, the bounding box of what it guards, at the ring
 /// clearance. Returns the ring and the clear area inside it.
 fn guard(name: &str, kind: Ring, contents: Rect) -> Result<(Rc<Cell>, Rect), String> {
     let inner = contents.grow(RING_CLEARANCE);
