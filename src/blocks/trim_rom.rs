@@ -1,0 +1,575 @@
+//! The trim ROM: eight words of eight bits in a via-programmed NOR array, read once on the rising edge
+//! of en and held in latches until en falls. A replica column, programmed in every row, times the read.
+
+use std::collections::BTreeSet;
+use std::rc::Rc;
+
+use crate::cell::{Cell, Direction, Guarded, Model, Size, Terminal};
+use crate::geometry::{bounds, on_grid, snap_down, snap_up, Nm, Place, Rect};
+use crate::primitives::guard::{ring, Ring, BAND};
+use crate::primitives::logic::{self, GateSize, Kind};
+use crate::primitives::mos::spread;
+use crate::primitives::wiring::Channel;
+use crate::primitives::rom::Tile;
+use crate::spec::{Spec, WORDS};
+use crate::tech::*;
+use crate::tiler::{self, place, CODE_BITS};
+
+use super::{GROUP_GAP, RING_CLEARANCE};
+
+/// The sizes that a sizing study changes, in nm.
+#[derive(Clone, Debug)]
+pub struct Sizes {
+    /// Width and length of a bit cell.
+    pub bit: (Nm, Nm),
+    /// Total width, length and finger count of each precharge PMOS.
+    pub precharge: (Nm, Nm, usize),
+    /// Inverters between the replica's sense inverter and the strobe, an even number.
+    pub delay_stages: usize,
+    pub gate: GateSize,
+}
+
+impl Default for Sizes {
+    fn default() -> Self {
+        Sizes { bit: (1000, 450), precharge: (2000, 450, 2), delay_stages: 4, gate: GateSize::DEFAULT }
+    }
+}
+
+pub const PORTS: [(&str, Direction); 15] = [
+    ("vdd", Direction::Supply),
+    ("vss", Direction::Supply),
+    ("en", Direction::Input),
+    ("sel0", Direction::Input),
+    ("sel1", Direction::Input),
+    ("sel2", Direction::Input),
+    ("q0", Direction::Output),
+    ("q1", Direction::Output),
+    ("q2", Direction::Output),
+    ("q3", Direction::Output),
+    ("q4", Direction::Output),
+    ("q5", Direction::Output),
+    ("q6", Direction::Output),
+    ("q7", Direction::Output),
+    ("done", Direction::Output),
+];
+
+const NAME: &str = "trim_rom";
+const BITS: usize = 2 * CODE_BITS;
+const SELECTS: usize = 3;
+/// Sense bits in each row of gates.
+const BITS_PER_ROW: usize = 2;
+/// Words decoded in each row of gates.
+const WORDS_PER_ROW: usize = 4;
+
+/// A gate placed in a row: its instance name, its cell and the net of each of its ports.
+struct Part {
+    name: String,
+    cell: Rc<Cell>,
+    nets: Vec<(String, String)>,
+}
+
+fn part(name: String, cell: &Rc<Cell>, nets: &[(&str, &str)]) -> Part {
+    let mut nets: Vec<(String, String)> = nets.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect();
+    nets.extend([("vdd".to_string(), "vdd".to_string()), ("vss".to_string(), "vss".to_string())]);
+    Part { name, cell: Rc::clone(cell), nets }
+}
+
+/// The rows of gates, top to bottom: the decoder rows, the control and replica row, the sense rows.
+fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
+    let size = &sizes.gate;
+    let inv1 = logic::build(Kind::Inv(1), size)?;
+    let inv2 = logic::build(Kind::Inv(2), size)?;
+    let inv4 = logic::build(Kind::Inv(4), size)?;
+    let nand3 = logic::build(Kind::Nand3, size)?;
+    let nor2 = logic::build(Kind::Nor2, size)?;
+    let latch = logic::latch(size)?;
+    let mut rows = Vec::new();
+
+    // decoder and word-line drivers
+    for first in (0..WORDS).step_by(WORDS_PER_ROW) {
+        let mut row = Vec::new();
+        if first == 0 {
+            for k in 0..SELECTS {
+                let (sel, selb) = (format!("sel{k}"), format!("selb{k}"));
+                row.push(part(format!("inv_selb{k}"), &inv1, &[("a", &sel), ("y", &selb)]));
+            }
+        }
+        for w in first..first + WORDS_PER_ROW {
+            let pick = |k: usize| if w >> k & 1 == 1 { format!("sel{k}") } else { format!("selb{k}") };
+            let (dec, wl) = (format!("dec{w}"), format!("wl{w}"));
+            row.push(part(format!("nand_dec{w}"), &nand3, &[("a", &pick(2)), ("b", &pick(1)), ("c", &pick(0)), ("y", &dec)]));
+            row.push(part(format!("nor_wl{w}"), &nor2, &[("a", &dec), ("b", "actb"), ("y", &wl)]));
+        }
+        rows.push(row);
+    }
+
+    // control and replica
+    let mut row = vec![
+        part("inv_enb".into(), &inv1, &[("a", "en"), ("y", "enb")]),
+        part("nor_act".into(), &nor2, &[("a", "enb"), ("b", "done"), ("y", "act")]),
+        part("inv_actb".into(), &inv2, &[("a", "act"), ("y", "actb")]),
+        part("inv_pre".into(), &inv4, &[("a", "actb"), ("y", "pre")]),
+        part("inv_r0".into(), &inv1, &[("a", "rbl"), ("y", "r0")]),
+    ];
+    for k in 1..=sizes.delay_stages {
+        let (from, to) = (format!("r{}", k - 1), if k == sizes.delay_stages { "trig".to_string() } else { format!("r{k}") });
+        row.push(part(format!("inv_r{k}"), &inv1, &[("a", &from), ("y", &to)]));
+    }
+    row.push(part("latch_done".into(), &latch, &[("d", "vdd"), ("en", "trig"), ("clr", "enb"), ("q", "done")]));
+    rows.push(row);
+
+    // sense
+    for first in (0..BITS).step_by(BITS_PER_ROW) {
+        let mut row = Vec::new();
+        for b in first..first + BITS_PER_ROW {
+            let (bl, d, q) = (format!("bl{b}"), format!("d{b}"), format!("q{b}"));
+            row.push(part(format!("inv_bl{b}"), &inv1, &[("a", &bl), ("y", &d)]));
+            row.push(part(format!("latch_q{b}"), &latch, &[("d", &d), ("en", "act"), ("clr", "enb"), ("q", &q)]));
+        }
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+fn check(sizes: &Sizes) -> Result<(), String> {
+    if sizes.delay_stages < 2 || sizes.delay_stages % 2 != 0 {
+        return Err(format!("{NAME}: {} delay stages must be an even number of at least 2", sizes.delay_stages));
+    }
+    Ok(())
+}
+
+// drawn distances of the precharge, up from its source line as in the bit tile
+const SOURCE_HALF: Nm = CONT_SIZE / 2 + ACTIV_CONT_TO_POLY;
+const PAD_LENGTH: Nm = 580; // Metal1 on the gate's contact, as at the array's word lines
+const STRAP_END: Nm = 500;
+
+// routing
+const TRUNK: Nm = 300;
+const SUPPLY_TRUNK: Nm = 1000;
+const TRACK: Nm = 300;
+const TRACK_PITCH: Nm = TRACK + MN_WIDE_SPACE;
+const LEAST_TRACK: Nm = 480; // Mn.d on a track 0.3 um wide
+const LINE: Nm = 200; // Metal2 from a tap to its track, as in the latch
+/// Between a band and the Metal3 stub of a rail or ring tie above or below it.
+const BAND_MARGIN: Nm = 300;
+/// Metal1 of each rail beyond the row's left end, where the rail's vias stay clear of the taps.
+const LEAD: Nm = 1500;
+/// The least space between two rows of gates: NW.f1 from the upper row's substrate tie to the lower
+/// row's n-well, and TGO.e between their oxides.
+const ROW_SPACE: Nm = 1500;
+const JOIN: Nm = 100;
+
+/// One precharge PMOS for each bit line of an array of `tile`, drawn at the array's column pitch so
+/// that the bit lines run straight through. Each finger is a row of the same kind as the array's, its
+/// gate horizontal, and rows pair about a shared vdd line. Ports bl0.., pre, vdd.
+pub fn precharge(tile: &Tile, columns: usize, (w, l, fingers): (Nm, Nm, usize)) -> Result<Rc<Cell>, String> {
+    let name = format!("precharge{columns}_w{w}_l{l}_f{fingers}");
+    let finger = if fingers == 0 { 0 } else { w / fingers as Nm };
+    if fingers == 0 || finger * fingers as Nm != w || finger % 10 != 0 || finger < 500 || finger > tile.w {
+        return Err(format!("{name}: {fingers} fingers of {w} nm make no finger from 0.5 um to the bit width of {} nm in steps of 10 nm", tile.w));
+    }
+    if l < HV_PMOS_LMIN || !on_grid(l) {
+        return Err(format!("{name}: gate length {l} nm is under the hv minimum or off the grid"));
+    }
+    if columns == 0 {
+        return Err(format!("{name}: no bit lines to precharge"));
+    }
+    let (px, _) = tile.pitch();
+    let (g0, g1) = (SOURCE_HALF, SOURCE_HALF + l);
+    let (d0, d1) = (g1 + ACTIV_CONT_TO_POLY, g1 + ACTIV_CONT_TO_POLY + CONT_SIZE);
+    let py = d1 + CONT_IN_ACTIV + ACTIV_SPACE / 2;
+    let (ax0, ax1) = ((px - finger) / 2, (px + finger) / 2);
+
+    let mut cell = Cell::new(name);
+    for c in 0..columns {
+        cell.port(&format!("bl{c}"), Direction::InOut);
+    }
+    cell.port("pre", Direction::Input);
+    cell.port("vdd", Direction::Supply);
+    for c in 0..columns {
+        let bl = format!("bl{c}");
+        cell.device(&format!("MP{c}"), Model::HvPmos, Size::Mos { w, l, fingers: fingers as u32 }, &[&bl, "pre", "vdd", "vdd"]);
+    }
+
+    // one finger in each column of each row
+    let activ = Rect::new(ax0, -CONT_SIZE / 2 - CONT_IN_ACTIV, ax1, d1 + CONT_IN_ACTIV);
+    let xs = spread(ax0 + CONT_IN_ACTIV, ax1 - CONT_IN_ACTIV);
+    let centre = px / 2;
+    let pad_x0 = (xs[0] - M1_ENDCAP_CONT).min(centre - VIA_SIZE / 2 - VIA_ENDCAP);
+    let pad_x1 = (xs[xs.len() - 1] + CONT_SIZE + M1_ENDCAP_CONT).max(centre + VIA_SIZE / 2 + VIA_ENDCAP);
+    let height = (CONT_SIZE + 2 * M1_ENDCAP_CONT).max(snap_up((M1_AREA / (pad_x1 - pad_x0) as i128) as Nm + 1));
+    let drain_pad = Rect::new(pad_x0, d1 + M1_ENDCAP_CONT - height, pad_x1, d1 + M1_ENDCAP_CONT);
+    let via_y = (d0 + d1) / 2 - VIA_SIZE / 2;
+    let via = Rect::new(centre - VIA_SIZE / 2, via_y, centre + VIA_SIZE / 2, via_y + VIA_SIZE);
+    let (b0, b1) = tile.bit_line();
+    let mut activs = Vec::new();
+    for r in 0..fingers {
+        for c in 0..columns {
+            let at = place((px, py), r, c);
+            cell.add(ACTIV, at.rect(&activ));
+            activs.push(at.rect(&activ));
+            for &x in &xs {
+                cell.add(CONT, at.rect(&Rect::new(x, -CONT_SIZE / 2, x + CONT_SIZE, CONT_SIZE / 2)));
+                cell.add(CONT, at.rect(&Rect::new(x, d0, x + CONT_SIZE, d1)));
+            }
+            cell.add(METAL1, at.rect(&drain_pad));
+            cell.add(VIA1, at.rect(&via));
+        }
+    }
+
+    // gates with their contacts at the left, vdd lines fed at the right
+    let gate_y = snap_down((g0 + g1) / 2);
+    let pad = Rect::new(-M1_WIDE_SPACE - PAD_LENGTH, gate_y - 150, -M1_WIDE_SPACE, gate_y + 150);
+    let cont_x1 = (pad.x1 - M1_ENDCAP_CONT).min(ax0 - POLY_CONT_TO_ACTIV);
+    let cont = Rect::new(cont_x1 - CONT_SIZE, gate_y - CONT_SIZE / 2, cont_x1, gate_y + CONT_SIZE / 2);
+    let right = columns as Nm * px;
+    let gate = Rect::new(cont.x0 - CONT_IN_POLY, g0, right - px + ax1 + POLY_ENDCAP, g1);
+    for r in 0..fingers {
+        let at = place((px, py), r, 0);
+        cell.add(GATPOLY, at.rect(&gate));
+        cell.add(CONT, at.rect(&cont));
+        cell.add(METAL1, at.rect(&pad));
+        cell.terminal("pre", METAL1, at.rect(&pad));
+        if r % 2 == 1 || r + 1 == fingers {
+            cell.add(METAL1, at.rect(&Rect::new(0, -SOURCE_HALF, right, SOURCE_HALF)));
+            let end = at.rect(&Rect::new(right, -SOURCE_HALF, right + STRAP_END, SOURCE_HALF));
+            cell.add(METAL1, end);
+            cell.terminal("vdd", METAL1, end);
+        }
+    }
+    let top = (2 * fingers.div_ceil(2)) as Nm * py;
+    for c in 0..columns {
+        let line = Rect::new(c as Nm * px + b0, 0, c as Nm * px + b1, top);
+        cell.add(METAL2, line);
+        cell.terminal(&format!("bl{c}"), METAL2, line);
+    }
+
+    // implant and oxide
+    let devices = bounds(&activs).expect("at least one finger");
+    cell.add(PSD, devices.grow(PSD_OVER_HV_PGATE));
+    cell.add(THICKGATEOX, devices.grow(TGO_OVER_GATE));
+    cell.outline = Some(Rect::new(0, 0, right, top));
+    Ok(Rc::new(cell))
+}
+
+/// A guard ring of `kind` around `contents`, the bounding box of what it guards, at the ring
+/// clearance. Returns the ring and the clear area inside it.
+fn guard(name: &str, kind: Ring, contents: Rect) -> Result<(Rc<Cell>, Rect), String> {
+    let inner = contents.grow(RING_CLEARANCE);
+    let inner = Rect::new(snap_down(inner.x0), snap_down(inner.y0), snap_up(inner.x1), snap_up(inner.y1));
+    Ok((ring(name, kind, inner, &[], true)?, inner))
+}
+
+pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
+    check(sizes)?;
+    let mut cell = Cell::new(NAME);
+    for (port, direction) in PORTS {
+        cell.port(port, direction);
+    }
+    let tile = Tile::new(sizes.bit.0, sizes.bit.1).map_err(|e| format!("{NAME}: {e}"))?;
+    let pattern = tiler::trim_words(NAME, &spec.codes)?;
+    let array = tiler::rom(&tile, &pattern)?;
+    let columns = pattern.columns();
+    let line_nets: Vec<String> = (0..columns).map(|c| if c < BITS { format!("bl{c}") } else { "rbl".to_string() }).collect();
+
+    // array in its substrate ring, its vss straps run into the ring's right side
+    let mut nets: Vec<String> = (0..pattern.rows()).map(|r| format!("wl{r}")).collect();
+    nets.extend(line_nets.iter().cloned());
+    nets.push("vss".into());
+    let refs: Vec<&str> = nets.iter().map(|n| n.as_str()).collect();
+    let body = cell.place("array", &array.cell, Place::at(0, 0), &refs);
+    cell.guarded.push(Guarded::Mos { group: format!("{NAME}_array"), model: Model::HvNmos, members: array.rows.clone() });
+    let (array_ring, inner) = guard(&format!("{NAME}_array_ring"), Ring::Substrate, array.cell.bbox())?;
+    let array_ring_at = cell.place_named("array_ring", &array_ring, Place::at(0, 0), &[("tie", "vss")]);
+    for strap in cell.terminals_of(body, "vss") {
+        cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, inner.x1 + BAND, strap.rect.y1));
+    }
+    let array_top = inner.y1 + BAND;
+
+    // precharge above the array in its n-well ring
+    let pre = precharge(&tile, columns, sizes.precharge)?;
+    let pre_box = pre.bbox();
+    let lift = snap_up(array_top + GROUP_GAP + BAND + RING_CLEARANCE - pre_box.y0);
+    let mut map: Vec<(&str, &str)> = line_nets.iter().enumerate().map(|(c, net)| (pre.ports[c].name.as_str(), net.as_str())).collect();
+    map.extend([("pre", "pre"), ("vdd", "vdd")]);
+    let pre_at = cell.place_named("precharge", &pre, Place::at(0, lift), &map);
+    let placed = Place::at(0, lift).rect(&pre_box);
+    cell.guarded.push(Guarded::Mos { group: format!("{NAME}_precharge"), model: Model::HvPmos, members: vec![placed] });
+    let (pre_ring, pre_inner) = guard(&format!("{NAME}_precharge_ring"), Ring::NWell, placed)?;
+    let pre_ring_at = cell.place_named("precharge_ring", &pre_ring, Place::at(0, 0), &[("tie", "vdd")]);
+    for strap in cell.terminals_of(pre_at, "vdd") {
+        cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, pre_inner.x1 + BAND, strap.rect.y1));
+    }
+
+    // a trunk for every net that leaves its row or block
+    let rows = logic_rows(sizes)?;
+    let mut places: Vec<(String, usize)> = nets.iter().map(|n| (n.clone(), 0)).collect();
+    places.extend(map.iter().map(|(_, n)| (n.to_string(), 1)));
+    for (k, row) in rows.iter().enumerate() {
+        for gate in row {
+            let signals = gate.nets.iter().filter(|(port, _)| gate.cell.ports.iter().any(|p| p.name == *port && p.direction != Direction::Supply));
+            places.extend(signals.map(|(_, net)| (net.clone(), k + 2)));
+        }
+    }
+    let trunks = trunks(&places);
+    let trunk_refs: Vec<(&str, Nm)> = trunks.iter().map(|(n, w)| (n.as_str(), *w)).collect();
+    let left = inner.x0.min(pre_inner.x0) - BAND;
+    let mut channel = Channel::new(&trunk_refs, left);
+
+    // word lines, precharge gates and ring ties to the channel
+    for r in 0..pattern.rows() {
+        let net = format!("wl{r}");
+        for t in cell.terminals_of(body, &net) {
+            channel.connect(&mut cell, &net, &t)?;
+        }
+    }
+    for t in cell.terminals_of(pre_at, "pre") {
+        channel.connect(&mut cell, "pre", &t)?;
+    }
+    let t = cell.terminal_of(array_ring_at, "tie");
+    channel.connect(&mut cell, "vss", &t)?;
+    let t = cell.terminal_of(pre_ring_at, "tie");
+    channel.connect(&mut cell, "vdd", &t)?;
+
+    // bit lines up to the precharge and down to their band
+    let mut taps = Vec::new();
+    for (c, net) in line_nets.iter().enumerate() {
+        let port = format!("bl{c}");
+        let low = cell.terminal_of(body, &port).rect;
+        let high = cell.terminal_of(pre_at, &port).rect;
+        cell.add(METAL2, Rect::new(low.x0, low.y1 - JOIN, low.x1, high.y0 + JOIN));
+        taps.push(Tap { net: net.clone(), x: low.centre().x, y: low.y0 + JOIN, via: false, width: low.width() });
+    }
+    let mut bottom = band(&mut cell, &mut channel, &taps, inner.y0 - BAND - BAND_MARGIN)?;
+
+    // rows of gates, each above its own band
+    let height = logic::height(&sizes.gate);
+    let start = left + LEAD;
+    let mut top = bottom - BAND_MARGIN;
+    for row in &rows {
+        let y = top - height;
+        let mut x = start;
+        let mut placed = Vec::new();
+        for gate in row {
+            let outline = gate.cell.outline.ok_or_else(|| format!("{NAME}: {} has no outline", gate.cell.name))?;
+            let map: Vec<(&str, &str)> = gate.nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
+            placed.push(cell.place_named(&gate.name, &gate.cell, Place::at(x - outline.x0, y - outline.y0), &map));
+            x += outline.width();
+        }
+        for rail in ["vss", "vdd"] {
+            let r = cell.terminal_of(placed[0], rail).rect;
+            cell.add(METAL1, Rect::new(left, r.y0, r.x0 + JOIN, r.y1));
+            channel.connect(&mut cell, rail, &Terminal { port: rail.into(), layer: METAL1, rect: Rect::new(left, r.y0, r.x0, r.y1) })?;
+        }
+        let mut taps = Vec::new();
+        for &at in &placed {
+            taps.extend(taps_of(&cell, at)?);
+        }
+        bottom = band(&mut cell, &mut channel, &taps, y - BAND_MARGIN)?;
+        top = (bottom - BAND_MARGIN).min(y - ROW_SPACE);
+    }
+    channel.finish(&mut cell)?;
+    Ok(Rc::new(cell))
+}
+
+/// The trunks of the channel from right to left: vss and vdd, each other net that `places` finds in
+/// more than one row or block, and last the ports, so that their pins lie leftmost.
+fn trunks(places: &[(String, usize)]) -> Vec<(String, Nm)> {
+    let mut found: Vec<(String, Nm)> = vec![("vss".into(), SUPPLY_TRUNK), ("vdd".into(), SUPPLY_TRUNK)];
+    let ports: Vec<&str> = PORTS.iter().map(|(p, _)| *p).filter(|p| !found.iter().any(|(n, _)| n == p)).collect();
+    for (net, _) in places {
+        let spread: BTreeSet<usize> = places.iter().filter(|(n, _)| n == net).map(|(_, k)| *k).collect();
+        if spread.len() > 1 && !ports.contains(&net.as_str()) && !found.iter().any(|(n, _)| n == net) {
+            found.push((net.clone(), TRUNK));
+        }
+    }
+    found.extend(ports.iter().map(|p| (p.to_string(), TRUNK)));
+    found
+}
+
+/// A place where a net leaves a row for the band below it: a Via1 onto Metal1, or else the end of a
+/// line of Metal2 that the child already has. The Metal2 runs down from there to the net's track.
+struct Tap {
+    net: String,
+    x: Nm,
+    y: Nm,
+    via: bool,
+    width: Nm,
+}
+
+/// The taps of every port of a placed gate or latch but its rails.
+fn taps_of(cell: &Cell, instance: usize) -> Result<Vec<Tap>, String> {
+    let inst = &cell.instances[instance];
+    let mut found = Vec::new();
+    for (port, net) in inst.cell.ports.iter().zip(&inst.nets) {
+        if port.direction == Direction::Supply {
+            continue;
+        }
+        let terminals = cell.terminals_of(instance, &port.name);
+        let first = terminals.first().ok_or_else(|| format!("{NAME}: {} has no terminal {}", inst.name, port.name))?.rect;
+        let tap = |x: Nm, y: Nm, via: bool| Tap { net: net.clone(), x, y, via, width: LINE };
+        found.push(match (terminals[0].layer, port.direction) {
+            // the leftmost point of a latch's track, where its own Metal2 already meets it
+            (METAL3, _) => tap(first.x0 + VIA_SIZE / 2 + VIA_ENDCAP, first.centre().y, false),
+            // the output's NMOS strip below its bar
+            (METAL1, Direction::Output) => {
+                let strip = terminals.get(1).ok_or_else(|| format!("{NAME}: {} has no output strip", inst.name))?.rect;
+                tap(strip.centre().x, strip.y1 - VIA_ENDCAP - VIA_SIZE / 2, true)
+            }
+            (METAL1, _) => tap(first.centre().x, first.centre().y, true),
+            (layer, _) => return Err(format!("{NAME}: terminal {} of {} lies on {layer:?}", port.name, inst.name)),
+        });
+    }
+    Ok(found)
+}
+
+/// Draws the tracks of a band whose upper edge is `top`, one track for each net unless two nets' spans
+/// keep apart, and joins every tap to its track. A net with a trunk runs to it. Returns the lower edge.
+fn band(cell: &mut Cell, channel: &mut Channel, taps: &[Tap], top: Nm) -> Result<Nm, String> {
+    let end = VIA_SIZE / 2 + VIA_ENDCAP;
+    let mut nets: Vec<&str> = Vec::new();
+    for tap in taps {
+        if !nets.contains(&tap.net.as_str()) {
+            nets.push(&tap.net);
+        }
+    }
+    let mut tracks: Vec<Vec<(Nm, Nm)>> = Vec::new();
+    for net in nets {
+        let mine: Vec<&Tap> = taps.iter().filter(|t| t.net == net).collect();
+        let x1 = mine.iter().map(|t| t.x).max().unwrap_or(0) + end;
+        let trunk = channel.trunk_edges(net).ok();
+        let x0 = trunk.map_or(mine.iter().map(|t| t.x).min().unwrap_or(0) - end, |(left, _)| left);
+        let x1 = x1.max(x0 + LEAST_TRACK);
+        let k = tracks
+            .iter()
+            .position(|spans| spans.iter().all(|(a, b)| x1 + MN_WIDE_SPACE <= *a || *b + MN_WIDE_SPACE <= x0))
+            .unwrap_or_else(|| {
+                tracks.push(Vec::new());
+                tracks.len() - 1
+            });
+        tracks[k].push((x0, x1));
+        let centre = top - TRACK / 2 - k as Nm * TRACK_PITCH;
+        let track = Rect::new(x0, centre - TRACK / 2, x1, centre + TRACK / 2);
+        if trunk.is_some() {
+            channel.connect_bar(cell, net, track).map_err(|e| format!("{NAME}: {e}"))?;
+        } else {
+            cell.add(METAL3, track);
+        }
+        for tap in mine {
+            let half = VIA_SIZE / 2;
+            if tap.via {
+                cell.add(VIA1, Rect::new(tap.x - half, tap.y - half, tap.x + half, tap.y + half));
+            }
+            let upper = if tap.via { tap.y + end } else { tap.y };
+            cell.add(METAL2, Rect::new(tap.x - tap.width / 2, centre - end, tap.x + tap.width / 2, upper));
+            cell.add(VIA2, Rect::new(tap.x - half, centre - half, tap.x + half, centre + half));
+        }
+    }
+    Ok(top - tracks.len() as Nm * TRACK_PITCH + MN_WIDE_SPACE)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn spec() -> Spec {
+        Spec::parse(include_str!("../../spec.toml")).unwrap()
+    }
+
+    #[test]
+    fn the_netlist_joins_the_read_path() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let ports: Vec<_> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["vdd", "vss", "en", "sel0", "sel1", "sel2", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "done"]);
+        let nets = |name: &str| cell.instances.iter().find(|i| i.name == name).unwrap_or_else(|| panic!("no {name}")).nets.join(" ");
+        assert_eq!(nets("nor_act"), "enb done act vdd vss");
+        assert_eq!(nets("inv_pre"), "actb pre vdd vss");
+        assert_eq!(nets("nand_dec5"), "sel2 selb1 sel0 dec5 vdd vss");
+        assert_eq!(nets("nor_wl5"), "dec5 actb wl5 vdd vss");
+        assert_eq!(nets("latch_q3"), "d3 act enb q3 vdd vss");
+        assert_eq!(nets("inv_r4"), "r3 trig vdd vss");
+        assert_eq!(nets("latch_done"), "vdd trig enb done vdd vss");
+        assert!(nets("array").ends_with("bl7 rbl vss"));
+        assert_eq!(nets("precharge"), "bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rbl pre vdd");
+    }
+
+    #[test]
+    fn each_bit_line_has_one_precharge_device() {
+        let tile = Tile::new(1000, 450).unwrap();
+        let cell = precharge(&tile, 9, (2000, 450, 2)).unwrap();
+        assert_eq!(cell.name, "precharge9_w2000_l450_f2");
+        assert_eq!(cell.devices.len(), 9);
+        assert_eq!(cell.devices[8].nets, ["bl8", "pre", "vdd", "vdd"]);
+        assert_eq!(cell.devices[0].size, Size::Mos { w: 2000, l: 450, fingers: 2 });
+        assert_eq!(cell.flat_layer(VIA1).len(), 18);
+        assert_eq!(cell.outline.unwrap().width(), 9 * tile.pitch().0);
+    }
+
+    #[test]
+    fn a_precharge_finger_wider_than_the_bit_fails() {
+        let tile = Tile::new(1000, 450).unwrap();
+        assert!(precharge(&tile, 9, (1000, 450, 1)).is_ok());
+        let wide = precharge(&tile, 9, (2010, 450, 2)).unwrap_err();
+        assert_eq!(wide, "precharge9_w2010_l450_f2: 2 fingers of 2010 nm make no finger from 0.5 um to the bit width of 1000 nm in steps of 10 nm");
+        assert!(precharge(&tile, 9, (2000, 450, 0)).is_err());
+        assert!(precharge(&tile, 9, (2000, 395, 2)).unwrap_err().contains("gate length 395 nm"));
+    }
+
+    #[test]
+    fn an_odd_delay_fails() {
+        for stages in [0, 3] {
+            let error = build(&spec(), &Sizes { delay_stages: stages, ..Sizes::default() }).unwrap_err();
+            assert_eq!(error, format!("trim_rom: {stages} delay stages must be an even number of at least 2"));
+        }
+    }
+
+    #[test]
+    fn the_replica_lies_at_the_far_end_of_the_word_lines() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let array = cell.instances.iter().position(|i| i.name == "array").unwrap();
+        let lines: Vec<Nm> = (0..9).map(|c| cell.terminal_of(array, &format!("bl{c}")).rect.x0).collect();
+        let pads: Vec<Nm> = (0..8).map(|r| cell.terminal_of(array, &format!("wl{r}")).rect.x1).collect();
+        assert!(pads.iter().all(|p| p < &lines[0]), "{pads:?}");
+        assert_eq!(lines.iter().max(), Some(&lines[8]));
+        assert_eq!(cell.instances[array].nets[16], "rbl");
+    }
+
+    #[test]
+    fn every_port_is_a_pin_on_its_trunk() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let pins: Vec<_> = cell.pins.iter().map(|p| p.port.as_str()).collect();
+        for (port, _) in PORTS {
+            assert_eq!(pins.iter().filter(|p| **p == port).count(), 1, "{port}");
+        }
+        assert!(cell.pins.iter().all(|p| p.metal == METAL4));
+    }
+
+    #[test]
+    fn the_array_and_the_precharge_are_guarded() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let groups: Vec<_> = cell
+            .flat_guarded()
+            .into_iter()
+            .map(|g| match g {
+                Guarded::Mos { group, model, members } => (group, model, members.len()),
+                Guarded::Caps { group, .. } => panic!("{group} is no MOS group"),
+            })
+            .collect();
+        assert_eq!(groups, [("trim_rom_array".into(), Model::HvNmos, 8), ("trim_rom_precharge".into(), Model::HvPmos, 1)]);
+    }
+
+    #[test]
+    fn a_bad_bit_size_names_the_cell_and_the_value() {
+        let error = build(&spec(), &Sizes { bit: (995, 450), ..Sizes::default() }).unwrap_err();
+        assert_eq!(error, "trim_rom: rombit1_w995_l450: width 995 nm is under 0.5 um or not a multiple of 10 nm");
+        let error = build(&spec(), &Sizes { precharge: (3000, 450, 2), ..Sizes::default() }).unwrap_err();
+        assert!(error.starts_with("precharge9_w3000_l450_f2: 2 fingers of 3000 nm"), "{error}");
+    }
+
+    #[test]
+    fn a_longer_delay_adds_inverters_before_the_strobe() {
+        let cell = build(&spec(), &Sizes { delay_stages: 6, ..Sizes::default() }).unwrap();
+        let chain: Vec<_> = cell.instances.iter().filter(|i| i.name.starts_with("inv_r")).map(|i| i.nets[1].as_str()).collect();
+        assert_eq!(chain, ["r0", "r1", "r2", "r3", "r4", "r5", "trig"]);
+    }
+}
