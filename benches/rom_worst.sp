@@ -1,14 +1,14 @@
-rom_worst: one read of word 4 of trim_rom, the word with the least time from its last bit line to the strobe
+rom_worst: one read of word 3 of trim_rom, the word whose held bit line droops most before the strobe
 
-* Word 4 (0x87) holds a 1 in column 7, beside the replica at the far end of the word line, and of the
-* four such words it lies in the row farthest from the sense inverters below the array.
+* Word 3 (0xA5) holds a 0 on bl6 between bl5 and bl7, which both fall. On the extracted cell they hold
+* 39 of the 56 fF of bl6, the largest share that falling lines hold of any held line of any word.
 .param rise=20n window=35n
 .csparam rise={rise} window={window}
 
 vdd vdd 0 {vdd}
-vsel0 sel0 0 0
-vsel1 sel1 0 0
-vsel2 sel2 0 {vdd}
+vsel0 sel0 0 {vdd}
+vsel1 sel1 0 {vdd}
+vsel2 sel2 0 0
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 xdut vdd 0 en sel0 sel1 sel2 q0 q1 q2 q3 q4 q5 q6 q7 done trim_rom
 cq0 q0 0 10f
@@ -46,8 +46,8 @@ foreach bit q0 q1 q2 q3 q4 q5 q6 q7
   set levels = "$levels $&fraction"
 end
 let access = (last - rise - 50p) * 1e9
-echo "worst_word = 4"
-echo "read 0 word 4 access $&access ns"
-echo "read 0 word 4 q$levels"
+echo "worst_word = 3"
+echo "read 0 word 3 access $&access ns"
+echo "read 0 word 3 q$levels"
 .endc
 .end

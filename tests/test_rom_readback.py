@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 
 import pytest
@@ -160,3 +161,31 @@ def test_a_spec_without_codes_fails_from_the_command_line(tmp_path):
     (tmp_path / "run.log").write_text(WORST)
     run = post(tmp_path, "--reads", "1", "--spec", str(CASES / "spec_no_trim.toml"))
     assert run.returncode == 1 and run.stdout == "" and "trim.codes" in run.stderr
+
+
+def test_the_extracted_log_counts_its_two_wrong_bits(tmp_path):
+    # bl6 of word 3 and bl2 of word 5 are held between two falling lines and droop under the threshold
+    found = figures(tmp_path, (CASES / "rom_read_extracted_tt.txt").read_text())
+    assert found == {"bit_errors": 2, "undecided_bits": 0, "access_ns": 4.3524}
+
+
+def deck_word(text):
+    """The word that a deck's select sources pick, and the words that its echo lines print."""
+    levels = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] in ("vsel0", "vsel1", "vsel2"):
+            levels[int(parts[0][-1])] = {"0": 0, "{vdd}": 1}[parts[3]]
+    picked = sum(levels[k] << k for k in range(3))
+    printed = {int(number) for number in re.findall(r'^echo "(?:read \S+ word|worst_word =) (\d+)', text, re.M)}
+    return picked, printed
+
+
+def test_the_worst_word_deck_selects_the_word_it_names():
+    picked, printed = deck_word((ROOT / "benches" / "rom_worst.sp").read_text())
+    assert (picked, printed) == (3, {3})
+
+
+def test_a_deck_that_selects_another_word_is_seen():
+    text = (ROOT / "benches" / "rom_worst.sp").read_text().replace("vsel0 sel0 0 {vdd}", "vsel0 sel0 0 0")
+    assert deck_word(text) == (2, {3})
