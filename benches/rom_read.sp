@@ -22,16 +22,16 @@ cdone done 0 10f
 
 * Gear, because trap rings on the held nodes once the step grows through the hold, and a small
 * pivot tolerance, because at -40 C the leakage conductances fall under the default and every step
-* then refactors the matrix from scratch (three times the run time, with the same figures).
+* then refactors the matrix from scratch (three times the run time, with the same access times).
 .options method=gear pivtol=1e-18
 
 .control
 set num_threads=1
 * the edges of en bound the step during the reads, and the step grows to 500 ns through the hold
 tran 10p 100.41u 0 500n
-* meas results go to /dev/null, so that the log holds only the lines that the post script reads
 let top = v(vdd)[0]
 let half = top / 2
+* meas results go to /dev/null, so that the log holds only the lines that the post script reads
 let k = 0
 while k < 8
   let rise = k * period + low

@@ -83,7 +83,7 @@ def read_log(path):
         else:
             if "q" in read:
                 raise ReadbackError(f"{where}: read {label} has two q lines")
-            levels = [number(word, where) for word in q[3].split()]
+            levels = [number(text, where) for text in q[3].split()]
             if len(levels) != BITS:
                 raise ReadbackError(f"{where}: read {label} has {len(levels)} q levels, not {BITS}")
             for bit, level in enumerate(levels):
