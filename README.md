@@ -95,6 +95,6 @@ lef21 yet.
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
 | checks/ | the project's own layout checks and the scipy check of the sizing |
 | measure/ | scripts that read the benches' results, such as the plots of the core's document |
-| doc/ | the amplifier, the oscillator core with its bias and load bank, the primitives, the sizing, the design review and the CI timing |
+| doc/ | the amplifier, the oscillator core with its bias and load bank, the trim ROM, the primitives, the sizing, the design review and the CI timing |
 | tests/ | pytest cases and the planted faults (tests/faults) |
 | tests/cases/ | the inputs that the project wrote. The GDS cases of the layout checks are written there by tests/rule_cases.py and tests/layout_cases.py at the start of each pytest run and are not committed. The group lists in tests/cases/layout are written by tests/layout_cases.py and committed. |
