@@ -56,7 +56,7 @@ pub const PORTS: [(&str, Direction); 15] = [
 const NAME: &str = "trim_rom";
 const BITS: usize = 2 * CODE_BITS;
 const SELECTS: usize = 3;
-/// Sense bits in each row of gates.
+/// Sense latches in each row of gates.
 const BITS_PER_ROW: usize = 2;
 /// Words decoded in each row of gates.
 const WORDS_PER_ROW: usize = 4;
@@ -74,7 +74,8 @@ fn part(name: String, cell: &Rc<Cell>, nets: &[(&str, &str)]) -> Part {
     Part { name, cell: Rc::clone(cell), nets }
 }
 
-/// The rows of gates, top to bottom: the decoder rows, the control and replica row, the sense rows.
+/// The rows of gates, top to bottom: the sense inverters, one on each bit line in the order of the
+/// columns, the decoder rows, the control and replica row, and the rows of sense latches.
 fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
     let size = &sizes.gate;
     let inv1 = logic::build(Kind::Inv(1), size)?;
@@ -84,6 +85,15 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
     let nor2 = logic::build(Kind::Nor2, size)?;
     let latch = logic::latch(size)?;
     let mut rows = Vec::new();
+
+    // sense inverters
+    let mut row = Vec::new();
+    for b in 0..BITS {
+        let (bl, d) = (format!("bl{b}"), format!("d{b}"));
+        row.push(part(format!("inv_bl{b}"), &inv1, &[("a", &bl), ("y", &d)]));
+    }
+    row.push(part("inv_r0".into(), &inv1, &[("a", "rbl"), ("y", "r0")]));
+    rows.push(row);
 
     // decoder and word-line drivers
     for first in (0..WORDS).step_by(WORDS_PER_ROW) {
@@ -109,7 +119,6 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
         part("nor_act".into(), &nor2, &[("a", "enb"), ("b", "done"), ("y", "act")]),
         part("inv_actb".into(), &inv2, &[("a", "act"), ("y", "actb")]),
         part("inv_pre".into(), &inv4, &[("a", "actb"), ("y", "pre")]),
-        part("inv_r0".into(), &inv1, &[("a", "rbl"), ("y", "r0")]),
     ];
     for k in 1..=sizes.delay_stages {
         let (from, to) = (format!("r{}", k - 1), if k == sizes.delay_stages { "trig".to_string() } else { format!("r{k}") });
@@ -118,12 +127,11 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
     row.push(part("latch_done".into(), &latch, &[("d", "vdd"), ("en", "trig"), ("clr", "enb"), ("q", "done")]));
     rows.push(row);
 
-    // sense
+    // sense latches
     for first in (0..BITS).step_by(BITS_PER_ROW) {
         let mut row = Vec::new();
         for b in first..first + BITS_PER_ROW {
-            let (bl, d, q) = (format!("bl{b}"), format!("d{b}"), format!("q{b}"));
-            row.push(part(format!("inv_bl{b}"), &inv1, &[("a", &bl), ("y", &d)]));
+            let (d, q) = (format!("d{b}"), format!("q{b}"));
             row.push(part(format!("latch_q{b}"), &latch, &[("d", &d), ("en", "act"), ("clr", "enb"), ("q", &q)]));
         }
         rows.push(row);
@@ -158,6 +166,9 @@ const LEAD: Nm = 1500;
 /// row's n-well, and TGO.e between their oxides.
 const ROW_SPACE: Nm = 1500;
 const JOIN: Nm = 100;
+/// Rise of a bit line's sideways step for each rank, so that at the default sizes the corners of two
+/// neighbouring steps stay 1 um apart.
+const STEP: Nm = 850;
 
 /// One precharge PMOS for each bit line of an array of `tile`, drawn at the array's column pitch so
 /// that the bit lines run straight through. Each finger is a row of the same kind as the array's, its
@@ -301,7 +312,7 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
         cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, pre_inner.x1 + BAND, strap.rect.y1));
     }
 
-    // a trunk for every net that leaves its row or block
+    // a trunk for every net that leaves its row or block, but the bit lines, which stay on Metal2
     let rows = logic_rows(sizes)?;
     let mut places: Vec<(String, usize)> = nets.iter().map(|n| (n.clone(), 0)).collect();
     places.extend(map.iter().map(|(_, n)| (n.to_string(), 1)));
@@ -311,6 +322,7 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
             places.extend(signals.map(|(_, net)| (net.clone(), k + 2)));
         }
     }
+    places.retain(|(net, _)| !line_nets.contains(net));
     let trunks = trunks(&places);
     let trunk_refs: Vec<(&str, Nm)> = trunks.iter().map(|(n, w)| (n.as_str(), *w)).collect();
     let left = inner.x0.min(pre_inner.x0) - BAND;
@@ -331,24 +343,29 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let t = cell.terminal_of(pre_ring_at, "tie");
     channel.connect(&mut cell, "vdd", &t)?;
 
-    // bit lines up to the precharge and down to their band
-    let mut taps = Vec::new();
-    for (c, net) in line_nets.iter().enumerate() {
+    // bit lines up to the precharge
+    let mut ends = Vec::new();
+    for c in 0..columns {
         let port = format!("bl{c}");
         let low = cell.terminal_of(body, &port).rect;
         let high = cell.terminal_of(pre_at, &port).rect;
         cell.add(METAL2, Rect::new(low.x0, low.y1 - JOIN, low.x1, high.y0 + JOIN));
-        taps.push(Tap { net: net.clone(), x: low.centre().x, y: low.y0 + JOIN, via: false, width: low.width() });
+        ends.push((low.centre().x, low.y0));
     }
-    let mut bottom = band(&mut cell, &mut channel, &taps, inner.y0 - BAND - BAND_MARGIN)?;
+
+    // sense inverters right below the array ring, low enough for the bit lines' steps
+    let (start, inputs) = sense_row(&rows[0], &line_nets, &ends, left)?;
+    let offsets: Vec<Nm> = inputs.iter().zip(&ends).map(|(input, (x, _))| input - x).collect();
+    let ranks = step_ranks(&offsets);
+    let lowest = ends.iter().map(|(_, y)| *y).min().unwrap_or(0);
+    let highest = ranks.iter().max().copied().unwrap_or(0);
+    let mut top = snap_down((inner.y0 - BAND - ROW_SPACE).min(lowest - (highest + 1) * STEP));
 
     // rows of gates, each above its own band
     let height = logic::height(&sizes.gate);
-    let start = left + LEAD;
-    let mut top = bottom - BAND_MARGIN;
-    for row in &rows {
+    for (k, row) in rows.iter().enumerate() {
         let y = top - height;
-        let mut x = start;
+        let mut x = if k == 0 { start } else { left + LEAD };
         let mut placed = Vec::new();
         for gate in row {
             let outline = gate.cell.outline.ok_or_else(|| format!("{NAME}: {} has no outline", gate.cell.name))?;
@@ -365,11 +382,62 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
         for &at in &placed {
             taps.extend(taps_of(&cell, at)?);
         }
-        bottom = band(&mut cell, &mut channel, &taps, y - BAND_MARGIN)?;
+        if k == 0 {
+            bit_lines(&mut cell, &placed, &ends, &ranks, top);
+            taps.retain(|t| !line_nets.contains(&t.net));
+        }
+        let bottom = band(&mut cell, &mut channel, &taps, y - BAND_MARGIN)?;
         top = (bottom - BAND_MARGIN).min(y - ROW_SPACE);
     }
     channel.finish(&mut cell)?;
     Ok(Rc::new(cell))
+}
+
+/// The left end of the row of sense inverters and the x of each inverter's input. The inverters abut,
+/// and the middle one's input lies on its bit line unless the row would then come within LEAD of the
+/// channel. Their inputs must be the bit lines in the order of the columns.
+fn sense_row(row: &[Part], line_nets: &[String], ends: &[(Nm, Nm)], left: Nm) -> Result<(Nm, Vec<Nm>), String> {
+    let nets: Vec<&str> = row.iter().map(|g| g.nets.iter().find(|(p, _)| p == "a").map_or("", |(_, n)| n.as_str())).collect();
+    if nets != line_nets.iter().map(|n| n.as_str()).collect::<Vec<_>>() {
+        return Err(format!("{NAME}: the sense inverters read {nets:?}, not the bit lines in column order"));
+    }
+    let mut inputs = Vec::new();
+    let mut x = 0;
+    for gate in row {
+        let outline = gate.cell.outline.ok_or_else(|| format!("{NAME}: {} has no outline", gate.cell.name))?;
+        let pad = gate.cell.terminals.iter().find(|t| t.port == "a").ok_or_else(|| format!("{NAME}: {} has no input pad", gate.cell.name))?;
+        inputs.push(x + pad.rect.centre().x - outline.x0);
+        x += outline.width();
+    }
+    let middle = row.len() / 2;
+    let start = snap_down(ends[middle].0 - inputs[middle]).max(left + LEAD);
+    Ok((start, inputs.iter().map(|x| x + start).collect()))
+}
+
+/// The rank of each bit line's sideways step by its offset, 0 for a line that goes straight. A line
+/// that moves right steps above each line left of it that also moves right, and a line that moves left
+/// above each such line right of it, so that no line moves towards a neighbour that has yet to move.
+fn step_ranks(offsets: &[Nm]) -> Vec<Nm> {
+    let ranks = offsets.iter().enumerate().map(|(c, o)| match o.signum() {
+        1 => offsets[..=c].iter().filter(|o| **o > 0).count(),
+        -1 => offsets[c..].iter().filter(|o| **o < 0).count(),
+        _ => 0,
+    });
+    ranks.map(|r| r as Nm).collect()
+}
+
+/// Runs each bit line from the array's lower edge down to the input pad of its sense inverter on Metal2
+/// 0.2 um wide, stepping sideways at the height of its rank above the row.
+fn bit_lines(cell: &mut Cell, placed: &[usize], ends: &[(Nm, Nm)], ranks: &[Nm], top: Nm) {
+    let half = VIA_SIZE / 2;
+    for ((&at, &(x, y)), rank) in placed.iter().zip(ends).zip(ranks) {
+        let pad = cell.terminal_of(at, "a").rect.centre();
+        let step = top + rank * STEP;
+        cell.add(METAL2, Rect::new(x - LINE / 2, step - LINE / 2, x + LINE / 2, y + JOIN));
+        cell.add(METAL2, Rect::new(x.min(pad.x) - LINE / 2, step - LINE / 2, x.max(pad.x) + LINE / 2, step + LINE / 2));
+        cell.add(METAL2, Rect::new(pad.x - LINE / 2, pad.y - half - VIA_ENDCAP, pad.x + LINE / 2, step + LINE / 2));
+        cell.add(VIA1, Rect::new(pad.x - half, pad.y - half, pad.x + half, pad.y + half));
+    }
 }
 
 /// The trunks of the channel from right to left: vss and vdd, each other net that `places` finds in
@@ -394,7 +462,6 @@ struct Tap {
     x: Nm,
     y: Nm,
     via: bool,
-    width: Nm,
 }
 
 /// The taps of every port of a placed gate or latch but its rails.
@@ -407,7 +474,7 @@ fn taps_of(cell: &Cell, instance: usize) -> Result<Vec<Tap>, String> {
         }
         let terminals = cell.terminals_of(instance, &port.name);
         let first = terminals.first().ok_or_else(|| format!("{NAME}: {} has no terminal {}", inst.name, port.name))?.rect;
-        let tap = |x: Nm, y: Nm, via: bool| Tap { net: net.clone(), x, y, via, width: LINE };
+        let tap = |x: Nm, y: Nm, via: bool| Tap { net: net.clone(), x, y, via };
         found.push(match (terminals[0].layer, port.direction) {
             // the leftmost point of a latch's track, where its own Metal2 already meets it
             (METAL3, _) => tap(first.x0 + VIA_SIZE / 2 + VIA_ENDCAP, first.centre().y, false),
@@ -461,7 +528,7 @@ fn band(cell: &mut Cell, channel: &mut Channel, taps: &[Tap], top: Nm) -> Result
                 cell.add(VIA1, Rect::new(tap.x - half, tap.y - half, tap.x + half, tap.y + half));
             }
             let upper = if tap.via { tap.y + end } else { tap.y };
-            cell.add(METAL2, Rect::new(tap.x - tap.width / 2, centre - end, tap.x + tap.width / 2, upper));
+            cell.add(METAL2, Rect::new(tap.x - LINE / 2, centre - end, tap.x + LINE / 2, upper));
             cell.add(VIA2, Rect::new(tap.x - half, centre - half, tap.x + half, centre + half));
         }
     }
@@ -471,6 +538,7 @@ fn band(cell: &mut Cell, channel: &mut Channel, taps: &[Tap], top: Nm) -> Result
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::Shape;
 
     fn spec() -> Spec {
         Spec::parse(include_str!("../../spec.toml")).unwrap()
@@ -532,6 +600,96 @@ mod tests {
         assert!(pads.iter().all(|p| p < &lines[0]), "{pads:?}");
         assert_eq!(lines.iter().max(), Some(&lines[8]));
         assert_eq!(cell.instances[array].nets[16], "rbl");
+    }
+
+    /// The shapes of Metal1 to Metal4 and their vias joined to `seed` on `layer`.
+    fn joined(shapes: &[Shape], layer: Layer, seed: Rect) -> Vec<Shape> {
+        let stack = [METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4];
+        let level = |l: Layer| stack.iter().position(|s| *s == l);
+        let touch = |a: &Rect, b: &Rect| {
+            let (w, h) = (a.x1.min(b.x1) - a.x0.max(b.x0), a.y1.min(b.y1) - a.y0.max(b.y0));
+            w >= 0 && h >= 0 && w + h > 0
+        };
+        let mut found = vec![Shape { layer, rect: seed }];
+        let mut done = vec![false; shapes.len()];
+        let mut k = 0;
+        while k < found.len() {
+            let (from, rect) = (level(found[k].layer).unwrap(), found[k].rect);
+            for (i, shape) in shapes.iter().enumerate() {
+                let Some(to) = level(shape.layer) else { continue };
+                let joins = match from.abs_diff(to) {
+                    0 => from % 2 == 0 && touch(&rect, &shape.rect),
+                    1 => rect.overlaps(&shape.rect),
+                    _ => false,
+                };
+                if joins && !done[i] {
+                    done[i] = true;
+                    found.push(*shape);
+                }
+            }
+            k += 1;
+        }
+        found
+    }
+
+    /// The Metal2 of each bit line, after checking that it stays below Metal3 and reaches the input of
+    /// its own sense inverter and of no other.
+    fn bit_lines_of(cell: &Cell) -> Vec<Vec<Rect>> {
+        let shapes = cell.flat_shapes();
+        let index = |name: &str| cell.instances.iter().position(|i| i.name == name).unwrap_or_else(|| panic!("no {name}"));
+        let array = index("array");
+        let inverters: Vec<String> = (0..9).map(|c| if c < 8 { format!("inv_bl{c}") } else { "inv_r0".into() }).collect();
+        let pads: Vec<Rect> = inverters.iter().map(|name| cell.terminal_of(index(name), "a").rect).collect();
+        let mut lines = Vec::new();
+        for c in 0..9 {
+            let line = joined(&shapes, METAL2, cell.terminal_of(array, &format!("bl{c}")).rect);
+            let upper: Vec<_> = line.iter().filter(|s| [VIA2, METAL3, VIA3, METAL4].contains(&s.layer)).collect();
+            assert!(upper.is_empty(), "bit line {c} reaches {:?} at {}", upper[0].layer, upper[0].rect);
+            let reached: Vec<usize> = (0..9).filter(|&p| line.iter().any(|s| s.layer == METAL1 && s.rect == pads[p])).collect();
+            assert_eq!(reached, [c], "bit line {c}");
+            lines.push(line.iter().filter(|s| s.layer == METAL2).map(|s| s.rect).collect());
+        }
+        lines
+    }
+
+    /// The least distance between the Metal2 of neighbouring bit lines below `below`, in nm.
+    fn least_space(lines: &[Vec<Rect>], below: Nm) -> f64 {
+        let mut least = f64::MAX;
+        for pair in lines.windows(2) {
+            for a in pair[0].iter().filter(|r| r.y0 < below) {
+                for b in pair[1].iter().filter(|r| r.y0 < below) {
+                    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
+                    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
+                    least = least.min(dx.hypot(dy));
+                }
+            }
+        }
+        least
+    }
+
+    #[test]
+    fn each_bit_line_runs_on_metal2_to_its_own_inverter() {
+        let cell = build(&spec(), &Sizes::default()).unwrap();
+        let lines = bit_lines_of(&cell);
+        assert!(least_space(&lines, 0) >= 1000.0, "{}", least_space(&lines, 0));
+    }
+
+    #[test]
+    fn the_bit_lines_fan_in_or_out_at_any_size() {
+        let long = GateSize { l: 2000, ..GateSize::DEFAULT };
+        for sizes in [Sizes { bit: (500, 450), precharge: (2000, 450, 4), ..Sizes::default() }, Sizes { bit: (2000, 450), ..Sizes::default() }, Sizes { gate: long, ..Sizes::default() }] {
+            let cell = build(&spec(), &sizes).unwrap();
+            let lines = bit_lines_of(&cell);
+            assert!(least_space(&lines, Nm::MAX) >= MN_WIDE_SPACE as f64, "{sizes:?}: {}", least_space(&lines, Nm::MAX));
+        }
+    }
+
+    #[test]
+    fn an_outer_line_steps_above_its_inner_neighbour() {
+        assert_eq!(step_ranks(&[-180, -90, 0, 90, 180]), [2, 1, 0, 1, 2]);
+        assert_eq!(step_ranks(&[180, 90, 0, -90, -180]), [1, 2, 0, 2, 1]);
+        assert_eq!(step_ranks(&[30, 120, 210]), [1, 2, 3]);
+        assert_eq!(step_ranks(&[-210, -120, -30]), [3, 2, 1]);
     }
 
     #[test]
