@@ -598,21 +598,37 @@ left corner of its outline, which spans its columns at the array's pitch and its
 
 The array lies in a substrate ring and the precharge row above it in an n-well ring, 2 um apart. The
 word lines are driven from their left ends, so the replica column, the last, lies at their far end.
-Below the array the gates stand in seven abutted rows. From the top they hold the decoder of words 0 to
-3 with the three select inverters, the decoder of words 4 to 7, the control gates with the replica's
-inverters and its latch, and four rows of two sense bits each. Every gate ties its own substrate and
-well, so the rows need no ring. Each row has a band of Metal3 tracks below it. Every input pad and
-output of a gate is taken down to the track of its net by a Via1, a vertical Metal2 line 0.2 um wide
-and a Via2, and a latch's d, en and q tracks are reached by extending downwards the Metal2 line of
-their leftmost point. Nets that stay within one row share tracks where their spans keep apart. The bit
-lines are taken down in the same way to a band of their own below the array ring.
+Below the array the gates stand in eight rows. From the top they hold the nine sense inverters, the
+decoder of words 0 to 3 with the three select inverters, the decoder of words 4 to 7, the control gates
+with the replica's delay inverters and its latch, and four rows of two sense latches each. Every gate
+ties its own substrate and well, so the rows need no ring. Each row has a band of Metal3 tracks below
+it. Every input pad and output of a gate is taken down to the track of its net by a Via1, a vertical
+Metal2 line 0.2 um wide and a Via2, and a latch's d, en and q tracks are reached by extending downwards
+the Metal2 line of their leftmost point. Nets that stay within one row share tracks where their spans
+keep apart.
+
+Each bit line runs on Metal2 alone, from its precharge device through the array to the input pad of its
+own sense inverter. It has no track, stub or trunk, and outside the array it runs beside no other bit
+line. This matters because a bit line that holds a 0 floats during a read, and wiring shared with two
+falling neighbours can pull it through the inverter's threshold. The row of sense inverters holds
+inv_bl0 to inv_bl7 and inv_r0, abutted in the order of the columns, with the middle inverter's input on
+its own bit line. An inv_x1 is 1.34 um wide against the array's pitch of 1.25 um, so the other lines
+step sideways by up to 0.36 um above the row. Below the array the lines are 0.2 um wide. A line that
+moves outwards steps 0.85 um higher than its inner neighbour, so it has moved away before the
+neighbour follows, and neighbours stay at least 1 um apart even at the corners of their steps. The row
+lies 2.7 um below the array ring to make room for the four heights of steps. At other gate or bit
+sizes the lines may fan in rather than out, or the row may have to start 1.5 um right of the channel
+instead of on the middle line. The steps then follow the same rule, and the row moves down to make
+room for them. The sense inverters' outputs d0 to d7 and r0 are driven nets, and they travel through
+the channel to the latches and to the delay chain.
 
 A channel of Metal4 trunks left of everything joins the rows, the array and the precharge row. Each
-net that leaves its row or block, and each port, has a trunk. The tracks of such a net run left to it,
-and the word-line pads, the precharge gate pads, the rails at each row's left end and the ring ties
-reach their trunks by Metal3 stubs. The vdd and vss trunks are 1 um wide and the others 0.3 um.
+net other than a bit line that leaves its row or block, and each port, has a trunk. The tracks of such
+a net run left to it, and the word-line pads, the precharge gate pads, the rails at each row's left end
+and the ring ties reach their trunks by Metal3 stubs. The vdd and vss trunks are 1 um wide and the
+others 0.3 um.
 
 The origin of trim_rom is the lower left corner of the array's outline, so the rows of gates lie at
-negative y and the channel at negative x. The cell is 53.3 um by 101.2 um. ``signoff run signoff/xo_trim.toml --only drc,lvs,pex`` passes drc, lvs
-and pex on it and gives an area of 5,389 um². The array and the precharge row are recorded as guarded
+negative y and the channel at negative x. The cell is 51.9 um by 107.7 um. ``signoff run signoff/xo_trim.toml --only drc,lvs,pex`` passes drc, lvs
+and pex on it and gives an area of 5,592 um². The array and the precharge row are recorded as guarded
 groups, so the layout check finds each in its ring.
