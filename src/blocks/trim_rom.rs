@@ -31,7 +31,7 @@ pub struct Sizes {
 
 impl Default for Sizes {
     fn default() -> Self {
-        Sizes { bit: (1000, 450), precharge: (2000, 450, 2), delay_stages: 4, gate: GateSize::DEFAULT }
+        Sizes { bit: (1000, 450), precharge: (2000, 450, 2), delay_stages: 2, gate: GateSize::DEFAULT }
     }
 }
 
@@ -555,7 +555,7 @@ mod tests {
         assert_eq!(nets("nand_dec5"), "sel2 selb1 sel0 dec5 vdd vss");
         assert_eq!(nets("nor_wl5"), "dec5 actb wl5 vdd vss");
         assert_eq!(nets("latch_q3"), "d3 act enb q3 vdd vss");
-        assert_eq!(nets("inv_r4"), "r3 trig vdd vss");
+        assert_eq!(nets("inv_r2"), "r1 trig vdd vss");
         assert_eq!(nets("latch_done"), "vdd trig enb done vdd vss");
         assert!(nets("array").ends_with("bl7 rbl vss"));
         assert_eq!(nets("precharge"), "bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rbl pre vdd");
