@@ -48,7 +48,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - A bit line holding a 0 leaks 121 pA through each off cell and crosses mid-supply in about 50 us at ff_hot.
      - medium
      - The read is one-shot and precharge returns after done, while the latches hold the word.
-     - rom_read, rows rom_access and rom_readback. After the read of word 7 it holds en high for 100 us at every corner, reads q again, counts that word in rom_readback and prints the supply current at the end (``hold_idd_ua``, at most 25.6 nA, at ff_hot, on the extracted trim_rom). The word after the hold reads back correctly at every corner. rom_readback fails for another cause, bit-line coupling, described in the document Trim ROM.
+     - rom_read, rows rom_access and rom_readback. After the read of word 7 it holds en high for 100 us at every corner, reads q again, counts that word in rom_readback and prints the supply current at the end (``hold_idd_ua``, at most 25.2 nA, at ff_hot, on the extracted trim_rom, from ``signoff sim signoff/xo_trim.toml rom_read --corner tt,ss_hot,ss_cold,ff_cold,ff_hot``). The word after the hold reads back correctly at every corner, and rom_readback is met with no wrong bit.
    * - 7
      - Read, check and load sequence not covered
      - A word with a mistyped check nibble (0x5B) builds and reads back cleanly but raises trim_err on every start.
@@ -90,7 +90,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - No case fails, and an example sizing gives 294 uA of core current at tt and 106 to 141 ppm of trim range.
      - noted
      - No change is needed.
-     - xo_supply and xo_trim, 162 uA at tt, a trim range of 107 to 110 ppm and a least step of 0.56 of the mean. rom_read, row rom_access, gives at most 7.35 ns at ss_hot on the extracted trim_rom (the document Trim ROM). The MIM area of about 50,000 µm² has no row. The two unit arrays with their dummy rings take about 48,600 µm² by their pitch, and the two built banks 100,020 µm² with their switches and dividers.
+     - xo_supply and xo_trim, 162 uA at tt, a trim range of 107 to 110 ppm and a least step of 0.56 of the mean. rom_read, row rom_access, gives at most 6.29 ns at ss_hot on the extracted trim_rom (the document Trim ROM). The MIM area of about 50,000 µm² has no row. The two unit arrays with their dummy rings take about 48,600 µm² by their pitch, and the two built banks 100,020 µm² with their switches and dividers.
 
 Second review of the plan
 -------------------------
