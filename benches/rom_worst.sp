@@ -1,7 +1,8 @@
-rom_worst: one read of word 3 of trim_rom, the word whose held bit line droops most before the strobe
+rom_worst: one read of word 3 of trim_rom, the word whose last q bit settles closest to the strobe
 
-* Word 3 (0xA5) holds a 0 on bl6 between bl5 and bl7, which both fall. On the extracted cell they hold
-* 39 of the 56 fF of bl6, the largest share that falling lines hold of any held line of any word.
+* Word 3 (0xA5) leaves 0.64 ns from its last q bit settling to the strobe at ss_hot on the extracted
+* cell, against 0.74 ns or more for every other word. Its held lines bl1 and bl6 sit between two
+* falling lines, and they stay within 12 mV of the lowest held line of any word.
 .param rise=20n window=35n
 .csparam rise={rise} window={window}
 

@@ -585,7 +585,7 @@ upper 1 um of its Metal4 trunk.
    * - sense
      - db = inv_x1(blb) for b = 0 to 7, and a latch_clr with d = db, en = act and clr = enb drives qb
    * - replica
-     - r0 = inv_x1(rbl), four more inv_x1 from r0 to trig, and a latch_clr with d = vdd, en = trig and
+     - r0 = inv_x1(rbl), two more inv_x1 from r0 (r1) to trig, and a latch_clr with d = vdd, en = trig and
        clr = enb drives done
 
 The precharge row is drawn at the array's column pitch, so the bit lines run straight from the array

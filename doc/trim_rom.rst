@@ -23,8 +23,9 @@ The table follows one read of word 3 at tt on the extracted cell. Each time runs
 the supply to the named edge crossing half the supply. The hand figures come from the stage
 model of the section Hand sizing, with the wiring capacitance of each net taken from the extracted
 netlist. The simulated times come from a copy of benches/rom_worst.sp with a fixed step of 10 ps,
-run in /tmp/rombench/stages by ``PDK=ihp-sg13g2 ngspice -b x_tt.sp`` on the cells of
-``signoff sim signoff/xo_trim.toml rom_read --corner tt``.
+run in /tmp/romdoc/stages by ``PDK=ihp-sg13g2 ngspice -b x_tt.sp`` on the cells.spice that
+``signoff sim signoff/xo_trim.toml rom_read --corner tt`` leaves in build/x/spec/rom_read/tt. The
+wiring capacitance of a net is the sum of the capacitors on it in that netlist.
 
 .. list-table::
    :header-rows: 1
@@ -36,59 +37,62 @@ run in /tmp/rombench/stages by ``PDK=ihp-sg13g2 ngspice -b x_tt.sp`` on the cell
      - Simulated (ps)
    * - enb falls
      - inv_x1
-     - 71 and 89
-     - 516
-     - 459
+     - 71 and 83
+     - 498
+     - 442
    * - act rises
      - nor2
-     - 127 and 80
-     - 2188
-     - 2263
+     - 127 and 82
+     - 2189
+     - 2242
    * - actb falls
      - inv_x2
-     - 86 and 52
-     - 2411
-     - 2704
+     - 86 and 51
+     - 2410
+     - 2680
    * - wl3 rises
      - nor2
-     - 26 and 22
-     - 2799
-     - 3224
+     - 26 and 26
+     - 2828
+     - 3229
    * - rbl falls through the threshold of inv_r0
      - bit cell
-     - 13 and 34
-     - 2964
-     - 3442
-   * - r0 to r3, then trig rises
-     - 5 inv_x1
-     - 8 to 15 and 3 to 5 each
-     - 3216
-     - 3835
+     - 13 and 4
+     - 2888
+     - 3262
+   * - r0 and r1, then trig rises
+     - 3 inv_x1
+     - 8 to 15 and 3 to 28 each
+     - 3159
+     - 3590
    * - sn of the done latch falls
      - nand3
      - 10 and 3
-     - 3345
-     - 3943
+     - 3287
+     - 3698
    * - done rises
      - nand2
-     - 26 and 19, with the 10 fF of the bench
-     - 3529
-     - 4172
+     - 26 and 18, with the 10 fF of the bench
+     - 3468
+     - 3917
    * - act falls, the strobe
      - nor2
      -
      -
-     - 4694
+     - 4441
 
-The hand figures add up to 3.53 ns to done, against 4.17 ns simulated, a ratio of 1.18. The same
-model without wiring gives 2.04 ns against 2.46 ns on the schematic (``signoff sim
-signoff/xo_trim.toml rom_worst --corner tt --samples 0 --schematic``), a ratio of 1.21. The model
-treats every input as a step, so it falls short most after the slow rise of act. Half of the access
-time is spent in enb and act. act is pulled up through two PMOS devices in series and carries the
-enable inputs of the eight q latches, and on the extracted cell enb and act share 36 fF of coupling.
+The hand figures add up to 3.47 ns to done, against 3.92 ns simulated, a ratio of 1.13. The same
+model without wiring gives 1.98 ns against 2.35 ns on the schematic (the same copy run in
+/tmp/romdoc/schem on the cells of ``signoff sim signoff/xo_trim.toml rom_worst --corner tt --samples 0
+--schematic``), a ratio of 1.19. The model treats every input as a step, so it falls short most
+after the slow rise of act. More than half of the access time is spent in enb and act. act is pulled
+up through two PMOS devices in series and carries the enable inputs of the eight q latches, and on
+the extracted cell enb and act share 34 fF of coupling. r0 carries 28 fF of wiring, because it runs
+from inv_r0 in the sense row below the array to the delay inverters in the gate rows.
 
-Data bit q7 of word 3 reaches 90 % of vdd at 3.99 ns, before done. The access time is therefore set by
-done, and the strobe closes the latches 0.70 ns after q7 has settled.
+Data bit q7 of word 3 reaches 90 % of vdd at 3.90 ns, 14 ps before done. With two delay inverters
+done and the last q bit arrive together, and the strobe closes the latches 0.54 ns after q7 has
+settled.
 
 Hand sizing at ss_hot
 ---------------------
@@ -173,15 +177,19 @@ carries eight cells.
      - 11.1
      - 13.7
    * - wiring on the extracted cell
-     - 26 to 51
-     - 34
+     - 4.26 to 4.73
+     - 4.32
+
+Each bit line runs on Metal2 only, from its precharge device through the array to its own sense
+inverter in the row directly below the array. The wiring row comes from the cells.spice of the
+section Read path, summed by /tmp/rom2/coupling.py.
 
 A cell conducts 326 uA at ss_hot, the mean of its current at Vds = vdd and vdd / 2. A data line falls
 from 3.0 V through the 1.40 V threshold of its sense inverter in 11.1 fF x 1.6 V / 326 uA = 54 ps, and
 the replica line in 67 ps. With the extracted wiring in place of the Metal2 estimate the data lines
-take 180 to 300 ps by hand. In the simulation of word 3 at ss_hot (x_ss_hot.sp, the ss_hot copy of the
-run in the section Read path) the lines cross 300 to 360 ps after the word line, and the replica 43 ps
-after the last data line.
+take 71 to 73 ps by hand and the replica line 84 ps. In the simulation of word 3 at ss_hot
+(x_ss_hot.sp, the ss_hot copy of the run in the section Read path) the data lines cross half the
+supply 69 and 87 ps after the word line, and the replica 6 ps after the last data line.
 
 Word line
 ~~~~~~~~~
@@ -191,7 +199,8 @@ its left end. Salicided GatPoly has at most 7.8 ohm per square and 3100 ppm/K (S
 Specification, Rev. 1.2, section 2.7), about 10 ohm per square at 125 C, so each column adds 28 ohm
 and a gate of 2.53 fF. The Elmore delay along the poly to column c is 28 ohm x 2.53 fF x (9 + 8 +
 ... + (9 - c)). It is 3.2 ps to the replica in column 8 and 3.1 ps to column 7, against 432 ps for the
-nor2 that drives the line at ss_hot on the schematic (st_ss_hot.sp in /tmp/rombench/stages). The word
+nor2 that drives the line at ss_hot on the schematic (st_ss_hot.sp in /tmp/rombench/stages, on the
+schematic before the delay inverters were cut to two). The word
 line is therefore one node in time, and its driver sets its delay.
 
 Gates, replica and fixed delay
@@ -199,26 +208,28 @@ Gates, replica and fixed delay
 
 Each gate stage is taken as its load charged through half the supply by the mean current of its
 pulling devices, the load being its own drains, the inputs that it drives and its wiring. Devices in
-series count as one device of their width divided by their number. At ss_hot the model gives 2.99 ns
-to done without wiring and 5.25 ns with the extracted wiring. The simulated figures are 3.72 ns on the
-schematic (``signoff sim signoff/xo_trim.toml rom_worst --corner ss_hot --samples 0 --schematic``)
-and 6.42 ns on the extracted cell (x_ss_hot.sp), ratios of 1.24 and 1.22.
+series count as one device of their width divided by their number. At ss_hot the model gives 2.91 ns
+to done without wiring and 5.19 ns with the extracted wiring. The simulated figures are 3.55 ns on the
+schematic (x_ss_hot.sp in /tmp/romdoc/schem, and ``signoff sim signoff/xo_trim.toml rom_worst
+--corner ss_hot --samples 0 --schematic`` gives an access time of 3.548 ns) and 6.06 ns on the
+extracted cell (x_ss_hot.sp in /tmp/romdoc/stages), ratios of 1.22 and 1.17.
 
-After the replica line crosses, the fixed delay is r0, the four delay inverters, the done latch and
-act. At ss_hot on the extracted cell done rises 1.11 ns after rbl crosses, and the strobe follows
-0.77 ns later. Data bit q7 settles to 90 % at 6.16 ns, 1.03 ns before the strobe at 7.19 ns. Under
-mismatch the access time of word 3 spreads with a standard deviation of 14 ps at ss_hot (section
-Results), so the replica margin is about 70 standard deviations.
+After the replica line crosses, the fixed delay is r0, the two delay inverters, the done latch and
+act. At ss_hot on the extracted cell done rises 1.01 ns after rbl crosses, and the strobe follows
+0.78 ns later. Data bit q7 settles to 90 % at 6.05 ns, 0.78 ns before the strobe at 6.84 ns. Under
+mismatch the access time of word 3 spreads with a standard deviation of 32 ps at ss_hot (section
+Results), so the replica margin is about 24 standard deviations.
 
 Precharge
 ~~~~~~~~~
 
-A 2 um precharge PMOS drives 237 uA at ss_hot and restores a line of 61 fF, the largest on the
-extracted cell with its devices, from 0 to 3.0 V in about 0.8 ns, well inside the 20 ns for which the
-benches hold en low. While a word is held, a line that reads 0 leaks through its four off cells,
-0.65 nA at ff_hot, and the precharge holds it within about 10 uV of vdd. Without the precharge the
-same line would cross half the supply in 130 to 140 us. pre rises 0.46 ns before the word line at
-ss_hot, so the precharge is off before a cell conducts.
+A 2 um precharge PMOS drives 237 uA at ss_hot and restores the replica line, 17 fF with its devices
+and the largest on the extracted cell, from 0 to 3.0 V in about 0.2 ns, well inside the 20 ns for which
+the benches hold en low. On the first layout the largest line was 61 fF and took about 0.8 ns. While a
+word is held, a line that reads 0 leaks through its four off cells, 0.65 nA at ff_hot, and the
+precharge holds it within about 10 uV of vdd. Without the precharge a data line of 15 fF would cross
+half the supply in about 35 us. pre rises 0.49 ns before the word line at ss_hot, so the precharge is
+off before a cell conducts.
 
 Sizes
 ~~~~~
@@ -231,41 +242,47 @@ Sizes
      - Reason
    * - bit cell
      - 1 um by 0.45 um
-     - The bit lines take about 5 % of the access time at ss_hot on the extracted cell. A 0.5 um cell
+     - The bit lines take under 2 % of the access time at ss_hot on the extracted cell. A 0.5 um cell
        gains 51 ps at ss_hot on the schematic, 1.4 %, and has twice the mismatch variance.
    * - precharge PMOS
      - 2 um by 0.45 um, two fingers
-     - Restores the largest line in 0.8 ns at ss_hot and holds a read 0 at ff_hot. A smaller device
+     - Restores the largest line in 0.2 ns at ss_hot and holds a read 0 at ff_hot. A smaller device
        saves nothing on the read path, since pre leads the word line.
    * - delay inverters after r0
      - 2
      - Least access with the strobe still well after the last q bit has settled. With two stages
        done rises about when the last q bit settles, so the access could not fall further.
 
-The cell is built with four delay inverters, and the other figures of this document are for four.
-The two variants were simulated on copies of the schematic, one with inv_r3 and inv_r4 removed and one
+The cell is built with two delay inverters (delay_stages = 2 in Sizes::default), and every other
+figure of this document is for two. The count and the bit cell were chosen on copies of the schematic
+of the first layout, which had four delay inverters, one copy with inv_r3 and inv_r4 removed and one
 with 0.5 um bit cells, by ``signoff sim CONFIG rom_read --corner tt,ss_hot,ff_hot --schematic`` with a
 configuration that holds the two benches of signoff/xo_trim.toml and takes its schematic from the
 copy. With two stages rom_read gives 3.575 ns at ss_hot against 3.735 ns with four. Data bit q7 then
 settles 0.49 ns before the strobe at ss_hot and 0.42 ns at ff_hot, and ten mismatch samples of a read
 of word 4 at each of ss_hot and ff_hot (``--samples 10``) read back without error, with standard
-deviations of 11 and 9 ps. On the extracted cell r2 and r3 take 0.19 ns at ss_hot, which two stages
-would save.
+deviations of 11 and 9 ps.
 
 Bit-line coupling
 -----------------
 
 A bit line that reads 0 is not driven during a read, since the precharge is off and no cell conducts
 on it. It holds its charge, and every falling line beside it pulls it down by the share of its
-capacitance that lies between the two. On the extracted cell the bit lines run side by side from the
-band below the array to the sense rows, and neighbouring lines share 13 to 21 fF. A held line between
-two falling lines then loses most of its charge before the strobe.
+capacitance that lies between the two.
 
-The table lists the held line of each word with the largest share. The share is the capacitance to
-the falling lines and to rbl, which falls on every read, over the line's wiring from the extracted
-netlist plus its devices by hand. The level is the simulated level of that line when act falls, at
-tt, from a copy of rom_read run in /tmp/rombench/xtalk by ``PDK=ihp-sg13g2 ngspice -b x_tt.sp``
-on the same extracted cells.
+On the first layout of the cell the bit lines ran side by side through a channel from the band below
+the array to sense inverters in the gate rows. Neighbouring lines shared 13 to 21 fF there (20.5 fF
+between bl6 and bl7), and falling lines held up to 0.71 of a held line (bl6 of word 3). bl6 of word 3
+and bl2 of word 5 fell under the threshold of their sense inverters before the strobe, so rom_read
+counted two wrong bits at every corner. The sense inverters now sit in a row directly below the
+array, and each bit line runs on Metal2 only from its precharge device to its own inverter. Its
+wiring fell from 26 to 51 fF to 4.26 to 4.73 fF.
+
+On the extracted cell of the section Read path the largest capacitance between two bit lines is
+1.13 fF (bl7 and rbl), and every other pair of neighbours shares 1.10 to 1.12 fF. The table lists the
+held line of each word with the largest share. The share is the capacitance to the falling lines and
+to rbl, which falls on every read, over the line's wiring plus its devices at ss_hot by hand
+(10.1 fF). Lines that are not neighbours share less than 0.05 fF.
 
 .. list-table::
    :header-rows: 1
@@ -275,84 +292,140 @@ on the same extracted cells.
      - To falling lines (fF)
      - Of the line (fF)
      - Share
-     - Level at the strobe, fraction of vdd
    * - 0 (0x78)
      - bl7
-     - 33.6
-     - 59.6
-     - 0.56
-     - 0.48
+     - 2.23
+     - 14.6
+     - 0.153
    * - 1 (0xF0)
      - bl3
-     - 16.3
-     - 55.5
-     - 0.29
-     - 0.66
+     - 1.12
+     - 14.6
+     - 0.077
    * - 2 (0xC3)
-     - bl5
-     - 18.8
-     - 61.5
-     - 0.31
-     - 0.62
+     - bl2
+     - 1.10
+     - 14.7
+     - 0.075
    * - 3 (0xA5)
      - bl6
-     - 39.3
-     - 55.5
-     - 0.71
-     - 0.28
+     - 2.21
+     - 14.7
+     - 0.150
    * - 4 (0x87)
-     - bl6
-     - 20.6
-     - 55.5
-     - 0.37
-     - 0.54
+     - bl3
+     - 1.10
+     - 14.6
+     - 0.076
    * - 5 (0x5A)
-     - bl2
-     - 29.0
-     - 44.7
-     - 0.65
-     - 0.34
+     - bl7
+     - 2.23
+     - 14.6
+     - 0.153
    * - 6 (0x3C)
-     - bl6
-     - 18.8
-     - 55.5
-     - 0.34
-     - 0.48
+     - bl7
+     - 1.13
+     - 14.6
+     - 0.078
    * - 7 (0x0F)
-     - bl4
-     - 16.3
-     - 50.1
-     - 0.32
-     - 0.59
+     - bl7
+     - 1.13
+     - 14.6
+     - 0.078
 
-The sense inverter switches at 0.44 to 0.47 of vdd over the corners. bl6 of word 3 and bl2 of word 5
-fall under it, so rom_read counts two wrong bits at every corner, and other held lines of words 0, 3,
-5 and 6 end at 0.45 to 0.50 of vdd, at the threshold. For every held line to stay above the threshold
-with margin, the falling lines must hold less than about a quarter of its capacitance, which the
-routing of the bit lines has to provide with spacing or with a supply line between neighbours. Until
-then the rows rom_readback and rom_mc_fails fail.
+A held line between two falling lines therefore sags by about 0.15 of vdd, about 0.5 V, during a read.
+Over the eight reads of rom_read at ss_hot the lowest held line stays at 2.48 V (bl7 of word 0,
+section Worst word), against the 1.40 V threshold of inv_x1 there, so coupling no longer decides a
+bit.
 
 Worst word
 ----------
 
-The worst word is the one that leaves the least margin at the strobe. Two effects set it.
+The worst word is the one that leaves the least margin at the strobe. The figures of this section
+come from a copy of rom_read at ss_hot with a fixed step of 10 ps that also prints, for each read,
+the lowest level of every bit line and the crossings of rbl, done and act, run in /tmp/romdoc/words
+by ``PDK=ihp-sg13g2 ngspice -b w_ss_hot.sp`` on the cells of the section Read path.
 
-The first is the timing of the falling lines. With the committed codes every column holds four 1s, so
-the bit-line loads are equal. The word line reaches the replica in column 8 last, so a word whose 1
-lies in column 7 has its last data line cross closest to the replica. These are words 1 to 4, whose
-codes are under 8. Among them, word 4 lies in the row farthest from the lower edge of the array,
-where the bit lines leave for the sense rows. The rows pair about shared vss straps fed at the right
-end, next to the replica, and only the selected row conducts, so the strap carries the current of one
-word and drops less than 2 mV. By timing alone the worst word is word 4, but the differences between
-words are a few picoseconds: 3 ps along the word line, well under 1 ps along a bit line, and nothing
-that the schematic shows (after the first read, every read of rom_read at ss_hot lies within 0.5 ps
-of the others).
+.. list-table::
+   :header-rows: 1
 
-The second is the charge of the held lines, from the section Bit-line coupling. It moves a held line
-by up to 0.71 of vdd, and it decides whether the word reads correctly. Word 3 has the largest share,
-0.71 on bl6, and the lowest level at the strobe. benches/rom_worst.sp therefore reads word 3, and
-names it in its comment and in its figure ``worst_word``. The choice has to be made again from the
-extracted coupling whenever the routing of the bit lines changes.
+   * - Word
+     - rbl crosses (ns)
+     - done rises (ns)
+     - Last q bit settled (ns)
+     - Strobe (ns)
+     - Settled to strobe (ns)
+     - Lowest held line (V)
+   * - 0 (0x78)
+     - 5.07
+     - 6.14
+     - 6.14
+     - 6.92
+     - 0.78
+     - 2.477 (bl7)
+   * - 1 (0xF0)
+     - 5.05
+     - 6.04
+     - 6.04
+     - 6.82
+     - 0.77
+     - 2.765 (bl3)
+   * - 2 (0xC3)
+     - 5.08
+     - 6.08
+     - 6.08
+     - 6.85
+     - 0.78
+     - 2.774 (bl5)
+   * - 3 (0xA5)
+     - 5.06
+     - 6.07
+     - 6.21
+     - 6.85
+     - 0.64
+     - 2.486 (bl1)
+   * - 4 (0x87)
+     - 5.10
+     - 6.12
+     - 6.12
+     - 6.89
+     - 0.78
+     - 2.775 (bl6)
+   * - 5 (0x5A)
+     - 5.14
+     - 6.21
+     - 6.27
+     - 7.01
+     - 0.74
+     - 2.478 (bl7)
+   * - 6 (0x3C)
+     - 5.17
+     - 6.26
+     - 6.26
+     - 7.05
+     - 0.79
+     - 2.740 (bl7)
+   * - 7 (0x0F)
+     - 4.90
+     - 5.99
+     - 5.99
+     - 6.75
+     - 0.76
+     - 2.767 (bl4)
+
+Times run from en crossing half the supply, and the settled time is the access time of the bench.
+The held lines between two falling neighbours (bl7 of word 0 beside rbl, bl1 and bl6 of word 3, bl2,
+bl5 and bl7 of word 5) all end between 2.477 and 2.489 V, so the coupling no longer separates the
+words. The timing does, and by more than the position of a bit along the word line (3 ps) would
+give. The word lines carry 22.9 to 34.6 fF of wiring on the extracted cell, and the slowest words, 5
+and 6, have long word lines (31.3 and 34.6 fF). The access time is greatest for word 5, but the
+strobe follows its own done, so it moves with it. In word 3 the last q bit settles 0.14 ns after done,
+and word 3 leaves the least time from the last q bit to the strobe, 0.64 ns against 0.74 ns or more
+for every other word.
+
+benches/rom_worst.sp therefore still reads word 3, and names it in its comment and in its figure
+``worst_word``. The choice has to be made again from the extracted cell whenever the routing of the
+word lines or the bit lines changes.
 
 Benches
 -------
@@ -387,8 +460,9 @@ Results
 -------
 
 The extracted figures come from ``signoff sim signoff/xo_trim.toml rom_read --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the cell as extracted by signoff, with capacitance and no wire
-resistance, and the schematic figures from the same command with ``--schematic``.
+tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/rr`` on the cell as extracted by signoff, with
+capacitance and no wire resistance, and the schematic figures from the same command with
+``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -400,54 +474,71 @@ resistance, and the schematic figures from the same command with ``--schematic``
      - access_ns, schematic
      - bit_errors, schematic
    * - tt, 3.3 V, 27 C
-     - 4.35
-     - 2
+     - 4.05
+     - 0
      - 0.026
-     - 2.47
+     - 2.36
      - 0
    * - ss_hot, 3.0 V, 125 C
-     - 7.35
-     - 2
-     - 2.6
-     - 3.74
+     - 6.29
+     - 0
+     - 2.5
+     - 3.57
      - 0
    * - ss_cold, 3.0 V, -40 C
-     - 4.92
-     - 2
-     - 0.0025
-     - 2.72
+     - 4.61
+     - 0
+     - 0.0022
+     - 2.60
      - 0
    * - ff_cold, 3.6 V, -40 C
-     - 3.07
-     - 2
-     - 0.063
-     - 1.78
+     - 2.83
+     - 0
+     - 0.062
+     - 1.70
      - 0
    * - ff_hot, 3.0 V, 125 C
-     - 5.09
-     - 2
-     - 25.6
-     - 2.96
+     - 4.75
+     - 0
+     - 25.2
+     - 2.82
      - 0
 
-The two wrong bits are q6 of word 3 and q2 of word 5 at every corner. The access time stays under the
-10 ns of rom_access at every corner. At ss_hot it is 6.43 to 6.70 ns for the words that read
-correctly and 7.35 ns for word 5, whose wrong bit settles late as bl2 droops slowly through the
-threshold. The word read after the 100 us hold agrees with word 7 at every corner, and the supply
-current at its end is at most 25.6 nA, at ff_hot, which is the leakage of the cell. A sense inverter
-held at mid-rail would draw tens of uA. Below about 10 nA the figure depends on the simulator's
-conductances as much as on the cell: the schematic gives 3.7 nA at ff_cold with the pivot tolerance of
-the deck and 0.2 nA with the default.
+No level is undecided at any corner, so the row rom_readback is met, and the access time stays under
+the 10 ns of rom_access at every corner, 6.29 ns at ss_hot. The word read after the 100 us hold agrees
+with word 7 at every corner, and the supply current at its end is at most 25.2 nA, at ff_hot, which
+is the leakage of the cell. A sense inverter held at mid-rail would draw tens of uA. Below about
+10 nA the figure depends on the simulator's conductances as much as on the cell (0.062 nA extracted
+and 0.195 nA on the schematic at ff_cold).
 
-``signoff sim signoff/xo_trim.toml rom_worst --corner tt,ss_hot,ff_hot --samples 0`` gives one wrong
-bit at each corner and access times of 4.18, 6.43 and 4.90 ns. ``signoff sim signoff/xo_trim.toml
-rom_worst --corner ss_hot --samples 3`` gives one wrong bit in each sample and access times of 6.41
-to 6.44 ns, with a standard deviation of 14 ps.
+``signoff sim signoff/xo_trim.toml rom_worst --corner tt,ss_hot,ff_hot --samples 40 --out build/rw``
+reads word 3 in 40 mismatch samples at each corner. All 120 samples read back without error, so the
+row rom_mc_fails is met.
 
-On two or three cores of the machine, one run of rom_read on the extracted cell takes 41 CPU-seconds
-(207 CPU-seconds for the five corners), and one mismatch sample of rom_worst about 9.3 CPU-seconds,
-so the 120 samples of rom_mc_fails take about 19 CPU-minutes. On the schematic a sample takes
-5 CPU-seconds.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access_ns over 40 samples
+     - Standard deviation (ns)
+     - bit_errors
+   * - tt
+     - 3.959 to 4.054
+     - 0.022
+     - 0
+   * - ss_hot
+     - 6.156 to 6.283
+     - 0.032
+     - 0
+   * - ff_hot
+     - 4.653 to 4.757
+     - 0.027
+     - 0
+
+On one core of the machine (``time taskset -c 2 signoff sim signoff/xo_trim.toml rom_read --corner
+tt``), one run of rom_read on the extracted cell takes 38 CPU-seconds. Three mismatch samples of
+rom_worst at tt take 32 CPU-seconds through signoff, and the ngspice run of one sample alone
+7.7 CPU-seconds, so the 120 samples of rom_mc_fails take about 16 CPU-minutes.
 
 Design review
 -------------

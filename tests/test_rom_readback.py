@@ -164,7 +164,7 @@ def test_a_spec_without_codes_fails_from_the_command_line(tmp_path):
 
 
 def test_the_extracted_log_counts_its_two_wrong_bits(tmp_path):
-    # bl6 of word 3 and bl2 of word 5 are held between two falling lines and droop under the threshold
+    # a log of the first layout, where bl6 of word 3 and bl2 of word 5 drooped under the threshold
     found = figures(tmp_path, (CASES / "rom_read_extracted_tt.txt").read_text())
     assert found == {"bit_errors": 2, "undecided_bits": 0, "access_ns": 4.3524}
 
