@@ -540,6 +540,15 @@ tt``), one run of rom_read on the extracted cell takes 38 CPU-seconds. Three mis
 rom_worst at tt take 32 CPU-seconds through signoff, and the ngspice run of one sample alone
 7.7 CPU-seconds, so the 120 samples of rom_mc_fails take about 16 CPU-minutes.
 
+Planted fault
+-------------
+
+The planted fault rom_via_missing (tests/faults/rom_via_missing.patch) leaves out the Via1 of bit 1
+in word 5 (code 10, word 0x5A) in the tiler's pattern, so that both the layout and the schematic lose
+it and LVS still matches. ``signoff run signoff/xo_trim.toml --only faults`` at commit a9bf87b built
+the copy, extracted it and ran rom_readback alone. It counted one wrong bit at each of the five
+corners, where the clean cell reads none, so the fault is caught.
+
 Design review
 -------------
 
