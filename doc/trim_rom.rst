@@ -545,7 +545,7 @@ Planted fault
 
 The planted fault rom_via_missing (tests/faults/rom_via_missing.patch) leaves out the Via1 of bit 1
 in word 5 (code 10, word 0x5A) in the tiler's pattern, so that both the layout and the schematic lose
-it and LVS still matches. ``signoff run signoff/xo_trim.toml --only faults`` at commit a9bf87b built
+it and LVS still matches. ``signoff run signoff/xo_trim.toml --only faults`` at commit daf5b27 built
 the copy, extracted it and ran rom_readback alone. It counted one wrong bit at each of the five
 corners, where the clean cell reads none, so the fault is caught.
 
