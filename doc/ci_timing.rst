@@ -3,8 +3,10 @@ CI timing
 
 The plan keeps the CI budget in CPU-minutes, so that it holds on two cores as well as on eight. This
 record is renewed whenever a bench is added. The figures below come from ``taskset -c 0,1 .ci/run``
-on a fresh clone with an empty HOME and CI=true, with a copy of shared/ beside it, at commit cbe952a,
-which added the f_L comparison with the crystal in place and the shunt option of xo_ac.
+on a fresh clone with an empty HOME and CI=true, with a copy of shared/ beside it, at commit a9bf87b,
+which added the trim ROM trim_rom with its hv logic gates, the read benches rom_read and rom_worst,
+and the planted fault rom_via_missing. The commits after it up to this record change only documents, the title and comments of
+benches/rom_worst.sp and one comment of a test.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +18,7 @@ which added the f_L comparison with the crystal in place and the shunt option of
      - 0
      - 8, with cargo build, unit tests and pytest
    * - cargo test, with the release build and the crate downloads
-     - 88
+     - 84
      -
    * - venv, pytest, klayout, scipy and numpy from requirements.txt
      - 45
@@ -26,31 +28,45 @@ which added the f_L comparison with the crystal in place and the shunt option of
      -
    * - pytest, with one run each of the serp_ohms and cap_bank benches, one of bank_dip on the
        schematic, and the eq. 10, switch-loss and f_L comparisons on the extracted xo_core
-     - 262
+     - 237
      -
    * - check-layout, check-rules and check-sizing
-     - 6
+     - 7
      -
-   * - signoff run, whole: lvs 58 s, drc 70 s and pex 87 s, partly side by side, then the rows 1284 s
-       and the six planted faults 272 s
-     - 1558
-     - 15 for drc, lvs and pex, 10 for the benches of xo_core at the corners, 15 for mismatch, 8 for
-       the planted faults
+   * - signoff run, whole: drc 63 s, lvs 65 s and pex 70 s on 27 cells, partly side by side, then the
+       rows 1456 s and the seven planted faults 429 s
+     - 1886
+     - 15 for drc, lvs and pex, 10 for the benches of xo_core at the corners, 5 for rom_read, 15 for
+       mismatch, 8 for the planted faults
    * - total
-     - 1960
+     - 2260
      - 89, at most 45 minutes on two cores
 
-The whole run took 3,457 s of user time, about 58 CPU-minutes, and 33 minutes on two cores. Most of
-it is the rows of xo_core. xo_ac runs 16 codes at five corners and two supplies, and at 40 mismatch
-samples at each of tt, ss_hot and ss_cold, 130 runs of about 20 CPU-seconds each. xo_trim runs 32 AC
-analyses at each corner. The planted faults inverter_narrow and cl_unit_shorted simulate their rows
-again in their own copies. amp_probe, serp_ohms, cap_bank, bias_start, bank_dip, xo_gm,
-xo_ac_shorted and xo_fl are design benches, so ``signoff run`` does not run them. pytest runs xo_gm,
-xo_ac_shorted and xo_fl, with xo_ac and xo_trim at tt, for the three comparisons.
+The whole run took 3,920 s of user time, about 65 CPU-minutes, and 38 minutes on two cores. Most of
+it is still the rows of xo_core. xo_ac runs 16 codes at five corners and two supplies, and at 40
+mismatch samples at each of tt, ss_hot and ss_cold, 130 runs of about 20 CPU-seconds each. xo_trim
+runs 32 AC analyses at each corner. The rows of the trim ROM add rom_read at five corners, about 40
+CPU-seconds each, and rom_worst at 40 mismatch samples at each of tt, ss_hot and ff_hot, about 8
+CPU-seconds each, some 19 CPU-minutes together. The planted faults inverter_narrow, cl_unit_shorted
+and rom_via_missing simulate their rows again in their own copies. amp_probe, serp_ohms, cap_bank,
+bias_start, bank_dip, xo_gm, xo_ac_shorted, xo_fl and latch_logic are design benches, so ``signoff
+run`` does not run them. pytest runs xo_gm, xo_ac_shorted and xo_fl, with xo_ac and xo_trim at tt,
+for the three comparisons.
 
-Against the first timing with the oscillator benches, at commit 15002f7 (1,581 s), pytest grew by
-217 s with the three comparisons, and the rows by about 100 s. The machine was also running the long
-mismatch run on its other six cores during this run, so memory and cache were shared.
+During this run the machine's other six cores ran a second ``signoff run --only faults`` in the
+project's own folder for about its first 20 minutes, and a document's stage runs after that, so
+memory and cache were shared.
+
+Earlier timings
+---------------
+
+A run at commit cbe952a, which added the f_L comparison and the shunt option of xo_ac, took 1,960 s
+and about 58 CPU-minutes: 88 s for cargo test, 45 s for the venv, 262 s for pytest, 6 s for the three
+checks and 1,558 s for signoff run, of which the rows took 1,284 s and the six planted faults 272 s.
+The long mismatch run was using the other six cores.
+
+Against the first timing with the oscillator benches, at commit 15002f7 (1,581 s), the run at
+cbe952a spent 217 s more in pytest, for the three comparisons, and about 100 s more in the rows.
 
 A second run of the same kind at commit b84ebd7, which changed only tests and documents, took 1,513 s
 and 2,682 s of user time, about 45 CPU-minutes. Its stages took 65 s for cargo test, 26 s for the venv,
@@ -58,3 +74,10 @@ and 2,682 s of user time, about 45 CPU-minutes. Its stages took 65 s for cargo t
 and the planted faults 306 s. The long mismatch run had ended before it, and the layout runs of the
 logic gates shared the other cores during its first 15 minutes. The two commits run the same
 simulations, so the difference comes from the load on the machine's other cores.
+
+A run at commit 1fde8fa, which added the hv logic gates and their test cells and the shunt option of
+the other AC decks of xo_core, took 1,585 s: 90 s for cargo test, 33 s for the venv, 172 s for
+pytest, 4 s for the three checks and 1,285 s for signoff run, of which the rows took 1,041 s and the
+six planted faults 243 s. Against it, the run at a9bf87b spent about 415 s more in the rows and 186 s
+more in the planted faults, for the rows and the fault of the trim ROM, while other runs shared the
+machine.
