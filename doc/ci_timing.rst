@@ -47,7 +47,7 @@ it is still the rows of xo_core. xo_ac runs 16 codes at five corners and two sup
 mismatch samples at each of tt, ss_hot and ss_cold, 130 runs of about 20 CPU-seconds each. xo_trim
 runs 32 AC analyses at each corner. The rows of the trim ROM add rom_read at five corners, about 40
 CPU-seconds each, and rom_worst at 40 mismatch samples at each of tt, ss_hot and ff_hot, about 8
-CPU-seconds each, some 19 CPU-minutes together. The planted faults inverter_narrow, cl_unit_shorted
+CPU-seconds each, some 19 CPU-minutes together, by the single-core timings of the document Trim ROM. The planted faults inverter_narrow, cl_unit_shorted
 and rom_via_missing simulate their rows again in their own copies. amp_probe, serp_ohms, cap_bank,
 bias_start, bank_dip, xo_gm, xo_ac_shorted, xo_fl and latch_logic are design benches, so ``signoff
 run`` does not run them. pytest runs xo_gm, xo_ac_shorted and xo_fl, with xo_ac and xo_trim at tt,

@@ -878,13 +878,14 @@ the least of the first pass. The figure for tt is the least over the run.log fil
 with the 9 samples taken from their runs again.
 
 xo_trim met its rows here but missed trim_monotonic once in the project's CI, on another machine,
-with a least step of -3.65 LSB at tt and a cross capacitance of 0.0837 pF at one code, against 0.0748
-to 0.0750 pF at every code here. Its log was not kept, so the operating point of that run is not
+with a least step of -3.65 LSB at tt and a cross capacitance of 0.0837 pF at one code, as the CI's
+record of the eq. 10 test printed. Here ``signoff sim signoff/xo_trim.toml xo_trim --corner tt
+--samples 0 --at vdd=3.3``, the run of that test, gives 0.0748 to 0.0750 pF at every code. Its log was not kept, so the operating point of that run is not
 known. xo_trim, xo_gm, xo_ac_shorted and xo_fl now set ``rshunt=1e12`` as xo_ac does. xo_trim also
 sets ``keepopinfo`` and prints the supply current of each code's operating point as ``idd_ua`` (155
-to 162 uA at tt). When a code draws over 10 mA, it prints no range and no step, so that its rows fail
-for want of a figure rather than judge a point that the circuit cannot reach. Run with the bound
-lowered to 159 uA, the bench printed neither figure and signoff sim named both rows as not measured.
+to 162 uA at tt, by the same command). When a code draws over 10 mA, it prints no range and no step, so that its rows fail
+for want of a figure rather than judge a point that the circuit cannot reach. Run by the same command with
+the bound lowered to 159 uA in a copy of the deck, the bench printed neither figure and signoff sim named both rows as not measured.
 xo_pd and xo_supply measure the supply current and do not set the option, because a shunt at every
 node adds to that current. A point that draws 0.65 A fails their rows.
 
