@@ -144,3 +144,51 @@ These two findings come from short runs on the rc-extracted xo_amp with modelled
      - high
      - The growth rate is fitted to the cycle peaks over about 200 cycles at T/100, and the T/1000 comparison runs once, at tt, over 50 cycles. xo_drive finds the steady amplitude by replacing the motional branch with a sinusoidal current at f_L.
      - xo_growth and xo_drive, with each bench's two-core timing in the record CI timing when it lands. Held by ``unbuilt:bench:xo_growth`` and ``unbuilt:bench:xo_drive``.
+
+Review of the sequencer, xo_top and the drive and growth methods
+----------------------------------------------------------------
+
+Findings 12 to 14 come from a review of the plan for the parts not yet built, with short runs on the built GDS, the schematic xo_core and the kit's filler scripts. Findings 15 and 16 come from growth and drive runs on the rc-extracted xo_core made after that review. The plan was changed for each, and the locked specification gained the rows negres_margin_tile, trim_range_tile, trim_range_running, sequencer_check, top_pd_current and ramp_load. The last column names the test or run that will show each finding and the issue that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 12
+     - No fill from the kit's scripts, and too little Metal1 around the MIM arrays
+     - The kit's filler scripts fill only the inside of a seal ring (EdgeSeal, 39/0), and a tile has none, so they return xo_core unfilled. With the MIM arrays and resistors kept clear, the kit's Metal pattern reaches at most 31.6 % of Metal1 against the 35 % of M1.j.
+     - high
+     - The library draws its own fill. Activ, GatPoly and Metal1 to Metal4 fill may lie under the arrays, behind the Metal5 bottom plates. Metal5, the top metals and every layer near xi, xo, the resistors and the ROM bit lines keep out.
+     - A test cell of xo_core with its fill and density = true, judged by signoff's drc, then xo_tile with density = true and the probe bench tile_ac on its extraction (rows negres_margin_tile and trim_range_tile). Issue 20, the finished tile. Held by ``unbuilt:cell:xo_tile`` and ``unbuilt:bench:tile_ac``.
+   * - 13
+     - The drive bench reads before the self-bias settles
+     - With a current at f_L in place of the motional branch, the in-phase resistance drifted from -4.5 ohm at cycle 20 to -81.7 ohm at cycle 620, because XI's mean settles through R_F and C1 with a time constant near 16 us (about 1,200 cycles to 1 %). A sine started at zero phase also stepped the node difference and lifted XI's mean from 0.64 to 1.31 V.
+     - high
+     - xo_drive starts its current in cosine phase, removes the slow settling by method rather than by reading early, prints the drift of the in-phase resistance over its last 100 cycles and gives no figure when that drift exceeds 1 %.
+     - xo_drive on the extracted xo_core at codes 0 and 15 at every corner at 3.6 V, with its drift line, and the seeded check transient of ``make drive`` at tt. Issue 18, growth and drive. Held by ``unbuilt:bench:xo_drive``.
+   * - 14
+     - The CI budget leaves stages out and is already spent
+     - The run at a9bf87b used 65 CPU-minutes. The unbuilt benches bring it over the budget, and the table left out drc with density, the layout checks of xo_top, the rebuild of a fault that changes xo_top and the rows simulated again on the filled tile.
+     - medium, rising to high
+     - The budget table lists every stage of the plan's section Build and CI in CPU-minutes, and each line is replaced by a measured figure when its bench lands. Comparisons in pytest read the figures of the signoff run instead of simulating again.
+     - The budget table of the record CI timing, with a two-core and an eight-core timing of ``.ci/run`` renewed with each bench. Issue 16, with each later issue replacing its own lines.
+   * - 15
+     - The growth comparison used the small-margin form
+     - (m - 1)·Rm/(2·Lm) takes Re{Zx ∥ Cs} as -Re{Zx}/(1 + Cs/C_L)², which holds only while -Re{Zx} is small against 1/(ωC_L). At ff_cold, 3.6 V and code 15 it lies 10.6 % above the exact rate, so a correct bench would fail a 10 % comparison. A time point on the extracted xo_core costs about 18.5 ms, twice the figure first budgeted.
+     - high
+     - The fitted rate is compared within 3 % with the exact -(Rm + Re{Zx ∥ Cs})/(2·Lm), Zx read by xo_ac at the same corner and code. The small-margin form is printed beside it and not compared. The fit runs over 100 cycles at T/100, and the T/1000 comparison over the first 20 cycles at tt.
+     - xo_growth at code 15 at every corner and its comparisons in pytest against the probe and against T/1000. Issue 18, growth and drive. Held by ``unbuilt:bench:xo_growth`` and ``unbuilt:check:growth_against_probe``.
+   * - 16
+     - The on bank switches reach 3.63 V near the steady amplitude
+     - At 3.6 V and code 15, near 2.0 mA of motional current, the on switches of the 8-unit group in the xo bank see 3.628 V at tt and 3.632 V at ss_hot, since their gates sit at vdd while the bottom plate dips about 30 mV below ground. About half of the dip is the switch's own vss return. These runs had not settled, so the figures are estimates.
+     - high
+     - Not chosen yet. The causes are the dip and the swing, and the ways are a lower-resistance return, wider switches, a raised plate bias, a lower code-high level or an amplitude limit. Widening costs trim range, which has about 7 % of room.
+     - xo_drive settled at the steady amplitude, row device_voltage with the on-switch \|Vgd\| on its own line. Issue 18, growth and drive. Held by ``xo_trim:spec:device_voltage`` and ``unbuilt:bench:xo_drive``.
+
+Several cases of the same review held. At tt, MN1 reaches 90 % of its final current 1.31 us after en and a replica at half its operating current trips only at 1.77 us, so a detector on the inverter itself keeps the 90 % rule of top_seq (shown at every corner by the design bench det_trip of issue 17, and on xo_top by top_seq of issue 19). Every valid trim word holds exactly four ones, so an error in one direction fails the check, including the 0xFF of bit lines that were never precharged (seq_check, issue 17). A 1 ns en pulse leaves en_core low, and xo_top draws about 30 nA in power-down against 1,000 nA (top_seq and top_pd, issue 19). The review did not cover a supply ramp with latches powering up in any state, the detector at the other corners or under mismatch, the T/1000 agreement, the hand-over views, or en falling while the crystal still rings.
