@@ -4,7 +4,7 @@ use std::rc::Rc;
 
 use crate::cell::{Cell, Direction};
 use crate::geometry::{bounds, snap_down, Nm, Place, Rect};
-use crate::primitives::rom::Tile;
+use crate::primitives::rom::{Tile, GATE_PAD, STRAP_END};
 use crate::spec::WORDS;
 use crate::tech::*;
 
@@ -134,9 +134,6 @@ pub fn place(pitch: (Nm, Nm), row: usize, column: usize) -> Place {
     }
 }
 
-const WORD_PAD: Nm = 580; // Metal1 on the word line's contact, long enough for a via at its far end
-const STRAP_END: Nm = 500;
-
 /// A ROM array and the bounding box of each row of its tiles.
 pub struct Array {
     pub cell: Rc<Cell>,
@@ -186,7 +183,7 @@ pub fn rom(tile: &Tile, pattern: &Pattern) -> Result<Array, String> {
     // word line contacts at the left, poly end caps at the right
     let (g0, g1) = tile.word_line();
     let gate_y = snap_down((g0 + g1) / 2);
-    let pad = Rect::new(-M1_WIDE_SPACE - WORD_PAD, gate_y - 150, -M1_WIDE_SPACE, gate_y + 150);
+    let pad = Rect::new(-M1_WIDE_SPACE - GATE_PAD, gate_y - 150, -M1_WIDE_SPACE, gate_y + 150);
     let cont_x1 = (pad.x1 - M1_ENDCAP_CONT).min(tile.activ_x().0 - POLY_CONT_TO_ACTIV);
     let cont = Rect::new(cont_x1 - CONT_SIZE, gate_y - CONT_SIZE / 2, cont_x1, gate_y + CONT_SIZE / 2);
     let head = Rect::new(cont.x0 - CONT_IN_POLY, g0, 0, g1);

@@ -12,10 +12,9 @@ use std::rc::Rc;
 use crate::cell::{Cell, Guarded, Model};
 use crate::geometry::{on_grid, snap_up, Nm, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
+pub use crate::primitives::guard::RING_CLEARANCE;
 use crate::primitives::wiring::Channel;
 
-/// Clear space between a guard ring and the devices inside it.
-pub const RING_CLEARANCE: Nm = 1000;
 /// Space between the bounding boxes of rows stacked in one ring.
 pub const ROW_GAP: Nm = 600;
 /// Space between the Activ of two neighbouring rings, enough for NW.d1 and NW.f1 across a well edge.

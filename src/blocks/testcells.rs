@@ -3,8 +3,8 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction, Guarded, Model, Terminal};
-use crate::geometry::{snap_down, snap_up, Nm, Place, Rect};
-use crate::primitives::guard::{ring, Ring, BAND};
+use crate::geometry::{snap_down, Nm, Place, Rect};
+use crate::primitives::guard::{around, Ring, BAND};
 use crate::primitives::logic::{self, GateSize};
 use crate::primitives::mim::{unit_side, CapArray, BANK_UNIT};
 use crate::primitives::mos::{Polarity, Row};
@@ -92,13 +92,27 @@ pub fn serpentine(name: &str, kind: Kind, bars: usize) -> Result<Rc<Cell>, Strin
     cell.port("a", Direction::InOut);
     cell.port("b", Direction::InOut);
     cell.port("vss", Direction::Supply);
-    let bbox = serp.bbox().grow(RING_CLEARANCE);
-    let inner = Rect::new(snap_down(bbox.x0), snap_down(bbox.y0), snap_up(bbox.x1), snap_up(bbox.y1));
-    let guard = ring(&format!("{name}_ring"), Ring::Substrate, inner, &[], false)?;
+    let (guard, inner) = around(&format!("{name}_ring"), Ring::Substrate, serp.bbox(), false)?;
     let body = cell.place_named("r", &serp, Place::at(0, 0), &[("a", "a"), ("b", "b"), ("bn", "vss")]);
     let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vss")]);
     route(&mut cell, inner.x0 - BAND, body, &[("a", "a"), ("b", "b")], tie, "vss")?;
     Ok(Rc::new(cell))
+}
+
+/// Runs each bit line of an instance up on Metal2 past `above`, the top of its ring, to a stub of its
+/// own height, and joins the stub to the line's trunk.
+fn bit_lines_up(cell: &mut Cell, channel: &mut Channel, instance: usize, bits: &[String], above: Nm) -> Result<(), String> {
+    // a stub 300 wide, at the wide space from the next
+    let step: Nm = 600;
+    for (c, net) in bits.iter().enumerate() {
+        let line = cell.terminal_of(instance, net).rect;
+        let y = above + RING_CLEARANCE + c as Nm * step;
+        let end = Rect::new(line.x0, y - step / 4, line.x1, y + step / 4);
+        cell.add(METAL2, Rect::new(line.x0, line.y1, line.x1, end.y1));
+        let x = line.centre().x;
+        channel.connect_at(cell, net, &Terminal { port: net.clone(), layer: METAL2, rect: end }, x)?;
+    }
+    Ok(())
 }
 
 /// The 4 x 4 ROM pattern of the test cell, in which every row and every column holds both values.
@@ -124,9 +138,7 @@ pub fn rom(name: &str, pattern: &str, bit_w: Nm) -> Result<Rc<Cell>, String> {
     let body = cell.place("array", &array.cell, Place::at(0, 0), &nets);
     cell.guarded.push(Guarded::Mos { group: name.to_string(), model: Model::HvNmos, members: array.rows.clone() });
 
-    let bbox = array.cell.bbox().grow(RING_CLEARANCE);
-    let inner = Rect::new(snap_down(bbox.x0), snap_down(bbox.y0), snap_up(bbox.x1), snap_up(bbox.y1));
-    let guard = ring(&format!("{name}_ring"), Ring::Substrate, inner, &[], true)?;
+    let (guard, inner) = around(&format!("{name}_ring"), Ring::Substrate, array.cell.bbox(), true)?;
     let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vss")]);
     for strap in cell.terminals_of(body, "vss") {
         cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, inner.x1 + BAND, strap.rect.y1));
@@ -139,16 +151,7 @@ pub fn rom(name: &str, pattern: &str, bit_w: Nm) -> Result<Rc<Cell>, String> {
         let t = cell.terminal_of(body, net);
         channel.connect(&mut cell, net, &t)?;
     }
-    // a stub 300 wide, at the wide space from the next
-    let step: Nm = 600;
-    for (c, net) in bits.iter().enumerate() {
-        let line = cell.terminal_of(body, net).rect;
-        let y = inner.y1 + BAND + RING_CLEARANCE + c as Nm * step;
-        let end = Rect::new(line.x0, y - step / 4, line.x1, y + step / 4);
-        cell.add(METAL2, Rect::new(line.x0, line.y1, line.x1, end.y1));
-        let x = line.centre().x;
-        channel.connect_at(&mut cell, net, &Terminal { port: net.clone(), layer: METAL2, rect: end }, x)?;
-    }
+    bit_lines_up(&mut cell, &mut channel, body, &bits, inner.y1 + BAND)?;
     let t = cell.terminal_of(tie, "tie");
     channel.connect(&mut cell, "vss", &t)?;
     channel.finish(&mut cell)?;

@@ -4,16 +4,15 @@
 use std::collections::BTreeSet;
 use std::rc::Rc;
 
-use crate::cell::{Cell, Direction, Guarded, Model, Size, Terminal};
-use crate::geometry::{bounds, on_grid, snap_down, snap_up, Nm, Place, Rect};
-use crate::primitives::guard::{ring, Ring, BAND};
+use crate::cell::{Cell, Direction, Guarded, Model, Terminal};
+use crate::geometry::{snap_down, snap_up, Nm, Place, Rect};
+use crate::primitives::guard::{around, Ring, BAND};
 use crate::primitives::logic::{self, GateSize, Kind};
-use crate::primitives::mos::spread;
 use crate::primitives::wiring::Channel;
-use crate::primitives::rom::Tile;
+use crate::primitives::rom::{precharge, Tile};
 use crate::spec::{Spec, WORDS};
 use crate::tech::*;
-use crate::tiler::{self, place, CODE_BITS};
+use crate::tiler::{self, CODE_BITS};
 
 use super::{GROUP_GAP, RING_CLEARANCE};
 
@@ -146,11 +145,6 @@ fn check(sizes: &Sizes) -> Result<(), String> {
     Ok(())
 }
 
-// drawn distances of the precharge, up from its source line as in the bit tile
-const SOURCE_HALF: Nm = CONT_SIZE / 2 + ACTIV_CONT_TO_POLY;
-const PAD_LENGTH: Nm = 580; // Metal1 on the gate's contact, as at the array's word lines
-const STRAP_END: Nm = 500;
-
 // routing
 const TRUNK: Nm = 300;
 const SUPPLY_TRUNK: Nm = 1000;
@@ -169,107 +163,6 @@ const JOIN: Nm = 100;
 /// Rise of a bit line's sideways step for each rank, so that at the default sizes the corners of two
 /// neighbouring steps stay 1 um apart.
 const STEP: Nm = 850;
-
-/// One precharge PMOS for each bit line of an array of `tile`, drawn at the array's column pitch so
-/// that the bit lines run straight through. Each finger is a row of the same kind as the array's, its
-/// gate horizontal, and rows pair about a shared vdd line. Ports bl0.., pre, vdd.
-pub fn precharge(tile: &Tile, columns: usize, (w, l, fingers): (Nm, Nm, usize)) -> Result<Rc<Cell>, String> {
-    let name = format!("precharge{columns}_w{w}_l{l}_f{fingers}");
-    let finger = if fingers == 0 { 0 } else { w / fingers as Nm };
-    if fingers == 0 || finger * fingers as Nm != w || finger % 10 != 0 || finger < 500 || finger > tile.w {
-        return Err(format!("{name}: {fingers} fingers of {w} nm make no finger from 0.5 um to the bit width of {} nm in steps of 10 nm", tile.w));
-    }
-    if l < HV_PMOS_LMIN || !on_grid(l) {
-        return Err(format!("{name}: gate length {l} nm is under the hv minimum or off the grid"));
-    }
-    if columns == 0 {
-        return Err(format!("{name}: no bit lines to precharge"));
-    }
-    let (px, _) = tile.pitch();
-    let (g0, g1) = (SOURCE_HALF, SOURCE_HALF + l);
-    let (d0, d1) = (g1 + ACTIV_CONT_TO_POLY, g1 + ACTIV_CONT_TO_POLY + CONT_SIZE);
-    let py = d1 + CONT_IN_ACTIV + ACTIV_SPACE / 2;
-    let (ax0, ax1) = ((px - finger) / 2, (px + finger) / 2);
-
-    let mut cell = Cell::new(name);
-    for c in 0..columns {
-        cell.port(&format!("bl{c}"), Direction::InOut);
-    }
-    cell.port("pre", Direction::Input);
-    cell.port("vdd", Direction::Supply);
-    for c in 0..columns {
-        let bl = format!("bl{c}");
-        cell.device(&format!("MP{c}"), Model::HvPmos, Size::Mos { w, l, fingers: fingers as u32 }, &[&bl, "pre", "vdd", "vdd"]);
-    }
-
-    // one finger in each column of each row
-    let activ = Rect::new(ax0, -CONT_SIZE / 2 - CONT_IN_ACTIV, ax1, d1 + CONT_IN_ACTIV);
-    let xs = spread(ax0 + CONT_IN_ACTIV, ax1 - CONT_IN_ACTIV);
-    let centre = px / 2;
-    let pad_x0 = (xs[0] - M1_ENDCAP_CONT).min(centre - VIA_SIZE / 2 - VIA_ENDCAP);
-    let pad_x1 = (xs[xs.len() - 1] + CONT_SIZE + M1_ENDCAP_CONT).max(centre + VIA_SIZE / 2 + VIA_ENDCAP);
-    let height = (CONT_SIZE + 2 * M1_ENDCAP_CONT).max(snap_up((M1_AREA / (pad_x1 - pad_x0) as i128) as Nm + 1));
-    let drain_pad = Rect::new(pad_x0, d1 + M1_ENDCAP_CONT - height, pad_x1, d1 + M1_ENDCAP_CONT);
-    let via_y = (d0 + d1) / 2 - VIA_SIZE / 2;
-    let via = Rect::new(centre - VIA_SIZE / 2, via_y, centre + VIA_SIZE / 2, via_y + VIA_SIZE);
-    let (b0, b1) = tile.bit_line();
-    let mut activs = Vec::new();
-    for r in 0..fingers {
-        for c in 0..columns {
-            let at = place((px, py), r, c);
-            cell.add(ACTIV, at.rect(&activ));
-            activs.push(at.rect(&activ));
-            for &x in &xs {
-                cell.add(CONT, at.rect(&Rect::new(x, -CONT_SIZE / 2, x + CONT_SIZE, CONT_SIZE / 2)));
-                cell.add(CONT, at.rect(&Rect::new(x, d0, x + CONT_SIZE, d1)));
-            }
-            cell.add(METAL1, at.rect(&drain_pad));
-            cell.add(VIA1, at.rect(&via));
-        }
-    }
-
-    // gates with their contacts at the left, vdd lines fed at the right
-    let gate_y = snap_down((g0 + g1) / 2);
-    let pad = Rect::new(-M1_WIDE_SPACE - PAD_LENGTH, gate_y - 150, -M1_WIDE_SPACE, gate_y + 150);
-    let cont_x1 = (pad.x1 - M1_ENDCAP_CONT).min(ax0 - POLY_CONT_TO_ACTIV);
-    let cont = Rect::new(cont_x1 - CONT_SIZE, gate_y - CONT_SIZE / 2, cont_x1, gate_y + CONT_SIZE / 2);
-    let right = columns as Nm * px;
-    let gate = Rect::new(cont.x0 - CONT_IN_POLY, g0, right - px + ax1 + POLY_ENDCAP, g1);
-    for r in 0..fingers {
-        let at = place((px, py), r, 0);
-        cell.add(GATPOLY, at.rect(&gate));
-        cell.add(CONT, at.rect(&cont));
-        cell.add(METAL1, at.rect(&pad));
-        cell.terminal("pre", METAL1, at.rect(&pad));
-        if r % 2 == 1 || r + 1 == fingers {
-            cell.add(METAL1, at.rect(&Rect::new(0, -SOURCE_HALF, right, SOURCE_HALF)));
-            let end = at.rect(&Rect::new(right, -SOURCE_HALF, right + STRAP_END, SOURCE_HALF));
-            cell.add(METAL1, end);
-            cell.terminal("vdd", METAL1, end);
-        }
-    }
-    let top = (2 * fingers.div_ceil(2)) as Nm * py;
-    for c in 0..columns {
-        let line = Rect::new(c as Nm * px + b0, 0, c as Nm * px + b1, top);
-        cell.add(METAL2, line);
-        cell.terminal(&format!("bl{c}"), METAL2, line);
-    }
-
-    // implant and oxide
-    let devices = bounds(&activs).expect("at least one finger");
-    cell.add(PSD, devices.grow(PSD_OVER_HV_PGATE));
-    cell.add(THICKGATEOX, devices.grow(TGO_OVER_GATE));
-    cell.outline = Some(Rect::new(0, 0, right, top));
-    Ok(Rc::new(cell))
-}
-
-/// A guard ring of `kind` around `contents`, the bounding box of what it guards, at the ring
-/// clearance. Returns the ring and the clear area inside it.
-fn guard(name: &str, kind: Ring, contents: Rect) -> Result<(Rc<Cell>, Rect), String> {
-    let inner = contents.grow(RING_CLEARANCE);
-    let inner = Rect::new(snap_down(inner.x0), snap_down(inner.y0), snap_up(inner.x1), snap_up(inner.y1));
-    Ok((ring(name, kind, inner, &[], true)?, inner))
-}
 
 pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     check(sizes)?;
@@ -290,7 +183,7 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let refs: Vec<&str> = nets.iter().map(|n| n.as_str()).collect();
     let body = cell.place("array", &array.cell, Place::at(0, 0), &refs);
     cell.guarded.push(Guarded::Mos { group: format!("{NAME}_array"), model: Model::HvNmos, members: array.rows.clone() });
-    let (array_ring, inner) = guard(&format!("{NAME}_array_ring"), Ring::Substrate, array.cell.bbox())?;
+    let (array_ring, inner) = around(&format!("{NAME}_array_ring"), Ring::Substrate, array.cell.bbox(), true)?;
     let array_ring_at = cell.place_named("array_ring", &array_ring, Place::at(0, 0), &[("tie", "vss")]);
     for strap in cell.terminals_of(body, "vss") {
         cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, inner.x1 + BAND, strap.rect.y1));
@@ -306,7 +199,7 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let pre_at = cell.place_named("precharge", &pre, Place::at(0, lift), &map);
     let placed = Place::at(0, lift).rect(&pre_box);
     cell.guarded.push(Guarded::Mos { group: format!("{NAME}_precharge"), model: Model::HvPmos, members: vec![placed] });
-    let (pre_ring, pre_inner) = guard(&format!("{NAME}_precharge_ring"), Ring::NWell, placed)?;
+    let (pre_ring, pre_inner) = around(&format!("{NAME}_precharge_ring"), Ring::NWell, placed, true)?;
     let pre_ring_at = cell.place_named("precharge_ring", &pre_ring, Place::at(0, 0), &[("tie", "vdd")]);
     for strap in cell.terminals_of(pre_at, "vdd") {
         cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, pre_inner.x1 + BAND, strap.rect.y1));
@@ -562,28 +455,6 @@ mod tests {
     }
 
     #[test]
-    fn each_bit_line_has_one_precharge_device() {
-        let tile = Tile::new(1000, 450).unwrap();
-        let cell = precharge(&tile, 9, (2000, 450, 2)).unwrap();
-        assert_eq!(cell.name, "precharge9_w2000_l450_f2");
-        assert_eq!(cell.devices.len(), 9);
-        assert_eq!(cell.devices[8].nets, ["bl8", "pre", "vdd", "vdd"]);
-        assert_eq!(cell.devices[0].size, Size::Mos { w: 2000, l: 450, fingers: 2 });
-        assert_eq!(cell.flat_layer(VIA1).len(), 18);
-        assert_eq!(cell.outline.unwrap().width(), 9 * tile.pitch().0);
-    }
-
-    #[test]
-    fn a_precharge_finger_wider_than_the_bit_fails() {
-        let tile = Tile::new(1000, 450).unwrap();
-        assert!(precharge(&tile, 9, (1000, 450, 1)).is_ok());
-        let wide = precharge(&tile, 9, (2010, 450, 2)).unwrap_err();
-        assert_eq!(wide, "precharge9_w2010_l450_f2: 2 fingers of 2010 nm make no finger from 0.5 um to the bit width of 1000 nm in steps of 10 nm");
-        assert!(precharge(&tile, 9, (2000, 450, 0)).is_err());
-        assert!(precharge(&tile, 9, (2000, 395, 2)).unwrap_err().contains("gate length 395 nm"));
-    }
-
-    #[test]
     fn an_odd_delay_fails() {
         for stages in [0, 3] {
             let error = build(&spec(), &Sizes { delay_stages: stages, ..Sizes::default() }).unwrap_err();
@@ -721,7 +592,7 @@ mod tests {
         let error = build(&spec(), &Sizes { bit: (995, 450), ..Sizes::default() }).unwrap_err();
         assert_eq!(error, "trim_rom: rombit1_w995_l450: width 995 nm is under 0.5 um or not a multiple of 10 nm");
         let error = build(&spec(), &Sizes { precharge: (3000, 450, 2), ..Sizes::default() }).unwrap_err();
-        assert!(error.starts_with("precharge9_w3000_l450_f2: 2 fingers of 3000 nm"), "{error}");
+        assert!(error.starts_with("precharge9_pitch1250_w3000_l450_f2: 2 fingers of 3000 nm"), "{error}");
     }
 
     #[test]

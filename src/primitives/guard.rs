@@ -3,7 +3,7 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction};
-use crate::geometry::{on_grid, snap_down, Nm, Rect};
+use crate::geometry::{on_grid, snap_down, snap_up, Nm, Rect};
 use crate::tech::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -14,6 +14,8 @@ pub enum Ring {
 
 /// Width of the tie's Activ, its contacts and its Metal1.
 pub const BAND: Nm = 360;
+/// Clear space between a guard ring and the devices inside it.
+pub const RING_CLEARANCE: Nm = 1000;
 const CONT_MARGIN: Nm = (BAND - CONT_SIZE) / 2;
 const PITCH: Nm = CONT_SIZE + CONT_SPACE;
 
@@ -72,4 +74,12 @@ pub fn ring(name: &str, kind: Ring, inner: Rect, bars: &[Nm], oxide: bool) -> Re
         cell.add(THICKGATEOX, outer.grow(TGO_OVER_ACTIV));
     }
     Ok(Rc::new(cell))
+}
+
+/// A ring of `kind` without tie bars around `contents`, the bounding box of what it guards, at the ring
+/// clearance. Returns the ring and the clear area inside it, `contents` grown outwards to the grid.
+pub fn around(name: &str, kind: Ring, contents: Rect, oxide: bool) -> Result<(Rc<Cell>, Rect), String> {
+    let inner = contents.grow(RING_CLEARANCE);
+    let inner = Rect::new(snap_down(inner.x0), snap_down(inner.y0), snap_up(inner.x1), snap_up(inner.y1));
+    Ok((ring(name, kind, inner, &[], oxide)?, inner))
 }
