@@ -114,7 +114,8 @@ does not.
 
 A ring is drawn around a clear rectangle given in its parent's coordinates and is placed at the
 parent's origin, so its origin is the parent's. Its one terminal, tie, is the Metal1 of every band and
-bar.
+bar. A ring around a single part, such as the ROM array, the precharge row or a serpentine, takes the
+part's bounding box grown by the ring clearance of 1 um and widened outwards to the grid.
 
 Blocks stack rows inside a ring with ``stack``, which left-aligns them at x = 0 from a given height
 upwards and records the rows that hold MOS devices as a group of one model. The group list of a cell
@@ -222,6 +223,44 @@ word w, with the code in bits 3 to 0 and its complement in bits 7 to 4, and colu
 ninth column of ones is the replica. The committed codes give the words 0x78, 0xF0, 0xC3, 0xA5, 0x87,
 0x5A, 0x3C and 0x0F. A code over 15, or a list of other than eight codes, is refused with a message that
 names the value.
+
+ROM precharge row
+-----------------
+
+The precharge row holds one sg13_hv_pmos for each bit line of an array, with its drain on the bit
+line, its gate on pre and its source and body on vdd. It is drawn for a given bit tile at the tile's
+column pitch, so the bit lines of the array run straight into it. Each finger of a device is a row of
+the same build as a row of bit cells, its gate running horizontally across all columns like a word
+line and its Activ centred in its column. Rows are placed like the tiler's, in pairs mirrored about a
+shared source line, which carries the vdd line. An odd finger count leaves the last row on a vdd line
+of its own. The drain of every finger reaches the bit line through a Via1, because every device
+precharges its line. The row draws pSD and ThickGateOx over its devices but no well, since the
+n-well ring around it draws and ties the well.
+
+A finger must lie between 0.5 um and the width of the bit cell in steps of 10 nm, and the total width
+must be a whole number of fingers. The gate must be at least the hv PMOS minimum of 0.40 um. The row
+pitch is L + 0.635 um, the bit tile's formula with the PMOS gate length, and the outline spans the
+columns at the tile's pitch in x and the finger rows, rounded up to whole pairs, in y. The cell is
+named from its columns, pitch and device, as precharge9_pitch1250_w2000_l450_f2 for the row of
+trim_rom. Its origin is the lower left corner of its outline, so the vdd line of the first pair lies at
+y = L + 0.635 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where it is reached
+   * - bl0 and up
+     - Metal2
+     - the bit line, 0.3 um wide in the middle of its column, over the whole height of the outline
+   * - pre
+     - Metal1
+     - a pad at the left end of each finger's gate, from x = -0.80 um to -0.22 um, over one poly
+       contact, as at the tiler's word lines
+   * - vdd
+     - Metal1
+     - the end of each vdd line, 0.5 um beyond the right edge, where the parent must feed it
 
 Routing channel
 ---------------
@@ -451,7 +490,7 @@ Test cells
 Each primitive has test cells in the sign-off configuration, so that DRC, LVS and extraction judge it
 alone. The sizes include the generators' edges, an odd finger count, an odd mirror ratio and a
 serpentine of one bar. In the MOS test cells the lower edge of the ring's Activ lies at y = 0 and the
-rows start at x = 0. In the serpentine and ROM cells the primitive's own origin is the cell's origin,
+rows start at x = 0. In the serpentine, ROM and precharge cells the primitive's own origin is the cell's origin,
 with the ring drawn around it. Each of these cells brings its ports to a channel left of its ring, and
 every port is a pin on Metal4 at the upper end of its trunk. tc_cap_bank has no ring, since no rule asks
 for a tie under a MIM array. Its top pin lies on the TopMetal1 sheet and the others on the upper ends of
@@ -503,6 +542,18 @@ the latch's tracks.
        tests/cases/rom_pattern_3x2.txt (10, 01, 10), so one pair of mirrored rows and a row alone, in a
        substrate ring
      - wl0 to wl2, bl0 and bl1, vss
+   * - tc_precharge2_pitch750_w500_l400_f1
+     - precharge row for 2 bit lines of the 0.5 um tile, at its pitch of 0.75 um, one finger of
+       0.5 um by 0.40 um on each line, the narrowest finger and the shortest gate, in an n-well ring
+     - bl0, bl1, pre, vdd
+   * - tc_precharge4_pitch1250_w3000_l450_f3
+     - precharge row for 4 bit lines of the 1 um tile, three fingers of 1 um by 0.45 um on each line,
+       so one pair of rows and a row alone on its own vdd line, in an n-well ring
+     - bl0 to bl3, pre, vdd
+   * - tc_precharge9_pitch1250_w2000_l450_f2
+     - the precharge row of trim_rom, 9 bit lines of the 1 um tile, two fingers of 1 um by 0.45 um on
+       each line, in an n-well ring
+     - bl0 to bl8, pre, vdd
    * - tc_inv_x1, tc_inv_x2, tc_inv_x4, tc_nand2, tc_nand3, tc_nor2
      - one gate of the default size
      - the gate's ports
@@ -527,6 +578,11 @@ the latch's tracks.
 In both ROM cells every row and every column of the pattern holds both values. Their vss straps run on
 Metal1 into the right side of the ring. Their bit lines run up on Metal2 past the ring to stubs at
 staggered heights, so every port ends on a Metal4 trunk of the channel, as in the other test cells.
+
+The precharge cells cover the columns of the ROMs here, from the 2 of tc_rom3x2_w500 through the 4 of
+tc_rom4x4 to the 9 of trim_rom, which holds its replica line. They also cover both tile pitches, the
+smallest finger and gate length, and an odd finger count. Their vdd lines run on Metal1 into the
+right side of the ring, and their bit lines run up to staggered stubs as in the ROM cells.
 
 The design bench benches/serp_ohms.sp measures the two five-bar serpentines after extraction, and a
 pytest compares them with a hand calculation from the process specification within 2 %. At tt,
@@ -588,13 +644,8 @@ upper 1 um of its Metal4 trunk.
      - r0 = inv_x1(rbl), two more inv_x1 from r0 (r1) to trig, and a latch_clr with d = vdd, en = trig and
        clr = enb drives done
 
-The precharge row is drawn at the array's column pitch, so the bit lines run straight from the array
-into it on Metal2. Each finger is a PMOS whose gate runs horizontally across all columns, like a word
-line, with its drain reached from the bit line through a Via1 and its source on a vdd line of Metal1.
-The two fingers of a device lie in two rows mirrored about one shared vdd line. The gates are
-contacted at their left ends and the vdd line is fed at its right end. A finger may be at most as wide
-as the bit cell. The cell is named from its size, as precharge9_w2000_l450_f2. Its origin is the lower
-left corner of its outline, which spans its columns at the array's pitch and its rows.
+The precharge row is the primitive of the section ROM precharge row, drawn for the nine columns of the
+array with two fingers of 1 um by 0.45 um on each bit line.
 
 The array lies in a substrate ring and the precharge row above it in an n-well ring, 2 um apart. The
 word lines are driven from their left ends, so the replica column, the last, lies at their far end.
@@ -629,6 +680,7 @@ and the ring ties reach their trunks by Metal3 stubs. The vdd and vss trunks are
 others 0.3 um.
 
 The origin of trim_rom is the lower left corner of the array's outline, so the rows of gates lie at
-negative y and the channel at negative x. The cell is 51.9 um by 107.7 um. ``signoff run signoff/xo_trim.toml --only drc,lvs,pex`` passes drc, lvs
-and pex on it and gives an area of 5,592 um². The array and the precharge row are recorded as guarded
+negative y and the channel at negative x. The cell is 50.1 um by 107.7 um. ``signoff run
+signoff/xo_trim.toml --only drc,lvs,pex`` at commit c8b92ce passes drc, lvs and pex on it and gives an
+area of 5,392 um². The array and the precharge row are recorded as guarded
 groups, so the layout check finds each in its ring.

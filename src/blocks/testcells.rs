@@ -8,11 +8,11 @@ use crate::primitives::guard::{around, Ring, BAND};
 use crate::primitives::logic::{self, GateSize};
 use crate::primitives::mim::{unit_side, CapArray, BANK_UNIT};
 use crate::primitives::mos::{Polarity, Row};
-use crate::primitives::rom::Tile;
+use crate::primitives::rom::{precharge, Tile};
 use crate::primitives::serpentine::{Kind, Serpentine};
 use crate::primitives::wiring::Channel;
 use crate::spec::Spec;
-use crate::tech::{HV_NMOS_LMIN, METAL1, METAL2, METAL4, TOPMETAL1};
+use crate::tech::{HV_NMOS_LMIN, HV_PMOS_LMIN, METAL1, METAL2, METAL4, TOPMETAL1};
 use crate::tiler::{self, Pattern};
 
 use super::{stack, RING_CLEARANCE};
@@ -158,6 +158,42 @@ pub fn rom(name: &str, pattern: &str, bit_w: Nm) -> Result<Rc<Cell>, String> {
     Ok(Rc::new(cell))
 }
 
+/// A precharge row for `columns` bit lines of bit cells `bit_w` wide, in an n-well ring. Each vdd line
+/// runs on Metal1 into the ring's right side, and the bit lines run up past the ring as in the ROM
+/// cells.
+pub fn precharge_row(bit_w: Nm, columns: usize, size: (Nm, Nm, usize)) -> Result<Rc<Cell>, String> {
+    let row = precharge(&Tile::new(bit_w, HV_NMOS_LMIN)?, columns, size)?;
+    let name = format!("tc_{}", row.name);
+    let mut cell = Cell::new(&name);
+    let bits: Vec<String> = (0..columns).map(|c| format!("bl{c}")).collect();
+    for port in &bits {
+        cell.port(port, Direction::InOut);
+    }
+    cell.port("pre", Direction::Input);
+    cell.port("vdd", Direction::Supply);
+    let nets: Vec<&str> = row.ports.iter().map(|p| p.name.as_str()).collect();
+    let body = cell.place("precharge", &row, Place::at(0, 0), &nets);
+    cell.guarded.push(Guarded::Mos { group: name.clone(), model: Model::HvPmos, members: vec![row.bbox()] });
+
+    let (guard, inner) = around(&format!("{name}_ring"), Ring::NWell, row.bbox(), true)?;
+    let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vdd")]);
+    for line in cell.terminals_of(body, "vdd") {
+        cell.add(METAL1, Rect::new(line.rect.x0, line.rect.y0, inner.x1 + BAND, line.rect.y1));
+    }
+
+    let mut trunks: Vec<(&str, Nm)> = bits.iter().map(|n| (n.as_str(), 400)).collect();
+    trunks.extend([("pre", 400), ("vdd", 1000)]);
+    let mut channel = Channel::new(&trunks, inner.x0 - BAND);
+    for t in cell.terminals_of(body, "pre") {
+        channel.connect(&mut cell, "pre", &t)?;
+    }
+    bit_lines_up(&mut cell, &mut channel, body, &bits, inner.y1 + BAND)?;
+    let t = cell.terminal_of(tie, "tie");
+    channel.connect(&mut cell, "vdd", &t)?;
+    channel.finish(&mut cell)?;
+    Ok(Rc::new(cell))
+}
+
 /// The columns and rows nearest a square that hold `units` exactly, with at most twice as many columns
 /// as rows.
 fn near_square(name: &str, units: usize) -> Result<(usize, usize), String> {
@@ -284,6 +320,9 @@ pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
         cap_bank(spec)?,
         rom("tc_rom4x4", ROM_PATTERN_4X4, 1000)?,
         rom("tc_rom3x2_w500", ROM_PATTERN_3X2, 500)?,
+        precharge_row(500, 2, (500, HV_PMOS_LMIN, 1))?,
+        precharge_row(1000, 4, (3000, 450, 3))?,
+        precharge_row(1000, 9, (2000, 450, 2))?,
         gates("tc_inv_x1", &[logic::Kind::Inv(1)], &GateSize::DEFAULT)?,
         gates("tc_inv_x2", &[logic::Kind::Inv(2)], &GateSize::DEFAULT)?,
         gates("tc_inv_x4", &[logic::Kind::Inv(4)], &GateSize::DEFAULT)?,
@@ -327,6 +366,22 @@ mod tests {
         assert_eq!(members.len(), 4);
         assert!(members.iter().all(|m| hole.contains(m)), "{members:?} against {hole}");
         assert_eq!(cell.pins.len(), 9);
+    }
+
+    #[test]
+    fn each_precharge_cell_guards_its_row_and_pins_every_port() {
+        for (bit_w, columns, size) in [(500, 2, (500, HV_PMOS_LMIN, 1)), (1000, 4, (3000, 450, 3)), (1000, 9, (2000, 450, 2))] {
+            let cell = precharge_row(bit_w, columns, size).unwrap();
+            let guard = &cell.instances.iter().find(|i| i.name == "ring").unwrap().cell;
+            let hole = crate::geometry::bounds(&guard.flat_layer(crate::tech::ACTIV)).unwrap().grow(-BAND);
+            let Guarded::Mos { members, model, .. } = &cell.flat_guarded()[0] else { panic!("no MOS group") };
+            assert_eq!((*model, members.len()), (Model::HvPmos, 1));
+            assert!(hole.contains(&members[0]), "{} against {hole}", members[0]);
+            let pins: Vec<_> = cell.pins.iter().map(|p| p.port.as_str()).collect();
+            let ports: Vec<_> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+            assert_eq!(pins.len(), columns + 2);
+            assert!(ports.iter().all(|p| pins.contains(p)), "{ports:?} against {pins:?}");
+        }
     }
 
     #[test]
