@@ -9,7 +9,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc plots lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc plots rom-coupling lock clean
 
 all: signoff
 
@@ -64,6 +64,11 @@ mc: views
 # the plots of doc/xo_core.rst, from the folder of the last signoff run
 plots: venv
 	$(VENV)/bin/python measure/plot_core.py build/signoff/xo_trim doc
+
+# the wiring and coupling of the bit lines of the extracted trim_rom, and the held line of each word that couples most
+rom-coupling: views
+	$(SIGNOFF) extract $(CONFIG) trim_rom
+	$(PYTHON) measure/rom_coupling.py build/extracted/trim_rom.spice
 
 # copies the locked specification from ../shared, as the lock check expects
 lock:
