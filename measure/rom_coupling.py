@@ -9,6 +9,8 @@ from rom_readback import BITS, ReadbackError, expected_words  # noqa: E402
 
 CELL = "trim_rom"
 LINES = [f"bl{b}" for b in range(BITS)] + ["rbl"]
+# the word lines and the nets of the read's timing path, whose wiring is reported too
+NETS = [f"wl{w}" for w in range(8)] + ["en", "enb", "act", "actb", "pre", "r0", "r1", "trig", "done"]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)", re.IGNORECASE)
 
@@ -56,17 +58,18 @@ def capacitors(text, where="the netlist"):
 
 
 def sums(caps):
-    """The wiring of each bit line and the coupling of each pair of bit lines, in fF."""
-    wiring = {line: 0.0 for line in LINES}
+    """The wiring of each bit line and of each net of NETS, and the coupling of each pair of bit lines,
+    in fF."""
+    wiring = {net: 0.0 for net in LINES + NETS}
     pairs = {}
     for a, b, value in caps:
         for net in (a, b):
             if net in wiring:
                 wiring[net] += value
-        if a in wiring and b in wiring:
+        if a in LINES and b in LINES:
             key = tuple(sorted((a, b), key=LINES.index))
             pairs[key] = pairs.get(key, 0.0) + value
-    missing = [line for line in LINES if wiring[line] == 0.0]
+    missing = [net for net in LINES + NETS if wiring[net] == 0.0]
     if missing:
         raise CouplingError(f"no capacitor touches {', '.join(missing)}")
     return wiring, pairs
@@ -103,6 +106,8 @@ def report(wiring, pairs, held):
         rows.append(f"greatest coupling of lines that are not neighbours: {value:.3f} fF ({a} {b})")
     else:
         rows.append("greatest coupling of lines that are not neighbours: none extracted")
+    rows.append("net   wiring_fF")
+    rows += [f"{net:5} {wiring[net]:.3f}" for net in NETS]
     rows.append("word  value  held  to_falling_fF")
     rows += [f"{w:<5} {word:#04x}   {line:5} {value:.3f}" for w, (word, line, value) in enumerate(held)]
     return "\n".join(rows) + "\n"

@@ -27,6 +27,7 @@ def test_the_pieces_of_a_pair_add_up_in_either_order():
     assert wiring["bl1"] == pytest.approx(3.0 + 1.0 + 1.1)
     assert wiring["bl3"] == pytest.approx(5.0)
     assert wiring["rbl"] == pytest.approx(4.3)
+    assert (wiring["act"], wiring["enb"], wiring["wl7"]) == pytest.approx((35.0, 35.0, 1.0))
 
 
 def test_only_the_subcircuit_trim_rom_is_read():
@@ -69,6 +70,11 @@ def test_a_bit_line_without_capacitance_fails():
         sums(TEXT.replace("Cw4 bl4 vss 3e-15\n", ""))
 
 
+def test_a_net_of_the_timing_path_without_capacitance_fails():
+    with pytest.raises(rom_coupling.CouplingError, match="no capacitor touches trig"):
+        sums(TEXT.replace("trig vss", "trig2 vss"))
+
+
 def test_a_netlist_without_trim_rom_fails():
     with pytest.raises(rom_coupling.CouplingError, match="no subcircuit trim_rom"):
         sums(TEXT.replace("trim_rom", "other_rom"))
@@ -85,6 +91,7 @@ def test_the_script_prints_each_line_pair_and_word():
     assert "bl1   5.100" in lines
     assert "bl1  bl2    1.100" in lines
     assert "greatest coupling of lines that are not neighbours: 0.040 fF (bl0 bl2)" in lines
+    assert "act   35.000" in lines
     # word 0 of spec.toml, 0x78, holds bl0, bl1, bl2 and bl7, and bl7 lies beside rbl
     assert "0     0x78   bl7   1.300" in lines
 

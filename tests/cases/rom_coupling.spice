@@ -19,4 +19,22 @@ Cw11 bl1 bl2 600a
 Cw12 bl7 rbl 1.3e-15
 Cw13 bl0 bl2 4e-17
 Cw14 bl3 d3 2e-15
+Cn17 act enb 3.4e-14
+Cn0 wl0 vss 1e-15
+Cn1 wl1 vss 1e-15
+Cn2 wl2 vss 1e-15
+Cn3 wl3 vss 1e-15
+Cn4 wl4 vss 1e-15
+Cn5 wl5 vss 1e-15
+Cn6 wl6 vss 1e-15
+Cn7 wl7 vss 1e-15
+Cn8 en vss 1e-15
+Cn9 enb vss 1e-15
+Cn10 act vss 1e-15
+Cn11 actb vss 1e-15
+Cn12 pre vss 1e-15
+Cn13 r0 vss 1e-15
+Cn14 r1 vss 1e-15
+Cn15 trig vss 1e-15
+Cn16 done vss 1e-15
 .ends trim_rom
