@@ -681,6 +681,6 @@ others 0.3 um.
 
 The origin of trim_rom is the lower left corner of the array's outline, so the rows of gates lie at
 negative y and the channel at negative x. The cell is 50.1 um by 107.7 um. ``signoff run
-signoff/xo_trim.toml --only drc,lvs,pex`` at commit c8b92ce passes drc, lvs and pex on it and gives an
+signoff/xo_trim.toml --only drc,lvs,pex`` at commit 0fdcadb passes drc, lvs and pex on it and gives an
 area of 5,392 um². The array and the precharge row are recorded as guarded
 groups, so the layout check finds each in its ring.

@@ -19,80 +19,75 @@ d to q. The replica line falls with them. Its edge passes r0 and the delay inver
 sets the done latch. done closes the q latches through act, actb rises, the word line falls and the
 precharge returns, so no bit line floats while the word is held. q and done hold until en falls.
 
-The table follows one read of word 3 at tt on the extracted cell. Each time runs from en crossing half
-the supply to the named edge crossing half the supply. The hand figures come from the stage
-model of the section Hand sizing, with the wiring capacitance of each net taken from the extracted
-netlist. The simulated times come from a copy of benches/rom_worst.sp with a fixed step of 10 ps,
-run in /tmp/romdoc/stages by ``PDK=ihp-sg13g2 ngspice -b x_tt.sp`` on the cells.spice that
-``signoff sim signoff/xo_trim.toml rom_read --corner tt`` leaves in build/x/spec/rom_read/tt. The
-wiring capacitance of a net is the sum of the capacitors on it in that netlist.
+The table follows one read of word 3 on the extracted cell. Each time runs from en crossing half the
+supply to the named edge crossing half the supply. The figures come from ``signoff sim
+signoff/xo_trim.toml rom_stages --corner tt,ss_hot -j 1`` at commit 08d1bf5 (section Benches).
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage
+   * - Edge
      - Gate
-     - Load, devices and wiring (fF)
-     - Hand (ps)
-     - Simulated (ps)
+     - tt (ps)
+     - ss_hot (ps)
    * - enb falls
      - inv_x1
-     - 71 and 83
-     - 498
      - 442
+     - 614
    * - act rises
      - nor2
-     - 127 and 82
-     - 2189
-     - 2242
+     - 2249
+     - 3386
    * - actb falls
      - inv_x2
-     - 86 and 51
-     - 2410
-     - 2680
+     - 2686
+     - 4142
+   * - pre rises, the precharge turns off
+     - inv_x4
+     - 2917
+     - 4474
    * - wl3 rises
      - nor2
-     - 26 and 26
-     - 2828
-     - 3229
-   * - rbl falls through the threshold of inv_r0
-     - bit cell
-     - 13 and 4
-     - 2888
-     - 3262
-   * - r0 and r1, then trig rises
-     - 3 inv_x1
-     - 8 to 15 and 3 to 28 each
-     - 3159
-     - 3590
-   * - sn of the done latch falls
-     - nand3
-     - 10 and 3
-     - 3287
-     - 3698
+     - 3236
+     - 4969
+   * - rbl falls through half the supply
+     - bit cells
+     - 3269
+     - 5061
+   * - r0 rises
+     - inv_x1
+     - 3429
+     - 5304
+   * - trig rises, after r1
+     - 2 inv_x1
+     - 3596
+     - 5563
    * - done rises
-     - nand2
-     - 26 and 18, with the 10 fF of the bench
-     - 3468
-     - 3917
+     - latch_clr
+     - 3924
+     - 6072
+   * - last q bit settled within 10 % of its rail
+     - latch_clr
+     - 4001
+     - 6208
    * - act falls, the strobe
      - nor2
-     -
-     -
-     - 4441
+     - 4446
+     - 6846
 
-The hand figures add up to 3.47 ns to done, against 3.92 ns simulated, a ratio of 1.13. The same
-model without wiring gives 1.98 ns against 2.35 ns on the schematic (the same copy run in
-/tmp/romdoc/schem on the cells of ``signoff sim signoff/xo_trim.toml rom_worst --corner tt --samples 0
---schematic``), a ratio of 1.19. The model treats every input as a step, so it falls short most
-after the slow rise of act. More than half of the access time is spent in enb and act. act is pulled
-up through two PMOS devices in series and carries the enable inputs of the eight q latches, and on
-the extracted cell enb and act share 34 fF of coupling. r0 carries 28 fF of wiring, because it runs
-from inv_r0 in the sense row below the array to the delay inverters in the gate rows.
+The last q bit settles 4.001 ns after en at tt and 6.208 ns at ss_hot. rom_read, which times the same
+read with its own step, gives 4.007 ns and 6.221 ns for read 3 (its run.log in the runs of section
+Results), so the two benches agree within 13 ps.
 
-Data bit q7 of word 3 reaches 90 % of vdd at 3.90 ns, 14 ps before done. With two delay inverters
-done and the last q bit arrive together, and the strobe closes the latches 0.54 ns after q7 has
-settled.
+More than half of the access time is spent in enb and act. act is pulled up through two PMOS devices
+in series and carries the enable inputs of the eight q latches. On the extracted cell act carries
+82 fF of wiring and enb 83 fF (``make rom-coupling``), and 34 fF of that lies between the two nets in
+the extracted netlist that the same target writes (build/extracted/trim_rom.spice). r0 carries 28 fF
+of wiring, because it runs from inv_r0 in the sense row below the array to the delay inverters in the
+gate rows.
+
+At tt the last q bit of word 3 settles 77 ps after done rises, and the strobe closes the latches
+0.45 ns after it has settled.
 
 Hand sizing at ss_hot
 ---------------------
@@ -103,11 +98,13 @@ ff_hot (fast MOS, 3.0 V, 125 C, bcs), where the bit cells leak most.
 Device figures
 ~~~~~~~~~~~~~~
 
-The device figures come from single devices at each corner, run in /tmp/rombench/devices by
-``PDK=ihp-sg13g2 ngspice -b dev_ss_125.sp`` (and dev_tt_27.sp, dev_ff_125.sp), with the kit's
-cornerMOShv.lib. Currents are drain currents with the gate at vdd. Capacitances are charges over the
-full swing divided by vdd. The drain is the default of the kit's model for one finger, 0.34 um long,
-as drawn in the bit tile.
+The device figures come from ``signoff sim signoff/xo_trim.toml rom_devices --corner tt,ss_hot,ff_hot
+-j 1`` at commit 08d1bf5. Currents are drain currents of 1 um devices with the gate at its rail.
+Capacitances are charges over the full swing divided by vdd. The kit devices carry the model's
+default drain for one finger, 0.34 um long, as drawn in the bit tile. The inverter is the extracted
+tc_inv_x1, whose devices leave their wiring to the extracted capacitors. On the schematic, where the
+kit's model adds its own estimate of layout parasitics, the same input reads 6.93 fF at tt (the same
+command with ``--corner tt --schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +134,13 @@ as drawn in the bit tile.
      - 0.48
      - 0.45
    * - inv_x1 input while it switches (fF)
-     - 6.92
-     - 6.60
-     - 7.22
-   * - bit cell gate while its drain falls (fF)
+     - 5.73
+     - 5.48
+     - 5.96
+   * - bit cell gate while its drain falls from 11 fF (fF)
      - 2.65
      - 2.53
-     - 2.74
+     - 2.75
    * - inv_x1 threshold (V)
      - 1.49
      - 1.40
@@ -153,7 +150,7 @@ Bit line
 ~~~~~~~~
 
 Every column holds four 1s, so every data bit line carries the same devices. The replica line
-carries eight cells.
+carries eight cells. The wiring comes from ``make rom-coupling`` (section Benches).
 
 .. list-table::
    :header-rows: 1
@@ -163,33 +160,32 @@ carries eight cells.
      - Replica line (fF)
    * - drains of the cells that hold a 1, 0.64 fF each
      - 2.57
-     - 5.14
+     - 5.15
    * - precharge drain, two fingers of 1 um
      - 0.96
      - 0.96
    * - sense inverter input
-     - 6.60
-     - 6.60
-   * - Metal2 through the array, 8.7 um
-     - about 1
-     - about 1
-   * - total by hand
-     - 11.1
-     - 13.7
+     - 5.48
+     - 5.48
+   * - devices, hand sum
+     - 9.01
+     - 11.59
    * - wiring on the extracted cell
      - 4.26 to 4.73
      - 4.32
+   * - total
+     - 13.3 to 13.7
+     - 15.9
 
 Each bit line runs on Metal2 only, from its precharge device through the array to its own sense
-inverter in the row directly below the array. The wiring row comes from the cells.spice of the
-section Read path, summed by /tmp/rom2/coupling.py.
+inverter in the row directly below the array.
 
-A cell conducts 326 uA at ss_hot, the mean of its current at Vds = vdd and vdd / 2. A data line falls
-from 3.0 V through the 1.40 V threshold of its sense inverter in 11.1 fF x 1.6 V / 326 uA = 54 ps, and
-the replica line in 67 ps. With the extracted wiring in place of the Metal2 estimate the data lines
-take 71 to 73 ps by hand and the replica line 84 ps. In the simulation of word 3 at ss_hot
-(x_ss_hot.sp, the ss_hot copy of the run in the section Read path) the data lines cross half the
-supply 69 and 87 ps after the word line, and the replica 6 ps after the last data line.
+A cell conducts 326 uA at ss_hot, the mean of its current at Vds = vdd and vdd / 2. In a hand
+calculation a data line falls from 3.0 V to half the supply in 13.5 fF x 1.5 V / 326 uA = 62 ps, and the replica line in
+73 ps. In rom_stages at ss_hot the replica line crosses half the supply 88 to 111 ps after the word
+line over the eight reads. The hand figure takes the word line as a step, while the cells of the
+simulation turn on as their word line rises. The bit lines take 1.5 % of the access time of word 3 at
+ss_hot.
 
 Word line
 ~~~~~~~~~
@@ -198,38 +194,32 @@ A word line is the gate poly of its row, 0.45 um wide and 1.25 um long in each c
 its left end. Salicided GatPoly has at most 7.8 ohm per square and 3100 ppm/K (SG13G2 Process
 Specification, Rev. 1.2, section 2.7), about 10 ohm per square at 125 C, so each column adds 28 ohm
 and a gate of 2.53 fF. The Elmore delay along the poly to column c is 28 ohm x 2.53 fF x (9 + 8 +
-... + (9 - c)). It is 3.2 ps to the replica in column 8 and 3.1 ps to column 7, against 432 ps for the
-nor2 that drives the line at ss_hot on the schematic (st_ss_hot.sp in /tmp/rombench/stages, on the
-schematic before the delay inverters were cut to two). The word
-line is therefore one node in time, and its driver sets its delay.
+... + (9 - c)). It is 3.2 ps to the replica in column 8 and 3.1 ps to column 7. The nor2 that drives
+the line takes 0.83 ns from actb to wl3 at ss_hot in rom_stages, so the word line is one node in
+time, and its driver sets its delay. The word lines carry 22.9 to 34.6 fF of wiring (``make
+rom-coupling``). At ss_hot wl5 and wl6, with 31.3 and 34.6 fF, cross half the supply 0.07 and
+0.11 ns later in their reads than wl3 in its own.
 
-Gates, replica and fixed delay
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Each gate stage is taken as its load charged through half the supply by the mean current of its
-pulling devices, the load being its own drains, the inputs that it drives and its wiring. Devices in
-series count as one device of their width divided by their number. At ss_hot the model gives 2.91 ns
-to done without wiring and 5.19 ns with the extracted wiring. The simulated figures are 3.55 ns on the
-schematic (x_ss_hot.sp in /tmp/romdoc/schem, and ``signoff sim signoff/xo_trim.toml rom_worst
---corner ss_hot --samples 0 --schematic`` gives an access time of 3.548 ns) and 6.06 ns on the
-extracted cell (x_ss_hot.sp in /tmp/romdoc/stages), ratios of 1.22 and 1.17.
+Replica and fixed delay
+~~~~~~~~~~~~~~~~~~~~~~~
 
 After the replica line crosses, the fixed delay is r0, the two delay inverters, the done latch and
-act. At ss_hot on the extracted cell done rises 1.01 ns after rbl crosses, and the strobe follows
-0.78 ns later. Data bit q7 settles to 90 % at 6.05 ns, 0.78 ns before the strobe at 6.84 ns. Under
-mismatch the access time of word 3 spreads with a standard deviation of 32 ps at ss_hot (section
-Results), so the replica margin is about 24 standard deviations.
+act. At ss_hot in rom_stages done rises 0.99 to 1.10 ns after rbl crosses, and the strobe follows
+0.76 to 0.79 ns after done. The last q bit of word 3 settles at 6.21 ns, 0.64 ns before the strobe
+at 6.85 ns. Under mismatch the access time of word 3 spreads with a standard deviation of 32 ps at
+ss_hot (section Results), so the replica margin is about 20 standard deviations.
 
 Precharge
 ~~~~~~~~~
 
-A 2 um precharge PMOS drives 237 uA at ss_hot and restores the replica line, 17 fF with its devices
-and the largest on the extracted cell, from 0 to 3.0 V in about 0.2 ns, well inside the 20 ns for which
-the benches hold en low. On the first layout the largest line was 61 fF and took about 0.8 ns. While a
-word is held, a line that reads 0 leaks through its four off cells, 0.65 nA at ff_hot, and the
-precharge holds it within about 10 uV of vdd. Without the precharge a data line of 15 fF would cross
-half the supply in about 35 us. pre rises 0.49 ns before the word line at ss_hot, so the precharge is
-off before a cell conducts.
+A 2 um precharge PMOS drives 236 uA at ss_hot, the mean of its current at Vds = vdd and vdd / 2. It
+restores the replica line, 15.9 fF with its devices, from 0 to 3.0 V in about 15.9 fF x 3.0 V /
+236 uA = 0.2 ns, well inside the 20 ns for which the benches hold en low. While a word is held, a line
+that reads 0 leaks through its four off cells, 4 x 163 pA = 0.65 nA at ff_hot. The precharge device
+carries 305 uA at half the supply there, so it holds the line within 0.65 nA x 1.5 V / 305 uA, about
+3 uV, of vdd. Without the precharge a data line of 13.8 fF (its devices at ff_hot and its wiring)
+would cross half the supply in about 32 us. In rom_stages at ss_hot pre rises 0.33 to 0.60 ns before
+the word line, so the precharge is off before a cell conducts.
 
 Sizes
 ~~~~~
@@ -242,26 +232,19 @@ Sizes
      - Reason
    * - bit cell
      - 1 um by 0.45 um
-     - The bit lines take under 2 % of the access time at ss_hot on the extracted cell. A 0.5 um cell
-       gains 51 ps at ss_hot on the schematic, 1.4 %, and has twice the mismatch variance.
+     - The bit lines take 1.5 % of the access time at ss_hot, so a wider cell gains little. A
+       narrower cell loads the word lines less but conducts less and has more mismatch.
    * - precharge PMOS
      - 2 um by 0.45 um, two fingers
      - Restores the largest line in 0.2 ns at ss_hot and holds a read 0 at ff_hot. A smaller device
        saves nothing on the read path, since pre leads the word line.
    * - delay inverters after r0
      - 2
-     - Least access with the strobe still well after the last q bit has settled. With two stages
-       done rises about when the last q bit settles, so the access could not fall further.
+     - The least even count that the generator accepts. done rises within 0.14 ns of the last q bit
+       at ss_hot, and the strobe still follows the last q bit of every word by 0.64 ns or more.
 
-The cell is built with two delay inverters (delay_stages = 2 in Sizes::default), and every other
-figure of this document is for two. The count and the bit cell were chosen on copies of the schematic
-of the first layout, which had four delay inverters, one copy with inv_r3 and inv_r4 removed and one
-with 0.5 um bit cells, by ``signoff sim CONFIG rom_read --corner tt,ss_hot,ff_hot --schematic`` with a
-configuration that holds the two benches of signoff/xo_trim.toml and takes its schematic from the
-copy. With two stages rom_read gives 3.575 ns at ss_hot against 3.735 ns with four. Data bit q7 then
-settles 0.49 ns before the strobe at ss_hot and 0.42 ns at ff_hot, and ten mismatch samples of a read
-of word 4 at each of ss_hot and ff_hot (``--samples 10``) read back without error, with standard
-deviations of 11 and 9 ps.
+The cell is built with two delay inverters (delay_stages = 2 in Sizes::default), and every figure of
+this document is for two.
 
 Bit-line coupling
 -----------------
@@ -271,18 +254,22 @@ on it. It holds its charge, and every falling line beside it pulls it down by th
 capacitance that lies between the two.
 
 On the first layout of the cell the bit lines ran side by side through a channel from the band below
-the array to sense inverters in the gate rows. Neighbouring lines shared 13 to 21 fF there (20.5 fF
-between bl6 and bl7), and falling lines held up to 0.71 of a held line (bl6 of word 3). bl6 of word 3
-and bl2 of word 5 fell under the threshold of their sense inverters before the strobe, so rom_read
-counted two wrong bits at every corner. The sense inverters now sit in a row directly below the
-array, and each bit line runs on Metal2 only from its precharge device to its own inverter. Its
-wiring fell from 26 to 51 fF to 4.26 to 4.73 fF.
+the array to sense inverters in the gate rows, and held lines between two falling neighbours fell
+through the threshold of their sense inverters before the strobe. The sense inverters now sit in a
+row directly below the array, and each bit line runs on Metal2 only from its precharge device to its
+own inverter, beside no other bit line outside the array.
 
-On the extracted cell of the section Read path the largest capacitance between two bit lines is
-1.13 fF (bl7 and rbl), and every other pair of neighbours shares 1.10 to 1.12 fF. The table lists the
-held line of each word with the largest share. The share is the capacitance to the falling lines and
-to rbl, which falls on every read, over the line's wiring plus its devices at ss_hot by hand
-(10.1 fF). Lines that are not neighbours share less than 0.05 fF.
+The figures of this section come from ``make rom-coupling`` at commit 55f6f05. On the extracted cell
+the largest capacitance between two bit lines is 1.13 fF (bl7 and rbl), and every pair of
+neighbours shares 1.10 to 1.13 fF. No capacitance is extracted between lines that are not
+neighbours. Two neighbours run 0.95 um apart for 16.0 um through the precharge row and the array,
+and 1.05 to 1.14 um apart for about 8 um below it. Magic's extraction rules for the kit give Metal2
+edges 1 um apart a sidewall coupling of 41 aF per um of run. Taken as inversely proportional to the
+spacing, that makes a hand calculation of about 1.0 fF.
+
+The table lists, for each word, the held line with the most capacitance to the falling lines, rbl
+among them. The sag of the hand calculation is 3.0 V times that capacitance over the line's wiring
+and its 9.01 fF of devices at ss_hot (section Bit line).
 
 .. list-table::
    :header-rows: 1
@@ -290,61 +277,51 @@ to rbl, which falls on every read, over the line's wiring plus its devices at ss
    * - Word
      - Held line
      - To falling lines (fF)
-     - Of the line (fF)
-     - Share
+     - Sag, hand calculation at ss_hot (V)
    * - 0 (0x78)
      - bl7
      - 2.23
-     - 14.6
-     - 0.153
+     - 0.50
    * - 1 (0xF0)
      - bl3
      - 1.12
-     - 14.6
-     - 0.077
+     - 0.25
    * - 2 (0xC3)
-     - bl2
+     - bl5
      - 1.10
-     - 14.7
-     - 0.075
+     - 0.24
    * - 3 (0xA5)
-     - bl6
+     - bl1
      - 2.21
-     - 14.7
-     - 0.150
+     - 0.48
    * - 4 (0x87)
      - bl3
      - 1.10
-     - 14.6
-     - 0.076
+     - 0.25
    * - 5 (0x5A)
      - bl7
      - 2.23
-     - 14.6
-     - 0.153
+     - 0.50
    * - 6 (0x3C)
      - bl7
      - 1.13
-     - 14.6
-     - 0.078
+     - 0.25
    * - 7 (0x0F)
      - bl7
      - 1.13
-     - 14.6
-     - 0.078
+     - 0.25
 
-A held line between two falling lines therefore sags by about 0.15 of vdd, about 0.5 V, during a read.
-Over the eight reads of rom_read at ss_hot the lowest held line stays at 2.48 V (bl7 of word 0,
-section Worst word), against the 1.40 V threshold of inv_x1 there, so coupling no longer decides a
-bit.
+In rom_stages at ss_hot the lowest held lines sag by 0.52 V (bl7 of words 0 and 5) and 0.51 V (bl1 of word
+3), and by 0.23 to 0.26 V in the other words (section Worst word), within 10 % of the hand figures.
+The lowest held line stays at 2.48 V against the 1.40 V threshold of inv_x1 at ss_hot, so coupling no
+longer decides a bit.
 
 Worst word
 ----------
 
-The worst word is the one that leaves the least margin at the strobe. The figures of this section
-come from a copy of rom_read at ss_hot with a fixed step of 10 ps that also prints, for each read,
-the lowest level of every bit line and the crossings of rbl, done and act, run in /tmp/romdoc/words
-by ``PDK=ihp-sg13g2 ngspice -b w_ss_hot.sp`` on the cells of the section Read path.
+The worst word is the one that leaves the least margin at the strobe. The figures of this section come
+from the ss_hot runs of ``signoff sim signoff/xo_trim.toml rom_stages --corner tt,ss_hot -j 1`` at
+commit 08d1bf5 on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +372,7 @@ by ``PDK=ihp-sg13g2 ngspice -b w_ss_hot.sp`` on the cells of the section Read pa
      - 5.14
      - 6.21
      - 6.27
-     - 7.01
+     - 7.00
      - 0.74
      - 2.478 (bl7)
    * - 6 (0x3C)
@@ -411,21 +388,19 @@ by ``PDK=ihp-sg13g2 ngspice -b w_ss_hot.sp`` on the cells of the section Read pa
      - 5.99
      - 6.75
      - 0.76
-     - 2.767 (bl4)
+     - 2.767 (bl7)
 
 Times run from en crossing half the supply, and the settled time is the access time of the bench.
-The held lines between two falling neighbours (bl7 of word 0 beside rbl, bl1 and bl6 of word 3, bl2,
-bl5 and bl7 of word 5) all end between 2.477 and 2.489 V, so the coupling no longer separates the
-words. The timing does, and by more than the position of a bit along the word line (3 ps) would
-give. The word lines carry 22.9 to 34.6 fF of wiring on the extracted cell, and the slowest words, 5
-and 6, have long word lines (31.3 and 34.6 fF). The access time is greatest for word 5, but the
-strobe follows its own done, so it moves with it. In word 3 the last q bit settles 0.14 ns after done,
-and word 3 leaves the least time from the last q bit to the strobe, 0.64 ns against 0.74 ns or more
-for every other word.
+The lowest held lines of words 0, 3 and 5 each lie between two falling neighbours and end between
+2.477 and 2.486 V, so the coupling does not separate the words. The timing does, through the word
+lines. Words 5 and 6, whose word lines carry 31.3 and 34.6 fF of wiring, are the slowest. The access time
+is greatest for word 5, but the strobe follows its own done, so it moves with it. In word 3 the last q
+bit settles 0.14 ns after done, and word 3 leaves the least time from the last q bit to the strobe,
+0.64 ns against 0.74 ns or more for every other word.
 
-benches/rom_worst.sp therefore still reads word 3, and names it in its comment and in its figure
-``worst_word``. The choice has to be made again from the extracted cell whenever the routing of the
-word lines or the bit lines changes.
+benches/rom_worst.sp therefore reads word 3, and names it in its comment and in its figure
+``worst_word``. The choice has to be made again from rom_stages whenever the routing of the word lines
+or the bit lines changes.
 
 Benches
 -------
@@ -456,13 +431,30 @@ run.log, a missing, repeated or unreadable q or access line, a level outside -0.
 word past 7, a count of reads other than the deck's (``--reads 8 --holds 1`` for rom_read, ``--reads
 1`` for rom_worst), and a spec.toml without eight codes from 0 to 15.
 
+benches/rom_stages.sp is a design bench, which ``signoff run`` does not run. It makes the eight reads
+of rom_read without the hold, at a fixed step of 10 ps, and prints for read k the crossings of the
+edges in the table of section Read path as ``wK_enb_ns`` to ``wK_strobe_ns``, the access time as
+``wK_settled_ns``, and the lowest level of the data lines that are still high when done rises, with
+the line's number, as ``wK_held_min_v`` and ``wK_held_line``. A run takes about 220 CPU-seconds at
+one corner.
+
+benches/rom_devices.sp is a design bench of single 1 um hv devices and the extracted tc_inv_x1. It
+prints the figures of section Device figures in about one CPU-second a corner.
+
+measure/rom_coupling.py reads a netlist extracted by ``signoff extract``, sums every capacitor of the
+subcircuit trim_rom on each bit line, on each word line and on the nets of the timing path, and sums
+the capacitors between each pair of bit lines. For each word of spec.toml it then names the held line
+with the most capacitance to the falling lines, rbl among them. ``make rom-coupling`` builds the
+views, extracts trim_rom and runs it. The script fails on a missing netlist, a netlist without
+trim_rom, a capacitor it cannot read and a bit line or net without capacitance.
+
 Results
 -------
 
 The extracted figures come from ``signoff sim signoff/xo_trim.toml rom_read --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/rr`` on the cell as extracted by signoff, with
-capacitance and no wire resistance, and the schematic figures from the same command with
-``--schematic``.
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out build/rr`` at commit 0fdcadb on the cell as extracted by
+signoff, with capacitance and no wire resistance, and the schematic figures from the same command
+with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -511,9 +503,9 @@ is the leakage of the cell. A sense inverter held at mid-rail would draw tens of
 10 nA the figure depends on the simulator's conductances as much as on the cell (0.062 nA extracted
 and 0.195 nA on the schematic at ff_cold).
 
-``signoff sim signoff/xo_trim.toml rom_worst --corner tt,ss_hot,ff_hot --samples 40 --out build/rw``
-reads word 3 in 40 mismatch samples at each corner. All 120 samples read back without error, so the
-row rom_mc_fails is met.
+``signoff sim signoff/xo_trim.toml rom_worst --corner tt,ss_hot,ff_hot --samples 40 -j 1 --out
+build/rw`` at commit 0fdcadb reads word 3 in 40 mismatch samples at each corner. All 120 samples read
+back without error, so the row rom_mc_fails is met.
 
 .. list-table::
    :header-rows: 1
@@ -535,10 +527,9 @@ row rom_mc_fails is met.
      - 0.027
      - 0
 
-On one core of the machine (``time taskset -c 2 signoff sim signoff/xo_trim.toml rom_read --corner
-tt``), one run of rom_read on the extracted cell takes 38 CPU-seconds. Three mismatch samples of
-rom_worst at tt take 32 CPU-seconds through signoff, and the ngspice run of one sample alone
-7.7 CPU-seconds, so the 120 samples of rom_mc_fails take about 16 CPU-minutes.
+Measured with ``time`` around the commands above while other jobs shared the machine, one run of
+rom_read at tt on the extracted cell takes 20 CPU-seconds, the extraction included, and the five
+corners 84 CPU-seconds. The 120 samples of rom_worst take 397 CPU-seconds, about 3.3 each.
 
 Planted fault
 -------------
