@@ -490,8 +490,8 @@ Test cells
 Each primitive has test cells in the sign-off configuration, so that DRC, LVS and extraction judge it
 alone. The sizes include the generators' edges, an odd finger count, an odd mirror ratio and a
 serpentine of one bar. In the MOS test cells the lower edge of the ring's Activ lies at y = 0 and the
-rows start at x = 0. In the serpentine, ROM and precharge cells the primitive's own origin is the cell's origin,
-with the ring drawn around it. Each of these cells brings its ports to a channel left of its ring, and
+rows start at x = 0. In the serpentine, ROM and precharge cells the primitive's own origin is the
+cell's origin, with the ring drawn around it. Each of these cells brings its ports to a channel left of its ring, and
 every port is a pin on Metal4 at the upper end of its trunk. tc_cap_bank has no ring, since no rule asks
 for a tie under a MIM array. Its top pin lies on the TopMetal1 sheet and the others on the upper ends of
 the array's Metal4 spines. The logic test cells have no ring and no channel, because each gate ties

@@ -181,8 +181,8 @@ Each bit line runs on Metal2 only, from its precharge device through the array t
 inverter in the row directly below the array.
 
 A cell conducts 326 uA at ss_hot, the mean of its current at Vds = vdd and vdd / 2. In a hand
-calculation a data line falls from 3.0 V to half the supply in 13.5 fF x 1.5 V / 326 uA = 62 ps, and the replica line in
-73 ps. In rom_stages at ss_hot the replica line crosses half the supply 88 to 111 ps after the word
+calculation a data line falls from 3.0 V to half the supply in 13.5 fF x 1.5 V / 326 uA = 62 ps, and
+the replica line in 73 ps. In rom_stages at ss_hot the replica line crosses half the supply 88 to 111 ps after the word
 line over the eight reads. The hand figure takes the word line as a step, while the cells of the
 simulation turn on as their word line rises. The bit lines take 1.5 % of the access time of word 3 at
 ss_hot.
@@ -311,8 +311,9 @@ and its 9.01 fF of devices at ss_hot (section Bit line).
      - 1.13
      - 0.25
 
-In rom_stages at ss_hot the lowest held lines sag by 0.52 V (bl7 of words 0 and 5) and 0.51 V (bl1 of word
-3), and by 0.23 to 0.26 V in the other words (section Worst word), within 10 % of the hand figures.
+In rom_stages at ss_hot the lowest held lines sag by 0.52 V (bl7 of words 0 and 5) and 0.51 V (bl1
+of word 3), and by 0.23 to 0.26 V in the other words (section Worst word), within 10 % of the hand
+figures.
 The lowest held line stays at 2.48 V against the 1.40 V threshold of inv_x1 at ss_hot, so coupling no
 longer decides a bit.
 
