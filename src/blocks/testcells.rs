@@ -3,16 +3,16 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Direction, Guarded, Model, Terminal};
-use crate::geometry::{snap_down, snap_up, Nm, Place, Rect};
-use crate::primitives::guard::{ring, Ring, BAND};
+use crate::geometry::{snap_down, Nm, Place, Rect};
+use crate::primitives::guard::{around, Ring, BAND};
 use crate::primitives::logic::{self, GateSize};
 use crate::primitives::mim::{unit_side, CapArray, BANK_UNIT};
 use crate::primitives::mos::{Polarity, Row};
-use crate::primitives::rom::Tile;
+use crate::primitives::rom::{precharge, Tile};
 use crate::primitives::serpentine::{Kind, Serpentine};
 use crate::primitives::wiring::Channel;
 use crate::spec::Spec;
-use crate::tech::{HV_NMOS_LMIN, METAL1, METAL2, METAL4, TOPMETAL1};
+use crate::tech::{HV_NMOS_LMIN, HV_PMOS_LMIN, METAL1, METAL2, METAL4, TOPMETAL1};
 use crate::tiler::{self, Pattern};
 
 use super::{stack, RING_CLEARANCE};
@@ -92,13 +92,27 @@ pub fn serpentine(name: &str, kind: Kind, bars: usize) -> Result<Rc<Cell>, Strin
     cell.port("a", Direction::InOut);
     cell.port("b", Direction::InOut);
     cell.port("vss", Direction::Supply);
-    let bbox = serp.bbox().grow(RING_CLEARANCE);
-    let inner = Rect::new(snap_down(bbox.x0), snap_down(bbox.y0), snap_up(bbox.x1), snap_up(bbox.y1));
-    let guard = ring(&format!("{name}_ring"), Ring::Substrate, inner, &[], false)?;
+    let (guard, inner) = around(&format!("{name}_ring"), Ring::Substrate, serp.bbox(), false)?;
     let body = cell.place_named("r", &serp, Place::at(0, 0), &[("a", "a"), ("b", "b"), ("bn", "vss")]);
     let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vss")]);
     route(&mut cell, inner.x0 - BAND, body, &[("a", "a"), ("b", "b")], tie, "vss")?;
     Ok(Rc::new(cell))
+}
+
+/// Runs each bit line of an instance up on Metal2 past `above`, the top of its ring, to a stub of its
+/// own height, and joins the stub to the line's trunk.
+fn bit_lines_up(cell: &mut Cell, channel: &mut Channel, instance: usize, bits: &[String], above: Nm) -> Result<(), String> {
+    // a stub 300 wide, at the wide space from the next
+    let step: Nm = 600;
+    for (c, net) in bits.iter().enumerate() {
+        let line = cell.terminal_of(instance, net).rect;
+        let y = above + RING_CLEARANCE + c as Nm * step;
+        let end = Rect::new(line.x0, y - step / 4, line.x1, y + step / 4);
+        cell.add(METAL2, Rect::new(line.x0, line.y1, line.x1, end.y1));
+        let x = line.centre().x;
+        channel.connect_at(cell, net, &Terminal { port: net.clone(), layer: METAL2, rect: end }, x)?;
+    }
+    Ok(())
 }
 
 /// The 4 x 4 ROM pattern of the test cell, in which every row and every column holds both values.
@@ -124,9 +138,7 @@ pub fn rom(name: &str, pattern: &str, bit_w: Nm) -> Result<Rc<Cell>, String> {
     let body = cell.place("array", &array.cell, Place::at(0, 0), &nets);
     cell.guarded.push(Guarded::Mos { group: name.to_string(), model: Model::HvNmos, members: array.rows.clone() });
 
-    let bbox = array.cell.bbox().grow(RING_CLEARANCE);
-    let inner = Rect::new(snap_down(bbox.x0), snap_down(bbox.y0), snap_up(bbox.x1), snap_up(bbox.y1));
-    let guard = ring(&format!("{name}_ring"), Ring::Substrate, inner, &[], true)?;
+    let (guard, inner) = around(&format!("{name}_ring"), Ring::Substrate, array.cell.bbox(), true)?;
     let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vss")]);
     for strap in cell.terminals_of(body, "vss") {
         cell.add(METAL1, Rect::new(strap.rect.x0, strap.rect.y0, inner.x1 + BAND, strap.rect.y1));
@@ -139,18 +151,45 @@ pub fn rom(name: &str, pattern: &str, bit_w: Nm) -> Result<Rc<Cell>, String> {
         let t = cell.terminal_of(body, net);
         channel.connect(&mut cell, net, &t)?;
     }
-    // a stub 300 wide, at the wide space from the next
-    let step: Nm = 600;
-    for (c, net) in bits.iter().enumerate() {
-        let line = cell.terminal_of(body, net).rect;
-        let y = inner.y1 + BAND + RING_CLEARANCE + c as Nm * step;
-        let end = Rect::new(line.x0, y - step / 4, line.x1, y + step / 4);
-        cell.add(METAL2, Rect::new(line.x0, line.y1, line.x1, end.y1));
-        let x = line.centre().x;
-        channel.connect_at(&mut cell, net, &Terminal { port: net.clone(), layer: METAL2, rect: end }, x)?;
-    }
+    bit_lines_up(&mut cell, &mut channel, body, &bits, inner.y1 + BAND)?;
     let t = cell.terminal_of(tie, "tie");
     channel.connect(&mut cell, "vss", &t)?;
+    channel.finish(&mut cell)?;
+    Ok(Rc::new(cell))
+}
+
+/// A precharge row for `columns` bit lines of bit cells `bit_w` wide, in an n-well ring. Each vdd line
+/// runs on Metal1 into the ring's right side, and the bit lines run up past the ring as in the ROM
+/// cells.
+pub fn precharge_row(bit_w: Nm, columns: usize, size: (Nm, Nm, usize)) -> Result<Rc<Cell>, String> {
+    let row = precharge(&Tile::new(bit_w, HV_NMOS_LMIN)?, columns, size)?;
+    let name = format!("tc_{}", row.name);
+    let mut cell = Cell::new(&name);
+    let bits: Vec<String> = (0..columns).map(|c| format!("bl{c}")).collect();
+    for port in &bits {
+        cell.port(port, Direction::InOut);
+    }
+    cell.port("pre", Direction::Input);
+    cell.port("vdd", Direction::Supply);
+    let nets: Vec<&str> = row.ports.iter().map(|p| p.name.as_str()).collect();
+    let body = cell.place("precharge", &row, Place::at(0, 0), &nets);
+    cell.guarded.push(Guarded::Mos { group: name.clone(), model: Model::HvPmos, members: vec![row.bbox()] });
+
+    let (guard, inner) = around(&format!("{name}_ring"), Ring::NWell, row.bbox(), true)?;
+    let tie = cell.place_named("ring", &guard, Place::at(0, 0), &[("tie", "vdd")]);
+    for line in cell.terminals_of(body, "vdd") {
+        cell.add(METAL1, Rect::new(line.rect.x0, line.rect.y0, inner.x1 + BAND, line.rect.y1));
+    }
+
+    let mut trunks: Vec<(&str, Nm)> = bits.iter().map(|n| (n.as_str(), 400)).collect();
+    trunks.extend([("pre", 400), ("vdd", 1000)]);
+    let mut channel = Channel::new(&trunks, inner.x0 - BAND);
+    for t in cell.terminals_of(body, "pre") {
+        channel.connect(&mut cell, "pre", &t)?;
+    }
+    bit_lines_up(&mut cell, &mut channel, body, &bits, inner.y1 + BAND)?;
+    let t = cell.terminal_of(tie, "tie");
+    channel.connect(&mut cell, "vdd", &t)?;
     channel.finish(&mut cell)?;
     Ok(Rc::new(cell))
 }
@@ -281,6 +320,9 @@ pub fn all(spec: &Spec) -> Result<Vec<Rc<Cell>>, String> {
         cap_bank(spec)?,
         rom("tc_rom4x4", ROM_PATTERN_4X4, 1000)?,
         rom("tc_rom3x2_w500", ROM_PATTERN_3X2, 500)?,
+        precharge_row(500, 2, (500, HV_PMOS_LMIN, 1))?,
+        precharge_row(1000, 4, (3000, 450, 3))?,
+        precharge_row(1000, 9, (2000, 450, 2))?,
         gates("tc_inv_x1", &[logic::Kind::Inv(1)], &GateSize::DEFAULT)?,
         gates("tc_inv_x2", &[logic::Kind::Inv(2)], &GateSize::DEFAULT)?,
         gates("tc_inv_x4", &[logic::Kind::Inv(4)], &GateSize::DEFAULT)?,
@@ -324,6 +366,22 @@ mod tests {
         assert_eq!(members.len(), 4);
         assert!(members.iter().all(|m| hole.contains(m)), "{members:?} against {hole}");
         assert_eq!(cell.pins.len(), 9);
+    }
+
+    #[test]
+    fn each_precharge_cell_guards_its_row_and_pins_every_port() {
+        for (bit_w, columns, size) in [(500, 2, (500, HV_PMOS_LMIN, 1)), (1000, 4, (3000, 450, 3)), (1000, 9, (2000, 450, 2))] {
+            let cell = precharge_row(bit_w, columns, size).unwrap();
+            let guard = &cell.instances.iter().find(|i| i.name == "ring").unwrap().cell;
+            let hole = crate::geometry::bounds(&guard.flat_layer(crate::tech::ACTIV)).unwrap().grow(-BAND);
+            let Guarded::Mos { members, model, .. } = &cell.flat_guarded()[0] else { panic!("no MOS group") };
+            assert_eq!((*model, members.len()), (Model::HvPmos, 1));
+            assert!(hole.contains(&members[0]), "{} against {hole}", members[0]);
+            let pins: Vec<_> = cell.pins.iter().map(|p| p.port.as_str()).collect();
+            let ports: Vec<_> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+            assert_eq!(pins.len(), columns + 2);
+            assert!(ports.iter().all(|p| pins.contains(p)), "{ports:?} against {pins:?}");
+        }
     }
 
     #[test]
