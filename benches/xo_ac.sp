@@ -14,7 +14,7 @@ vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 0
-xdut vdd 0 en c0 c1 c2 c3 xi xo xo_core
+xdut vdd 0 en c0 c1 c2 c3 xi xo ibias xo_core
 
 * 1 A from xo into xi, so that v(xi) - v(xo) is Zx
 iinj xo xi dc 0 ac 1

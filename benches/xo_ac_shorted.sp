@@ -8,7 +8,7 @@ xo_ac_shorted: -Re{Zx} at code 15 of xo_core as built and with its bank switches
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xdut vdd 0 en vdd vdd vdd vdd xi xo xo_core
+xdut vdd 0 en vdd vdd vdd vdd xi xo ibias xo_core
 
 * 1 A from xo into xi, so that v(xi) - v(xo) is Zx
 iinj xo xi dc 0 ac 1

@@ -10,7 +10,7 @@ vc0 c0 0 {vdd}
 vc1 c1 0 {vdd}
 vc2 c2 0 {vdd}
 vc3 c3 0 {vdd}
-xdut vdd 0 en c0 c1 c2 c3 xi xo xo_core
+xdut vdd 0 en c0 c1 c2 c3 xi xo ibias xo_core
 
 * the crystal, its motional branch opened by a 1 V source that reads the loop impedance
 cshunt xi xo {cs}

@@ -11,7 +11,7 @@ use crate::tech::*;
 
 use super::{bias, cl_bank, xo_amp};
 
-pub const PORTS: [(&str, Direction); 9] = [
+pub const PORTS: [(&str, Direction); 10] = [
     ("vdd", Direction::Supply),
     ("vss", Direction::Supply),
     ("en", Direction::Input),
@@ -21,6 +21,7 @@ pub const PORTS: [(&str, Direction); 9] = [
     ("code3", Direction::Input),
     ("xi", Direction::InOut),
     ("xo", Direction::InOut),
+    ("ibias", Direction::InOut),
 ];
 
 /// Clear space between the outlines of neighbouring blocks.
@@ -168,7 +169,7 @@ mod tests {
     #[test]
     fn the_ports_are_those_of_the_core() {
         let names: Vec<_> = core().ports.iter().map(|p| p.name.clone()).collect();
-        assert_eq!(names, ["vdd", "vss", "en", "code0", "code1", "code2", "code3", "xi", "xo"]);
+        assert_eq!(names, ["vdd", "vss", "en", "code0", "code1", "code2", "code3", "xi", "xo", "ibias"]);
     }
 
     #[test]
