@@ -1,5 +1,6 @@
 //! Blocks and the primitive test cells, built from the primitives.
 
+pub mod amp_detect;
 pub mod bias;
 pub mod cl_bank;
 pub mod testcells;
