@@ -52,12 +52,14 @@ foreach code 15 0
   meas tran imn1_30 avg imn1 from=30u to=31u
   let i90 = 0.9 * imn1_end
   meas tran t_90 when imn1=$&i90 rise=last
+  meas tran t_90_first when imn1=$&i90 rise=1
   meas tran imn1_peak max imn1 from=1u to=41u
   * the average over whole steps, since the trapezoidal rule rings on a supply's current
   meas tran idd_on avg i(vdet) from=36u to=41u
 
   let t_det_us = (t_det - t_en) * 1e6
   let t_mn1_90_us = (t_90 - t_en) * 1e6
+  let t_mn1_90_first_us = (t_90_first - t_en) * 1e6
   let margin_us = t_det_us - t_mn1_90_us
   let imn1_ua = imn1_end * 1e6
   let imn1_peak_ua = imn1_peak * 1e6
@@ -66,6 +68,7 @@ foreach code 15 0
   echo "code = $code"
   echo "t_det_us = $&t_det_us"
   echo "t_mn1_90_us = $&t_mn1_90_us"
+  echo "t_mn1_90_first_us = $&t_mn1_90_first_us"
   echo "margin_us = $&margin_us"
   echo "imn1_ua = $&imn1_ua"
   echo "imn1_peak_ua = $&imn1_peak_ua"
