@@ -632,6 +632,9 @@ Ports
    * - xi, xo
      - inout
      - crystal pins, the amplifier's input and output and the top plates of the two banks
+   * - ibias
+     - inout
+     - the bias line, xo_amp's mirror input, for amp_detect to mirror (Bias line)
 
 Instances
 ~~~~~~~~~
@@ -655,7 +658,26 @@ Instances
      - cl_bank
      - top on xo
 
-Every other port of an instance joins the core's port of the same name. The net ibias is internal.
+Every other port of an instance joins the core's port of the same name. ibias joins the amplifier and
+the bias and is also a port of the core.
+
+Bias line
+~~~~~~~~~
+
+The port ``ibias`` is the last of the core's ports. It brings out the net on which the bias sinks its
+current from xo_amp's mirror input MPR, a diode-connected PMOS of two fingers of 5 / 2 um, so that
+amp_detect can mirror the bias current next to the core. A PMOS with its source on vdd and its gate on
+ibias carries the bias current times its width over 10 um, when its fingers are 2 um long as MPR's.
+Only gates may be joined to ibias. A current drawn from the line or pushed into it changes the
+header's current, which is 12 times MPR's. While en is low, xo_amp's MPE holds ibias at vdd, so every
+mirror of it is off.
+
+The pin lies on Metal5 at the left end of the ibias line of the bus, the topmost line, 1 um wide, as
+the pins of en and the code. The benches on the core (xo_ac, xo_supply, xo_trim, xo_pd, xo_gm,
+xo_ac_shorted and xo_fl) leave it open. Exporting the line lengthened its bus line to the core's left
+edge and changed nothing else. ``signoff sim signoff/xo_trim.toml xo_ac --corner tt -j 1`` gives the
+same least margins before the port (commit 7ffbe74) and with it (commit 6031542): 10.4435 at tt and
+3.0 V over the codes, and 9.82885 against 9.82882 over the 40 mismatch samples at tt.
 
 Layout
 ~~~~~~
@@ -664,8 +686,8 @@ The blocks stand side by side on one baseline, from the left bank_xi, amp, bias 
 apart. Each block brings its pins to the upper ends of the Metal4 trunks of its routing channel. Above
 the blocks a bus of Metal5 lines runs across the core, from the bottom vss and vdd (5 um wide), en,
 code0 to code3 and ibias (1 um wide), 0.6 um apart. Each block's trunk is carried up on Metal4 to the
-line of its net and joined to it by an array of Via4. The core's pins of the supplies, en and the code
-are labelled at the left ends of the bus lines.
+line of its net and joined to it by an array of Via4. The core's pins of the supplies, en, the code
+and ibias are labelled at the left ends of the bus lines.
 
 xi and xo leave the amplifier on TopMetal2. Each of the amplifier's two trunks is carried up above the
 bus, where a stack of Via4, TopVia1 and TopVia2 brings it to a TopMetal2 line 4 um wide, below the 5 um
