@@ -8,10 +8,11 @@ corner.
 
 The blocks built so far are the amplifier xo_amp, bias, the constant-gm reference that sets its
 current and starts on every rise of en, the load bank cl_bank and the oscillator core xo_core, which
-holds them all. The trim ROM trim_rom holds the load codes. The primitives are the hv MOS row with
-its single, mirror, capacitor and common-centroid patterns, the resistor serpentine, the guard rings,
-the cap_cmim unit array with its ring of dummy units, the via-programmed ROM bit tile with its tiler
-and the hv logic gates. The sequencer follows. signoff/pending lists every
+holds them all. The trim ROM trim_rom holds the load codes, and the amplifier-current detector
+amp_detect tells when the inverter carries its operating current. The primitives are the hv MOS row
+with its single, mirror, capacitor and common-centroid patterns, the resistor serpentine, the guard
+rings, the cap_cmim unit array with its ring of dummy units, the via-programmed ROM bit tile with its
+tiler and the hv logic gates. The sequencer follows. signoff/pending lists every
 row, cell, bench, view and fault that is not built or not met yet.
 
 ## Commands
@@ -24,8 +25,9 @@ $PDK_ROOT and the EDA tools on the PATH):
 
 `make probe` runs the amplifier's design bench on the extracted xo_amp. `make mc` runs the probe
 bench xo_ac on 1,000 mismatch samples at tt, ss_hot and ss_cold, outside CI, since it takes many
-CPU-hours. `make plots` draws the margin and f_L of every code from the last `signoff run` into
-doc/. `make lock` copies the locked specification from ../shared/lock.
+CPU-hours. `signoff sim signoff/xo_trim.toml det_trip --corner tt` runs the detector's design bench
+on the extracted xo_core and amp_detect, outside CI. `make plots` draws the margin and f_L of every
+code from the last `signoff run` into doc/. `make lock` copies the locked specification from ../shared/lock.
 
 `achxo build [--spec spec.toml] [--out build]` writes build/gds/CELL.gds, build/spice/CELL.spice,
 build/pins/CELL.pins and build/groups/CELL.groups for every cell. A missing, misspelled or malformed
