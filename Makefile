@@ -50,7 +50,10 @@ check-sizing: venv $(ACHXO)
 pending:
 	@echo "signoff/pending, every row that is open:"; cat signoff/pending
 
-test: cargo-test pytest check-layout check-rules check-sizing pending signoff
+# pytest reads the figures of the signoff run, so it runs after it
+test: cargo-test check-layout check-rules check-sizing pending
+	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pytest
 
 # the amplifier's design bench on the extracted xo_amp, then at the budget's load of 18.1 pF
 probe: views
