@@ -19,9 +19,17 @@ xdut vdd 0 en c0 c1 c2 c3 xi xo xo_core
 * 1 A from xo into xi, so that v(xi) - v(xo) is Zx
 iinj xo xi dc 0 ac 1
 
+* each code's operating point starts near the running state of the bias and the amplifier, and takes
+* 12 to 35 Newton iterations where a start from zero takes 20 to 180 and often gmin stepping. From a
+* near start the iterations end as soon as a step falls within tolerance, and at the default reltol of
+* 1e-3 that left the self-bias of xi and xo up to 0.5 mV off and the margin up to 0.6 % off at ff_cold,
+* so the operating point is solved to a reltol of 1e-5
+.nodeset v(xi)=0.65 v(xo)=0.65 v(xdut.xamp_hdr)={1.25+vdd/4} v(xdut.xbias_pg)={vdd-1.25}
+.nodeset v(xdut.xbias_ng)=0.8 v(xdut.xbias_su)=0.01
+
 * 1 Tohm from every node to ground keeps the operating point off a spurious solution with the
 * rhigh joints near 1e17 V, which a few mismatch samples otherwise reach
-.options klu rshunt=1e12
+.options klu rshunt=1e12 reltol=1e-5
 .save v(xi) v(xo)
 
 .control
