@@ -29,8 +29,8 @@ iinj xo xi dc 0 ac 1
 
 * 1 Tohm from every node to ground keeps the operating point off a spurious solution with the
 * rhigh joints near 1e17 V, which a few mismatch samples otherwise reach
-.options klu rshunt=1e12 reltol=1e-5
-.save v(xi) v(xo)
+.options klu rshunt=1e12 keepopinfo reltol=1e-5
+.save v(xi) v(xo) i(vdd)
 
 .control
 set num_threads=1
@@ -57,17 +57,23 @@ while code < 16
   let bank = 8p + code * 8p / 15
   let fl = fs * sqrt(1 + cm / (cs + bank / 2))
   ac lin 1 $&fl $&fl
+
+  * the supply current of the operating point, which keepopinfo leaves in the plot before
+  setplot previous
+  let idd = -i(vdd) * 1e6
+  set supply_ua = $&idd
+  setplot next
+
   let zx = v(xi) - v(xo)
   let negres = -real(zx)
   let cl = -1 / (2 * pi * fl * imag(zx))
   let req = rm * (1 + cs / cl) ^ 2
   let margin = negres / req
   let clpf = cl * 1e12
-  echo "code = $&code"
-  echo "negres_ohm = $&negres"
-  echo "cl_pf = $&clpf"
-  echo "r_eq_ohm = $&req"
-  echo "margin = $&margin"
+
+  * one line a code, which measure/probe_guard.py turns into the judged figures when the supply
+  * current is one that the core can draw
+  echo "probe code $&code negres_ohm $&negres cl_pf $&clpf r_eq_ohm $&req margin $&margin idd_ua $supply_ua"
   destroy all
   let code = code + 1
 end

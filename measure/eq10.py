@@ -9,10 +9,12 @@ from pathlib import Path
 
 LIMIT = 0.15
 CODES = (0, 15)
-# xo_ac runs at the supplies of its rows, so the check asks for tt at 3.3 V by --at
-RUN = "tt_vdd_3.3"
+# signoff runs xo_ac at 3.0 and 3.6 V and xo_trim at the corner's own supply, which is 3.0 V at ss_hot
+CORNER = "ss_hot"
+SUPPLY = "3.0"
 FIGURES = {"xo_ac": ("negres_ohm", "cl_pf"), "xo_trim": ("c1_pf", "c2_pf", "cross_pf"), "xo_gm": ("gm_ms",)}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+POINT = re.compile(r"circuit: \* run at (\w+), ({0}) v, ({0}) c((?:, res \w+, cap \w+)?)".format(NUMBER))
 
 
 class Eq10Error(Exception):
@@ -78,6 +80,40 @@ def read_log(path, names):
     return table
 
 
+def logs(signoff_run, design_run, corner=CORNER, supply=SUPPLY):
+    """Where the figures lie: xo_ac's in its post script's log and xo_trim's in the signoff run, and
+    xo_gm's in a signoff sim folder of the design benches at the same corner."""
+    spec, design = Path(signoff_run) / "spec", Path(design_run) / "spec"
+    return {"xo_ac": spec / "xo_ac" / f"{corner}_vdd_{supply}" / "post.log",
+            "xo_trim": spec / "xo_trim" / corner / "run.log",
+            "xo_gm": design / "xo_gm" / f"{corner}_vdd_{supply}" / "run.log"}
+
+
+def run_point(path):
+    """The process, supply, temperature and passives of the deck whose run.log lies beside path, from
+    the title that signoff gives it."""
+    deck_log = Path(path).with_name("run.log")
+    try:
+        text = deck_log.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Eq10Error(f"{deck_log}: cannot read it: {error}") from error
+    points = {(found[1], float(found[2]), float(found[3]), found[4])
+              for found in (POINT.fullmatch(line.strip()) for line in text.lower().splitlines()) if found}
+    if len(points) != 1:
+        raise Eq10Error(f"{deck_log}: names {len(points)} corners and supplies in its circuit lines, not one")
+    return points.pop()
+
+
+def same_point(paths):
+    """The one corner and supply of all the logs, so that like is compared with like."""
+    points = {bench: run_point(path) for bench, path in paths.items()}
+    if len(set(points.values())) != 1:
+        named = "; ".join(f"{bench} at {process} {supply:g} V {temp:g} C{passives}"
+                          for bench, (process, supply, temp, passives) in points.items())
+        raise Eq10Error(f"the logs were not run at one corner and supply: {named}")
+    return next(iter(points.values()))
+
+
 def eq10(gm, omega, c_l, c0):
     """-Re{Zx} by eq. 10, with C_L the series load and C0 across the crystal."""
     return gm * 4 * c_l**2 / ((4 * c0 * c_l + 4 * c_l**2) ** 2 * omega**2 + (gm * c0) ** 2)
@@ -116,15 +152,16 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row["difference"]))
 
 
-def compare_logs(folder, run, spec, codes=CODES, shunt=True):
-    logs = {}
+def compare_logs(paths, spec, codes=CODES, shunt=True):
+    """Every code compared, from the logs of xo_ac, xo_trim and xo_gm by bench."""
+    same_point(paths)
+    tables = {}
     for bench, names in FIGURES.items():
-        path = Path(folder) / "spec" / bench / run / "run.log"
-        logs[bench] = read_log(path, names)
-        missing = [code for code in codes if code not in logs[bench]]
+        tables[bench] = read_log(paths[bench], names)
+        missing = [code for code in codes if code not in tables[bench]]
         if missing:
-            raise Eq10Error(f"{path}: no code {', '.join(map(str, missing))}")
-    return [compare(code, logs["xo_ac"][code], logs["xo_trim"][code], logs["xo_gm"][code], spec, shunt) for code in codes]
+            raise Eq10Error(f"{paths[bench]}: no code {', '.join(map(str, missing))}")
+    return [compare(code, tables["xo_ac"][code], tables["xo_trim"][code], tables["xo_gm"][code], spec, shunt) for code in codes]
 
 
 def verdict(rows, limit=LIMIT):
@@ -138,12 +175,14 @@ def verdict(rows, limit=LIMIT):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="-Re{Zx} of the probe, with Cs put back, against eq. 10")
-    parser.add_argument("folder", help="the --out folder of signoff sim with xo_ac, xo_trim and xo_gm")
-    parser.add_argument("--run", default=RUN, help="the run's folder under spec/BENCH, the corner and the supply")
+    parser.add_argument("signoff_run", help="the folder of the signoff run, build/signoff/xo_trim")
+    parser.add_argument("design_run", help="the --out folder of signoff sim with xo_gm at the same corner")
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--supply", default=SUPPLY, help="in V, as signoff names the run's folder")
     parser.add_argument("--spec", default="spec.toml")
     args = parser.parse_args(argv)
     try:
-        rows = compare_logs(args.folder, args.run, spec_values(args.spec))
+        rows = compare_logs(logs(args.signoff_run, args.design_run, args.corner, args.supply), spec_values(args.spec))
         print("code  raw probe (ohm)  probe with Cs (ohm)  eq. 10 (ohm)  Gm (mS)  C_L (pF)  C0 (pF)  difference")
         for row in rows:
             print(f"{row['code']:4d}  {row['raw_ohm']:15.1f}  {row['probe_ohm']:19.1f}  {row['eq10_ohm']:12.1f}  "

@@ -9,7 +9,7 @@ import eq10  # noqa: E402
 
 LIMIT_PPM = 1.0
 CODE = 15
-RUN = eq10.RUN
+FIGURES = {"xo_ac": ("negres_ohm", "cl_pf"), "xo_fl": ("fl_ppm",)}
 
 
 class FlError(Exception):
@@ -39,17 +39,25 @@ def compare(ac, fl, spec, code=CODE, shunt=True):
             "difference_ppm": expected - fl["fl_ppm"]}
 
 
-def compare_logs(folder, run, spec, code=CODE, shunt=True):
-    logs = {}
-    for bench, names in (("xo_ac", ("negres_ohm", "cl_pf")), ("xo_fl", ("fl_ppm",))):
-        path = Path(folder) / "spec" / bench / run / "run.log"
-        try:
-            logs[bench] = eq10.read_log(path, names)
-        except eq10.Eq10Error as error:
-            raise FlError(str(error)) from error
-        if code not in logs[bench]:
-            raise FlError(f"{path}: no code {code}")
-    return compare(logs["xo_ac"][code], logs["xo_fl"][code], spec, code, shunt)
+def logs(signoff_run, design_run, corner=eq10.CORNER, supply=eq10.SUPPLY):
+    """xo_ac's figures in its post script's log in the signoff run, xo_fl's in a signoff sim folder at the
+    same corner and supply."""
+    return {"xo_ac": Path(signoff_run) / "spec" / "xo_ac" / f"{corner}_vdd_{supply}" / "post.log",
+            "xo_fl": Path(design_run) / "spec" / "xo_fl" / f"{corner}_vdd_{supply}" / "run.log"}
+
+
+def compare_logs(paths, spec, code=CODE, shunt=True):
+    tables = {}
+    try:
+        eq10.same_point(paths)
+        for bench, names in FIGURES.items():
+            tables[bench] = eq10.read_log(paths[bench], names)
+    except eq10.Eq10Error as error:
+        raise FlError(str(error)) from error
+    for bench, table in tables.items():
+        if code not in table:
+            raise FlError(f"{paths[bench]}: no code {code}")
+    return compare(tables["xo_ac"][code], tables["xo_fl"][code], spec, code, shunt)
 
 
 def verdict(row, limit=LIMIT_PPM):
@@ -61,13 +69,15 @@ def verdict(row, limit=LIMIT_PPM):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="f_L by eq. 3 with the probed load against the crystal in place")
-    parser.add_argument("folder", help="the --out folder of signoff sim with xo_ac and xo_fl")
-    parser.add_argument("--run", default=RUN, help="the run's folder under spec/BENCH, the corner and the supply")
+    parser.add_argument("signoff_run", help="the folder of the signoff run, build/signoff/xo_trim")
+    parser.add_argument("design_run", help="the --out folder of signoff sim with xo_fl at the same corner")
+    parser.add_argument("--corner", default=eq10.CORNER)
+    parser.add_argument("--supply", default=eq10.SUPPLY, help="in V, as signoff names the run's folder")
     parser.add_argument("--spec", default="spec.toml")
     args = parser.parse_args(argv)
     try:
         spec = eq10.spec_values(args.spec)
-        row = verdict(compare_logs(args.folder, args.run, spec))
+        row = verdict(compare_logs(logs(args.signoff_run, args.design_run, args.corner, args.supply), spec))
     except (FlError, eq10.Eq10Error) as error:
         print(f"fl_check.py: FAIL {error}", file=sys.stderr)
         return 1

@@ -50,7 +50,7 @@ def main(args):
         return 2
     run, out = Path(args[0]), Path(args[1])
     try:
-        margin = {(c, v): per_code(run / "spec" / "xo_ac" / f"{c}_vdd_{v}" / "run.log", "margin") for c in CORNERS for v in ("3.0", "3.6")}
+        margin = {(c, v): per_code(run / "spec" / "xo_ac" / f"{c}_vdd_{v}" / "post.log", "margin") for c in CORNERS for v in ("3.0", "3.6")}
         fl = {c: per_code(run / "spec" / "xo_trim" / c / "run.log", "fl_ppm") for c in CORNERS}
     except PlotError as error:
         print(f"plot fail: {error}", file=sys.stderr)

@@ -3,7 +3,11 @@ import re
 import sys
 from pathlib import Path
 
-USAGE = """usage: switch_loss.py RUN_LOG                      compares the run.log of xo_ac_shorted at ss_hot, 3.0 V with the budget
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import eq10  # noqa: E402
+
+USAGE = """usage: switch_loss.py RUN_LOG TRIM_LOG             compares the run.log of xo_ac_shorted at ss_hot, 3.0 V with the budget,
+                                                  its C1 and C2 from the run.log of xo_trim at the same point
        switch_loss.py shorted RUN_SP CELLS OUT    writes the copy of a run's deck with every switch shorted"""
 
 TOLERANCE = 0.20
@@ -16,8 +20,7 @@ R_ON_OHM = (181.9, 91.0, 45.5, 22.7)
 # one cap_cmim unit of 18.805 um at cap_wcs, 1.1 x 1.5 fF/um^2 of area and 0.04 fF/um of edge
 UNIT_PF = (1.1 * 1.5 * 18.805**2 + 0.04 * 4 * 18.805) * 1e-3
 
-# C1 on xi and C2 on xo at code 15, from xo_trim on the extracted core at ss_hot and 3.0 V
-NODE_PF = (18.0278, 17.6797)
+CODE = 15
 
 FIGURES = ("negres_ohm", "negres_shorted_ohm", "loss_ohm")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -37,8 +40,19 @@ def budget_ohm(r_on_ohm, group_pf, node_pf):
     return sum(r * (c / node) ** 2 for node in node_pf for r, c in zip(r_on_ohm, group_pf))
 
 
-def design_budget_ohm():
-    return budget_ohm(R_ON_OHM, [units * UNIT_PF for units in UNITS], NODE_PF)
+def trim_nodes_pf(trim_log):
+    """C1 on xi and C2 on xo at code 15, from the log of xo_trim."""
+    try:
+        table = eq10.read_log(trim_log, ("c1_pf", "c2_pf"))
+    except eq10.Eq10Error as error:
+        raise LossError(str(error)) from error
+    if CODE not in table:
+        raise LossError(f"{trim_log}: no code {CODE}")
+    return table[CODE]["c1_pf"], table[CODE]["c2_pf"]
+
+
+def design_budget_ohm(nodes_pf):
+    return budget_ohm(R_ON_OHM, [units * UNIT_PF for units in UNITS], nodes_pf)
 
 
 def figures(text):
@@ -112,7 +126,7 @@ def write_shorted(argv):
 def main(argv):
     if len(argv) > 1 and argv[1] == "shorted":
         return write_shorted(argv[2:])
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(USAGE, file=sys.stderr)
         return 2
     try:
@@ -123,7 +137,11 @@ def main(argv):
     except LossError as error:
         print(f"switch_loss.py: {argv[1]}: {error}", file=sys.stderr)
         return 2
-    budget = design_budget_ohm()
+    try:
+        budget = design_budget_ohm(trim_nodes_pf(argv[2]))
+    except LossError as error:
+        print(f"switch_loss.py: {error}", file=sys.stderr)
+        return 2
     loss = found["loss_ohm"]
     print(f"loss_ohm = {loss:.2f}")
     print(f"budget_ohm = {budget:.2f}")

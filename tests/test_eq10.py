@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from benchrun import ROOT, simulate_at_tt
+from benchrun import ROOT
 
 CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("eq10", ROOT / "measure" / "eq10.py")
@@ -13,49 +13,48 @@ eq10 = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(eq10)
 
 SPEC = eq10.spec_values(ROOT / "spec.toml")
+# the case logs come from tt at 3.3 V, where xo_ac then printed its own figures
+CASE_POINT = {"corner": "tt", "supply": "3.3"}
 
 
-@pytest.fixture(scope="module")
-def simulated():
-    return simulate_at_tt(["xo_ac", "xo_trim", "xo_gm"], "build/eq10")
-
-
-def test_the_probe_with_cs_meets_eq10_at_codes_0_and_15(simulated):
-    rows = eq10.compare_logs(simulated, eq10.RUN, SPEC)
+def test_the_probe_with_cs_meets_eq10_at_codes_0_and_15(signoff_run, design_run):
+    rows = eq10.compare_logs(eq10.logs(signoff_run, design_run), SPEC)
     assert [row["code"] for row in rows] == [0, 15]
     for row in rows:
         assert abs(row["difference"]) <= eq10.LIMIT, row
     eq10.verdict(rows)
 
 
-def test_the_raw_probe_fails_eq10(simulated):
-    rows = eq10.compare_logs(simulated, eq10.RUN, SPEC, shunt=False)
+def test_the_raw_probe_fails_eq10(signoff_run, design_run):
+    rows = eq10.compare_logs(eq10.logs(signoff_run, design_run), SPEC, shunt=False)
     with pytest.raises(eq10.Eq10Error, match="beyond 15 %"):
         eq10.verdict(rows)
 
 
 def synthetic_folder(tmp_path, replace=None):
-    """The three case logs in the layout that signoff sim leaves, one of them altered."""
-    for bench in eq10.FIGURES:
+    """The three case logs where the signoff run and signoff sim leave them, one of them altered.
+    xo_ac's case serves as the deck's log and as the log of its post script."""
+    paths = eq10.logs(tmp_path / "signoff", tmp_path / "design", **CASE_POINT)
+    for bench, path in paths.items():
         text = (CASES / f"eq10_{bench}.txt").read_text()
         if replace and replace[0] == bench:
             text = text.replace(replace[1], replace[2])
-        folder = tmp_path / "spec" / bench / eq10.RUN
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(text)
-    return tmp_path
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+        path.with_name("run.log").write_text(text)
+    return paths
 
 
 @pytest.mark.parametrize("code, probe, expected", [(0, 771.1, 886.5), (15, 504.9, 548.3)])
 def test_the_case_logs_pass(tmp_path, code, probe, expected):
-    rows = {row["code"]: row for row in eq10.compare_logs(synthetic_folder(tmp_path), eq10.RUN, SPEC)}
+    rows = {row["code"]: row for row in eq10.compare_logs(synthetic_folder(tmp_path), SPEC)}
     assert rows[code]["probe_ohm"] == pytest.approx(probe, abs=0.1)
     assert rows[code]["eq10_ohm"] == pytest.approx(expected, abs=0.1)
     assert eq10.verdict(rows.values())["code"] == 0
 
 
 def test_the_raw_case_logs_fail(tmp_path):
-    rows = eq10.compare_logs(synthetic_folder(tmp_path), eq10.RUN, SPEC, shunt=False)
+    rows = eq10.compare_logs(synthetic_folder(tmp_path), SPEC, shunt=False)
     with pytest.raises(eq10.Eq10Error, match=r"code 0: the probe gives 3392.8 ohm against 886.5 ohm"):
         eq10.verdict(rows)
 
@@ -78,18 +77,44 @@ def test_the_hand_check_at_code_15():
 )
 def test_a_garbled_or_short_log_fails(tmp_path, replace, words):
     with pytest.raises(eq10.Eq10Error, match=words):
-        eq10.compare_logs(synthetic_folder(tmp_path, replace), eq10.RUN, SPEC)
+        eq10.compare_logs(synthetic_folder(tmp_path, replace), SPEC)
+
+
+@pytest.mark.parametrize("bench, point, words", [
+    ("xo_trim", "tt, 3.6 v, 27 c", "xo_trim at tt 3.6 V 27 C"),
+    ("xo_gm", "ss, 3.3 v, 125 c, res wcs, cap wcs", "xo_gm at ss 3.3 V 125 C, res wcs, cap wcs"),
+    ("xo_gm", "tt, 3.3 v, 27 c, res wcs, cap wcs", "xo_gm at tt 3.3 V 27 C, res wcs, cap wcs"),
+    ("xo_ac", "tt, 3.3 v, -40 c", "xo_ac at tt 3.3 V -40 C"),
+])
+def test_logs_of_another_corner_or_supply_fail(tmp_path, bench, point, words):
+    paths = synthetic_folder(tmp_path, (bench, "tt, 3.3 v, 27 c", point))
+    with pytest.raises(eq10.Eq10Error, match=f"not run at one corner and supply: .*{words}"):
+        eq10.compare_logs(paths, SPEC)
+
+
+def test_a_log_without_its_point_fails(tmp_path):
+    paths = synthetic_folder(tmp_path, ("xo_gm", "Circuit: * run at tt, 3.3 v, 27 c", "Circuit: * xo_gm"))
+    with pytest.raises(eq10.Eq10Error, match="names 0 corners and supplies"):
+        eq10.compare_logs(paths, SPEC)
 
 
 def test_a_missing_log_fails(tmp_path):
-    folder = synthetic_folder(tmp_path)
-    (folder / "spec" / "xo_trim" / eq10.RUN / "run.log").unlink()
-    with pytest.raises(eq10.Eq10Error, match="xo_trim/tt_vdd_3.3/run.log: cannot read it"):
-        eq10.compare_logs(folder, eq10.RUN, SPEC)
+    paths = synthetic_folder(tmp_path)
+    paths["xo_trim"].unlink()
+    with pytest.raises(eq10.Eq10Error, match="xo_trim/tt/run.log: cannot read it"):
+        eq10.compare_logs(paths, SPEC)
+
+
+def test_a_missing_post_log_fails(tmp_path):
+    paths = synthetic_folder(tmp_path)
+    paths["xo_ac"].unlink()
+    with pytest.raises(eq10.Eq10Error, match="xo_ac/tt_vdd_3.3/post.log: cannot read it"):
+        eq10.compare_logs(paths, SPEC)
 
 
 def test_a_missing_log_fails_from_the_command_line(tmp_path):
-    run = subprocess.run(["python3", ROOT / "measure" / "eq10.py", tmp_path, "--spec", ROOT / "spec.toml"], capture_output=True, text=True)
+    run = subprocess.run(["python3", ROOT / "measure" / "eq10.py", tmp_path / "signoff", tmp_path / "design",
+                          "--spec", ROOT / "spec.toml"], capture_output=True, text=True)
     assert run.returncode == 1 and "FAIL" in run.stderr and "cannot read it" in run.stderr
 
 

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from benchrun import ROOT, simulate_at_tt
+from benchrun import ROOT
 
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "measure"))
@@ -15,37 +15,36 @@ eq10 = fl_check.eq10
 
 SPEC = eq10.spec_values(ROOT / "spec.toml")
 AC = {"negres_ohm": 1037.11, "cl_pf": 7.52426}
+# the case logs come from tt at 3.3 V, where xo_ac then printed its own figures
+CASE_POINT = {"corner": "tt", "supply": "3.3"}
 
 
-@pytest.fixture(scope="module")
-def simulated():
-    return simulate_at_tt(["xo_ac", "xo_fl"], "build/fl_check")
-
-
-def test_eq3_with_the_probed_load_meets_the_crossing(simulated):
-    row = fl_check.verdict(fl_check.compare_logs(simulated, fl_check.RUN, SPEC))
+def test_eq3_with_the_probed_load_meets_the_crossing(signoff_run, design_run):
+    row = fl_check.verdict(fl_check.compare_logs(fl_check.logs(signoff_run, design_run), SPEC))
     assert 200 < row["crossing_ppm"] < 350, row
 
 
-def test_the_plain_sum_of_cs_and_the_probed_load_fails(simulated):
-    row = fl_check.compare_logs(simulated, fl_check.RUN, SPEC, shunt=False)
+def test_the_plain_sum_of_cs_and_the_probed_load_fails(signoff_run, design_run):
+    row = fl_check.compare_logs(fl_check.logs(signoff_run, design_run), SPEC, shunt=False)
     with pytest.raises(fl_check.FlError, match="beyond 1 ppm"):
         fl_check.verdict(row)
 
 
 def case_folder(tmp_path, ac_text=None, fl_text=None):
-    """The two case logs in the layout that signoff sim leaves."""
+    """The two case logs where the signoff run and signoff sim leave them. xo_ac's case serves as
+    the deck's log and as the log of its post script."""
     texts = {"xo_ac": ac_text or (CASES / "eq10_xo_ac.txt").read_text(),
              "xo_fl": fl_text or (CASES / "fl_xo_fl.txt").read_text()}
-    for bench, text in texts.items():
-        folder = tmp_path / "spec" / bench / fl_check.RUN
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(text)
-    return tmp_path
+    paths = fl_check.logs(tmp_path / "signoff", tmp_path / "design", **CASE_POINT)
+    for bench, path in paths.items():
+        path.parent.mkdir(parents=True)
+        path.write_text(texts[bench])
+        path.with_name("run.log").write_text(texts[bench])
+    return paths
 
 
 def test_the_case_logs_pass(tmp_path):
-    row = fl_check.verdict(fl_check.compare_logs(case_folder(tmp_path), fl_check.RUN, SPEC))
+    row = fl_check.verdict(fl_check.compare_logs(case_folder(tmp_path), SPEC))
     assert row["c_total_pf"] == pytest.approx(9.401, abs=1e-3)
     assert row["eq3_ppm"] == pytest.approx(265.898, abs=1e-3)
     assert row["difference_ppm"] == pytest.approx(0.273, abs=1e-3)
@@ -91,18 +90,25 @@ def test_a_garbled_or_short_log_fails(tmp_path, bench, old, new, words):
     assert old in texts[bench]
     texts[bench] = texts[bench].replace(old, new)
     with pytest.raises(fl_check.FlError, match=words):
-        fl_check.compare_logs(case_folder(tmp_path, texts["xo_ac"], texts["xo_fl"]), fl_check.RUN, SPEC)
+        fl_check.compare_logs(case_folder(tmp_path, texts["xo_ac"], texts["xo_fl"]), SPEC)
+
+
+def test_a_crossing_at_another_supply_fails(tmp_path):
+    fl_text = (CASES / "fl_xo_fl.txt").read_text().replace("tt, 3.3 v, 27 c", "tt, 3 v, 27 c")
+    with pytest.raises(fl_check.FlError, match="not run at one corner and supply"):
+        fl_check.compare_logs(case_folder(tmp_path, fl_text=fl_text), SPEC)
 
 
 def test_a_missing_log_fails_from_the_command_line(tmp_path):
-    folder = case_folder(tmp_path)
-    (folder / "spec" / "xo_fl" / fl_check.RUN / "run.log").unlink()
-    run = subprocess.run(["python3", ROOT / "measure" / "fl_check.py", folder, "--spec", ROOT / "spec.toml"],
-                         capture_output=True, text=True)
+    paths = case_folder(tmp_path)
+    paths["xo_fl"].unlink()
+    run = subprocess.run(["python3", ROOT / "measure" / "fl_check.py", tmp_path / "signoff", tmp_path / "design",
+                          "--spec", ROOT / "spec.toml"], capture_output=True, text=True)
     assert run.returncode == 1 and "FAIL" in run.stderr and "cannot read it" in run.stderr
 
 
 def test_the_case_logs_pass_from_the_command_line(tmp_path):
-    run = subprocess.run(["python3", ROOT / "measure" / "fl_check.py", case_folder(tmp_path), "--spec", ROOT / "spec.toml"],
-                         capture_output=True, text=True)
+    case_folder(tmp_path)
+    run = subprocess.run(["python3", ROOT / "measure" / "fl_check.py", tmp_path / "signoff", tmp_path / "design",
+                          "--corner", "tt", "--supply", "3.3", "--spec", ROOT / "spec.toml"], capture_output=True, text=True)
     assert run.returncode == 0 and "+0.273 ppm within 1 ppm" in run.stdout, run.stderr
