@@ -60,9 +60,12 @@ probe: views
 	$(SIGNOFF) sim $(CONFIG) amp_probe --corner tt,ss_hot,ss_cold
 	$(SIGNOFF) sim $(CONFIG) amp_probe --corner ss_hot --at cload=18.1p
 
-# 1,000 mismatch samples of the probe at the corners of negres_margin_mc, outside CI
+# 1,000 mismatch samples of the probe at the corners of negres_margin_mc, outside CI, each corner in
+# its own folder
 mc: views
-	$(SIGNOFF) sim $(CONFIG) xo_ac --corner tt,ss_hot,ss_cold --samples 1000 --out build/mc
+	$(SIGNOFF) sim $(CONFIG) xo_ac --corner tt --samples 1000 --out build/mc/tt
+	$(SIGNOFF) sim $(CONFIG) xo_ac --corner ss_hot --samples 1000 --out build/mc/ss_hot
+	$(SIGNOFF) sim $(CONFIG) xo_ac --corner ss_cold --samples 1000 --out build/mc/ss_cold
 
 # the plots of doc/xo_core.rst, from the folder of the last signoff run
 plots: venv
