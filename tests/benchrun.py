@@ -23,12 +23,3 @@ def simulate(bench, corner, schematic=False):
         pytest.fail(f"signoff sim failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
     return lines[0]
 
-
-def simulate_at_tt(benches, out):
-    """Runs benches at tt, 3.3 V and no samples on one core, leaving their logs under out."""
-    run = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", *benches, "--corner", "tt", "--samples", "0",
-                          "--at", "vdd=3.3", "-j", "1", "--out", out],
-                         cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    if run.returncode != 0:
-        pytest.fail(f"signoff sim failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
-    return ROOT / out
