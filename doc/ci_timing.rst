@@ -57,6 +57,104 @@ During this run the machine's other six cores ran a second ``signoff run --only 
 project's own folder for about its first 20 minutes, and a document's stage runs after that, so
 memory and cache were shared.
 
+Profile of xo_ac
+----------------
+
+xo_ac runs 130 times in ``signoff run``: 16 codes at five corners and two supplies, and 40 mismatch
+samples at each of tt, ss_hot and ss_cold. Each run parses the rc-extracted xo_core (5,744 equations)
+and then, for each code, solves the operating point and one AC point. The profile below was taken at
+tt on the decks of ``signoff sim signoff/xo_trim.toml xo_ac --corner tt --samples 2`` (the runs at 3.0
+and 3.6 V and sample 1 at 3.3 V), each run by ``ngspice -b`` with one thread in its own folder and
+``rusage all`` added at the end of its control section. The deck before the change is that of commit
+7ffbe74, the deck after it that of commit 4127a68. The times are the medians of three runs, on a
+machine whose other cores ran other jobs, and they varied by about 15 % between runs. The counts of
+iterations do not vary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Deck
+     - Newton iterations (least and most for a code)
+     - Codes with gmin stepping
+     - Load, factor and solve (s)
+     - Analysis (s)
+     - CPU time (s)
+   * - 3.0 V
+     - before
+     - 542 (31 to 38)
+     - 0
+     - 2.10
+     - 3.76
+     - 4.24
+   * - 3.0 V
+     - after
+     - 316 (17 to 21)
+     - 0
+     - 0.99
+     - 2.56
+     - 3.03
+   * - 3.6 V
+     - before
+     - 1,606 (38 to 169)
+     - 6
+     - 5.42
+     - 7.19
+     - 7.11
+   * - 3.6 V
+     - after
+     - 358 (16 to 29)
+     - 0
+     - 1.42
+     - 3.09
+     - 3.76
+   * - sample 1, 3.3 V
+     - before
+     - 874 (32 to 177)
+     - 2
+     - 2.53
+     - 4.19
+     - 4.90
+   * - sample 1, 3.3 V
+     - after
+     - 542 (25 to 41)
+     - 0
+     - 1.92
+     - 3.47
+     - 3.89
+
+The AC analyses of all 16 codes take 0.11 to 0.14 s of a run, and the same decks with each ``ac``
+replaced by ``op`` take as long as the originals within the spread of the times, so nearly all of the
+time goes to the operating points. Parsing the netlist takes a further 0.7 to 1.0 s a run. A Newton
+iteration costs about 3.4 ms in the model loads, the KLU factorisation and the solve. About 80 ms of
+every operating point, 1.3 s a run, falls outside these in both decks, and the change leaves it alone.
+
+Before the change each operating point started from every node at zero and took 31 to 38 Newton
+iterations, up to 92 at 3.6 V, where the direct iteration converged. Where it did not, it gave up
+after 100 iterations and dynamic gmin stepping took about 70 more. That happened at 6 of the 16 codes
+at tt and 3.6 V, whose run also printed 1,752 warnings of rhigh joints driven past the model's vmax on
+the way, and at 464 operating points of the 2,080 in the whole signoff run at commit eabe108, whose
+views are those of 7ffbe74.
+
+The change starts each operating point from nodesets near the running state of the bias and the
+amplifier, and solves it to a reltol of 1e-5, as the document Oscillator core explains. That gives 16
+to 41 iterations at each code of the profiled runs, and 4 of the 2,080 operating points of the signoff
+run at commit 4127a68 used gmin stepping. The margins of all 16 codes in all 130 runs of that run
+agree with those of the run at eabe108 within 1 in 10,000 (9.8e-5 at most, at ss_cold sample 39, code
+8). At the ten corner and supply points, runs with a reltol of 1e-6 and a vntol of 1 nV, where both
+decks give the same figures, put both within 3.4e-5 of the converged solution. The nodesets without
+the tighter reltol had moved the margin by up to 0.6 % at ff_cold and 3.0 V, which is why the deck
+tightens it.
+
+``signoff sim signoff/xo_trim.toml xo_ac -j 1``, which makes the 130 runs of the rows, took 497
+CPU-seconds of user time at commit 4127a68 and 824 with the deck of commit 7ffbe74 put in its place,
+the extraction included in both. The change saves 40 % of xo_ac, about 5.5 CPU-minutes of each
+signoff run. ``make mc`` runs the same deck and was not timed.
+
+pytest no longer simulates xo_ac and xo_trim for the comparisons. It reads their figures from the
+signoff run and simulates xo_gm, xo_fl and xo_ac_shorted once at ss_hot and 3.0 V. ``.ci/run`` has not
+been timed again with these changes.
+
 Earlier timings
 ---------------
 

@@ -30,13 +30,13 @@ The table holds the findings of the design review of the plan, with the case tha
      - The probe leaves Cs out while eq. 10 includes it, so at tt and code 15 the probe reads 686 ohm against 350 ohm and a correct design fails.
      - high
      - Cs is put back in parallel with the probed Zx before the comparison.
-     - measure/eq10.py in tests/test_eq10.py on the extracted xo_core at tt and 3.3 V. With Cs put back the probe lies 13.0 % below eq. 10 at code 0 and 7.9 % below at code 15, within 15 %, and the raw probe fails by a factor of 3.8 and 1.9 (the document Oscillator core).
+     - measure/eq10.py in tests/test_eq10.py, on the figures of the signoff run of the extracted xo_core at ss_hot and 3.0 V. With Cs put back the probe lies 11.3 % below eq. 10 at code 0 and 7.8 % below at code 15, within 15 %, and the raw probe fails by a factor of 3.1 and 1.7 (the document Oscillator core). At tt and 3.3 V, where the comparison first ran, the differences were 13.0 % and 7.9 %.
    * - 4
      - Least margin at ss_hot and switch loss too low
      - At code 15 the margin falls to 3.74 at ss_hot, where the switch loss is 41 ohm instead of the 6 ohm budgeted.
      - medium
      - The margin budget is written at ss_hot with every loss listed, and negres_margin_mc includes ss_hot.
-     - xo_ac, rows negres_margin and negres_margin_mc, least at ss_hot and code 15, 7.92 nominal and 7.44 in the worst of 40 mismatch samples. The bank's own switch loss at code 15 is 3.97 ohm at ss_hot on the extracted cl_bank, from bank_dip. The switch loss comparison in pytest, with the design bench xo_ac_shorted on the extracted xo_core, gives 6.48 ohm at ss_hot and code 15 against 5.89 ohm budgeted, within 20 % (the document Oscillator core).
+     - xo_ac, rows negres_margin and negres_margin_mc, least at ss_hot and code 15, 7.92 nominal and 7.44 in the worst of 40 mismatch samples. The bank's own switch loss at code 15 is 3.97 ohm at ss_hot on the extracted cl_bank, from bank_dip. The switch loss comparison in pytest, with the design bench xo_ac_shorted on the extracted xo_core, gives 6.59 ohm at ss_hot and code 15 against 5.89 ohm budgeted, within 20 % (the document Oscillator core).
    * - 5
      - Bias start-up conducts in power-down
      - With en low the mirror gates sit at their rails, which is the state where the start-up device conducts, and current flows between bursts.

@@ -734,7 +734,8 @@ does.
    * - xo_ac
      - negres_margin, negres_margin_mc
      - for each code, -Re{Zx} (``negres_ohm``), C_L read from Im{Zx} (``cl_pf``), R_EQ = Rm (1 + Cs /
-       C_L)^2 (``r_eq_ohm``) and their ratio ``margin``
+       C_L)^2 (``r_eq_ohm``) and their ratio ``margin``, through its post script
+       measure/probe_guard.py
    * - xo_supply
      - core_current
      - the supply current at code 15 (``idd_ua``)
@@ -751,6 +752,26 @@ The amplifier's own capacitance between XI and XO stays inside Zx. Each code is 
 taken from eq. 3 with the code's nominal bank on each node and Cs across the crystal. The probe
 frequency moves -Re{Zx} by about twice its relative error, under 0.01 % for the 25 ppm or less by
 which the nominal load misses the extracted one.
+
+Each code's operating point starts from nodesets near the running state of the bias and the
+amplifier (xi and xo at 0.65 V, the header at 1.25 V + vdd/4, the PMOS mirror gate at vdd - 1.25 V,
+the NMOS gate at 0.8 V and the start-up node at 10 mV). ngspice holds these nodes only for the first
+iterations, so they set where the iterations start and not the solution. From a start that near, the
+Newton iterations stop at the first step that falls within tolerance, and at the default reltol of
+1e-3 the self-bias of xi and xo, held only through R_F, then stopped up to 0.5 mV from the solution
+and the margin up to 0.6 % from it at ff_cold. The deck therefore solves the operating point to a
+reltol of 1e-5. The document CI timing gives the profile behind this and the time that it saves.
+
+xo_ac keeps each code's operating point (``keepopinfo``) and prints the code's figures and the supply
+current of that point (``idd_ua``) on one line that signoff does not judge. The post script
+measure/probe_guard.py reads these lines after every run and prints ``code``, ``negres_ohm``,
+``cl_pf``, ``r_eq_ohm`` and ``margin`` in the form that signoff judges, for each code whose supply
+current lies above 0 and at most 10 mA, the bound of xo_trim. xo_core draws 150 to 170 uA. When any
+code lies outside, or a line is missing, doubled or cannot be read, the script names the codes and
+their currents and exits with 1, and signoff then takes no value from the run, so negres_margin or
+negres_margin_mc fails as not measured. The guard sits in a post script and not in the deck, because
+a deck that left out one code's margin would still print the other 15, and the row would pass on
+them.
 
 xo_trim reads both columns of the impedance matrix of XI and XO, one AC analysis with 1 A into XI
 and one with 1 A into XO, and inverts it. The negative of the imaginary part of Y12 over omega is the
@@ -858,8 +879,11 @@ below the nominal 7.92, so mismatch of the bias pair, the mirrors and the invert
 tenth of the margin.
 
 The long mismatch run of ``make mc`` draws 1,000 samples at each of tt, ss_hot and ss_cold, with xo_ac
-at the corner's own supply and every code. It was made one corner at a time, with ``signoff sim
-signoff/xo_trim.toml xo_ac --corner CORNER --samples 1000 --out build/mc_CORNER`` on six cores.
+at the corner's own supply and every code. It runs one ``signoff sim`` for each corner, each with a
+folder of its own (build/mc/tt, build/mc/ss_hot and build/mc/ss_cold), so that no corner's runs
+replace another's. The run recorded here was made one corner at a time, with ``signoff sim
+signoff/xo_trim.toml xo_ac --corner CORNER --samples 1000 --out build/mc_CORNER`` on six cores, before
+xo_ac had its guard and its starting point.
 
 Its first pass used xo_ac without a shunt option. 9 samples at tt and 6 at ss_hot, none at ss_cold,
 gave a margin below zero at one code each, while their other 15 codes lay near the rest. Sample 430 at
@@ -877,10 +901,21 @@ figure for ss_hot is the least that signoff sim printed for the second pass, and
 the least of the first pass. The figure for tt is the least over the run.log files of the first pass,
 with the 9 samples taken from their runs again.
 
+The present layout reaches such a point too. xo_ac without the shunt option, the nodesets and the
+reltol of 1e-5, as in the first pass, was run on tt samples 1 to 76 (547 CPU-seconds), each with
+``ngspice -b`` in its own folder on the deck and extracted netlist of ``signoff sim
+signoff/xo_trim.toml xo_ac --corner tt --samples 2`` at commit 4127a68, its seed set to the sample and
+those three lines taken out. Sample 59 drew 0.66 A (662,547 uA) at code 9 and gave a margin of -1.07
+there, with the rhigh model warning of voltages past its vmax, while its other codes drew 163 to 170
+uA. Its log is the test case tests/cases/xo_ac_tt_sample59_no_shunt.txt, which measure/probe_guard.py
+refuses in tests/test_probe_guard.py. Run the same way with the deck as committed, sample 59 draws
+166.7 uA at code 9 and gives a margin of 13.94 there, and its least margin is 10.96. The shunt option
+alone gives the same figures, as do the nodesets and the reltol alone.
+
 xo_trim met its rows here but missed trim_monotonic once in the project's CI, on another machine,
 with a least step of -3.65 LSB at tt and a cross capacitance of 0.0837 pF at one code, as the CI's
 record of the eq. 10 test printed. Here ``signoff sim signoff/xo_trim.toml xo_trim --corner tt
---samples 0 --at vdd=3.3``, the run of that test, gives 0.0748 to 0.0750 pF at every code. Its log was not kept, so the operating point of that run is not
+--samples 0 --at vdd=3.3``, the run of that test then, gives 0.0748 to 0.0750 pF at every code. Its log was not kept, so the operating point of that run is not
 known. xo_trim, xo_gm, xo_ac_shorted and xo_fl now set ``rshunt=1e12`` as xo_ac does. xo_trim also
 sets ``keepopinfo`` and prints the supply current of each code's operating point as ``idd_ua`` (155
 to 162 uA at tt, by the same command). When a code draws over 10 mA, it prints no range and no step, so that its rows fail
@@ -978,11 +1013,42 @@ xo_supply gives 162.0 uA at tt, 3.3 V and code 15, against the 600 uA of core_cu
 up to it: 12 x 10.6 uA in xo_amp's inverter and 10.6 uA in its mirror input, 10.8 uA for the bias's own
 branches and 13.1 uA for the mid-rail taps of both banks.
 
+Comparisons with the signoff run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three comparisons check figures of the probe that signoff judges by nothing else: eq. 10 against the
+probe, the switch loss against its budget and f_L against the crystal in place. pytest reads the
+figures of xo_ac and xo_trim from the folder of the last ``signoff run``, build/signoff/xo_trim, and
+simulates only the design benches xo_gm, xo_ac_shorted and xo_fl, which the run does not run. They
+run at the corner and supply of the signoff figures that they are compared with, by ``signoff sim
+signoff/xo_trim.toml xo_gm xo_fl xo_ac_shorted --corner ss_hot --samples 0 --at vdd=3.0 -j 2 --out
+build/compare``. ``make test`` therefore runs the sign-off before pytest.
+
+signoff runs xo_ac at 3.0 and 3.6 V at every corner, for the ``at`` of negres_margin, and xo_trim at
+the corner's own supply. Like is compared with like only at a corner whose own supply is one of
+xo_ac's, and the comparisons take ss_hot at 3.0 V, where the margin is least. Each script also reads
+the title line that signoff gives each deck (for example ``run at ss, 3 v, 125 c, res wcs, cap wcs``)
+from every log that it uses, and fails unless all of them name one process, supply, temperature and
+pair of passives.
+
+A missing or stale run fails the comparisons, never skips them. measure/signoff_run.py takes the
+hash that signoff's report.json lists for every file the run read (the GDS and SPICE views of every
+cell, the decks of the rows and the patches of the planted faults) and fails when a file now differs
+or is gone, when a cell of the configuration has views that the run did not read, and when the folder
+holds no finished run. Contents are compared, not times, because ``make views`` writes every view
+again, and not the commit, because views are often built from sources that are not committed yet. The
+extracted netlists can't serve, because the extraction names the pieces of a net anew on each run.
+tests/test_signoff_run.py holds the cases of a changed view, deck and patch, a new cell, a removed
+file, a missing and a garbled report, and views written again alike, which pass.
+
+The figures below come from ``signoff run signoff/xo_trim.toml -j 1`` at commit 4127a68 and the
+``signoff sim`` command above on the same commit.
+
 Eq. 10 against the probe
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-measure/eq10.py compares -Re{Zx} of xo_ac with eq. 10 of the reference article at tt, 3.3 V and
-codes 0 and 15. xo_ac removes the whole crystal, while eq. 10 includes its shunt capacitance. The
+measure/eq10.py compares -Re{Zx} of xo_ac with eq. 10 of the reference article at ss_hot, 3.0 V
+and codes 0 and 15. xo_ac removes the whole crystal, while eq. 10 includes its shunt capacitance. The
 script therefore rebuilds the probed Zx as -negres_ohm + 1/(j omega C_L), with C_L the cl_pf of
 xo_ac, and puts Cs from spec.toml back in parallel with it. Eq. 10 is taken with C_L = C1 C2 / (C1 +
 C2) and C0 = Cs + Cx from xo_trim, the Gm of xo_gm, and omega = 2 pi f_L at the frequency at which
@@ -995,10 +1061,10 @@ ground through a 0 V source in series with 1 uF, so that the core keeps its own 
 0 and 15 it prints ``gm_ms``, the real part of the current that the source delivers into xo over
 v(xi), at the code's f_L.
 
-The table comes from ``signoff sim signoff/xo_trim.toml xo_ac xo_trim xo_gm --corner tt --samples 0
---at vdd=3.3 -j 1 --out build/eq10`` and ``python3 measure/eq10.py build/eq10``, which tests/test_eq10.py
-runs in turn. xo_ac otherwise runs at the supplies and samples of its rows, so the command names
-3.3 V and no samples, and the script reads the logs in build/eq10/spec/BENCH/tt_vdd_3.3.
+The table comes from ``python3 measure/eq10.py build/signoff/xo_trim build/compare``, which
+tests/test_eq10.py runs in turn. The last column gives the difference of the earlier comparison at
+tt and 3.3 V, where xo_ac and xo_trim were simulated again for it (``signoff sim signoff/xo_trim.toml
+xo_ac xo_trim xo_gm --corner tt --samples 0 --at vdd=3.3`` at commit 7ffbe74).
 
 .. list-table::
    :header-rows: 1
@@ -1011,27 +1077,30 @@ runs in turn. xo_ac otherwise runs at the supplies and samples of its rows, so t
      - C0 (pF)
      - eq. 10 (ohm)
      - Difference
+     - Difference at tt, 3.3 V
    * - 0
-     - 3392.8
-     - 771.1
-     - 2.953
-     - 4.449
-     - 3.074
-     - 886.5
+     - 2447.0
+     - 702.9
+     - 2.515
+     - 4.851
+     - 3.072
+     - 792.5
+     - -11.3 %
      - -13.0 %
    * - 15
-     - 1037.1
-     - 504.9
-     - 2.954
-     - 8.128
-     - 3.075
-     - 548.3
+     - 728.0
+     - 385.9
+     - 2.516
+     - 8.926
+     - 3.073
+     - 418.7
+     - -7.8 %
      - -7.9 %
 
 Both codes lie within 15 %, code 0 with the least room. The probe lies below eq. 10 at both codes.
 Eq. 10 models the amplifier as a transconductance alone, while the probe also holds R_F, the output
 conductance of the amplifier and the losses of the banks. The raw probe, without Cs, exceeds eq. 10
-by a factor of 3.8 at code 0 and 1.9 at code 15, and the check fails on it, as a test shows.
+by a factor of 3.1 at code 0 and 1.7 at code 15, and the check fails on it, as a test shows.
 
 Margin budget, measured
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1057,7 +1126,7 @@ inside its -Re{Zx}.
      - 367.6 ohm for 4 R_EQ, the losses being inside the measured -Re{Zx}
    * - bank switches, both nodes
      - 10 ohm
-     - 6.5 ohm, from xo_ac_shorted on the extracted core (Switch loss against the budget)
+     - 6.6 ohm, from xo_ac_shorted on the extracted core (Switch loss against the budget)
    * - -Re{Zx}
      - 421.6 ohm with 15 % in hand
      - 728.0 ohm
@@ -1093,9 +1162,11 @@ switch channels leave the loop.
 measure/switch_loss.py also compares ``loss_ohm`` with the budgeted loss, the sum over the on groups
 and both nodes of R_on,i (C_i / C_node)^2. R_on,i is the switch alone at ss_hot and 3.0 V from the table
 in Switch sizing, C_i the group's units at 0.5865 pF each (cap_wcs), and C_node the C1 and C2 that
-xo_trim reads at code 15 and ss_hot, 18.03 and 17.68 pF. The check passes when the two agree within
-20 %. pytest runs the bench once at ss_hot and checks the comparison, that every finger of the run's
-netlist is shorted to its own source, and the script's cases of bad input.
+xo_trim of the signoff run reads at code 15 and ss_hot, 18.03 and 17.68 pF. The check passes when the
+two agree within 20 %. pytest runs the bench at ss_hot and 3.0 V and checks the comparison, that every
+finger of the run's netlist is shorted to its own source, and the script's cases of bad input. It
+also sets the probe of the copy as built, a second simulation, against -Re{Zx} of xo_ac at the same
+point in the signoff run, within 0.1 %. The two give 728.05 and 728.05 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -1105,20 +1176,21 @@ netlist is shorted to its own source, and the script's cases of bad input.
    * - -Re{Zx}, as built
      - 728.0 ohm
    * - -Re{Zx}, switches shorted
-     - 734.5 ohm
+     - 734.6 ohm
    * - loss_ohm
-     - 6.48 ohm
+     - 6.59 ohm
    * - budgeted loss
      - 5.89 ohm
    * - loss_ohm over the budget
-     - 1.10
+     - 1.12
    * - loss_ohm over the plan's 10 ohm
-     - 0.65
+     - 0.66
 
-The figures come from ``signoff sim signoff/xo_trim.toml xo_ac_shorted --corner ss_hot --out
-build/switch_loss`` and ``python3 measure/switch_loss.py
-build/switch_loss/spec/xo_ac_shorted/ss_hot/run.log``. The measured loss lies 10 % above the budget,
-and below the plan's 10 ohm, because the switches are wider than the plan's for the plate dip.
+The figures come from the runs named in Comparisons with the signoff run and ``python3
+measure/switch_loss.py build/compare/spec/xo_ac_shorted/ss_hot_vdd_3.0/run.log
+build/signoff/xo_trim/spec/xo_trim/ss_hot/run.log``. The measured loss lies 12 % above the budget,
+and below the plan's 10 ohm, because the switches are wider than the plan's for the plate dip. An
+earlier run of the bench alone (commit 7ffbe74) gave 734.5 ohm shorted and 6.48 ohm of loss.
 
 f_L with the crystal in place
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1134,41 +1206,52 @@ measure/fl_check.py compares it with f_L by eq. 3 fed with the probed load. The 
 branch sees is Cs in parallel with the Zx of xo_ac at code 15, and the script takes its capacitance
 from the imaginary part of that parallel impedance. The check fails when the two differ by more than
 1 ppm either way, and when a log, the code or a figure is missing or a line cannot be read.
-tests/test_fl_check.py runs the benches and the check, and holds the cases of the limit, of a doubled
-pull and of a swapped sense.
+tests/test_fl_check.py runs the check on xo_ac of the signoff run and xo_fl at ss_hot and 3.0 V, and
+holds the cases of the limit, of a doubled pull, of a swapped sense and of logs at two supplies.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt, 3.3 V, code 15
+   * - Figure at ss_hot, 3.0 V, code 15
      - Value
+     - At tt, 3.3 V
    * - load across the motional branch, Cs in parallel with Zx
+     - 10.665 pF
      - 9.401 pF
    * - f_L - fs by eq. 3 with that load
+     - 234.376 ppm
      - 265.899 ppm
    * - f_L - fs where the loop reactance crosses zero
+     - 234.375 ppm
      - 265.625 ppm
    * - difference
+     - +0.001 ppm
      - +0.274 ppm
    * - loop resistance at the crossing
+     - -335.9 ohm
      - -454.8 ohm
    * - f_L - fs by eq. 3 with Cs and the probe's C_L added, not in parallel
+     - 218.7 ppm
      - 237.5 ppm
    * - f_L - fs of xo_trim, from the passive loads
+     - 208.3 ppm
      - 223.1 ppm
 
-The figures come from ``signoff sim signoff/xo_trim.toml xo_ac xo_fl --corner tt --samples 0 --at
-vdd=3.3 -j 1 --out build/fl_check`` and ``python3 measure/fl_check.py build/fl_check``. The loop
-resistance, Rm less 504.8 ohm, agrees with the -Re{Zx} with Cs of Eq. 10 against the probe.
+The figures at ss_hot come from the runs named in Comparisons with the signoff run and ``python3
+measure/fl_check.py build/signoff/xo_trim build/compare``. Those at tt come from the earlier
+comparison, which simulated xo_ac again (``signoff sim signoff/xo_trim.toml xo_ac xo_fl --corner tt
+--samples 0 --at vdd=3.3`` at commit 7ffbe74). At ss_hot the loop resistance, Rm less 385.9 ohm, agrees
+with the -Re{Zx} with Cs of Eq. 10 against the probe.
 
-The small-signal frequency lies 42.5 ppm above the f_L of xo_trim. xo_trim reads C1, C2 and the
+The small-signal frequency lies 26.0 ppm above the f_L of xo_trim at ss_hot, and 42.5 ppm at tt.
+xo_trim reads C1, C2 and the
 cross capacitance from the imaginary parts of the admittance matrix, where the amplifier's
 transconductance does not enter, so its f_L is that of the passive load. With the amplifier running at
 its bias, -Re{Zx} is comparable to the reactance of the load, and Cs in parallel with Zx has less
-capacitance than Cs plus C_L. The plain sum gives 237.5 ppm, 28 ppm from the crossing, and the check
-fails on it, as a test shows. At steady amplitude the amplifier's large-signal transconductance falls
-until the loop just sustains the oscillation, to about a tenth of its small-signal value where the
-margin is 10.6 (tt, code 15). The running frequency is therefore expected to lie between the two
+capacitance than Cs plus C_L. The plain sum gives 218.7 ppm, 15.7 ppm from the crossing, and the
+check fails on it, as a test shows. At steady amplitude the amplifier's large-signal transconductance
+falls until the loop just sustains the oscillation, to about one over the margin of its small-signal
+value (a tenth at tt, code 15). The running frequency is therefore expected to lie between the two
 figures and near the passive one. That expectation is not measured here, because the drive and growth
 benches, which would measure it, are not built yet. trim_range and trim_monotonic are taken from the
 passive f_L of each code.

@@ -20,11 +20,11 @@ Two commands do all the set-up on a fresh machine of this kind (the chip machine
 $PDK_ROOT and the EDA tools on the PATH):
 
     make        # builds every view and runs the sign-off (the main job)
-    make test   # installs what the tests need, runs cargo test, pytest, the own checks and the sign-off whole
+    make test   # installs what the tests need, runs cargo test, the own checks, the sign-off whole, then pytest
 
 `make probe` runs the amplifier's design bench on the extracted xo_amp. `make mc` runs the probe
-bench xo_ac on 1,000 mismatch samples at tt, ss_hot and ss_cold, outside CI, since it takes many
-CPU-hours. `make plots` draws the margin and f_L of every code from the last `signoff run` into
+bench xo_ac on 1,000 mismatch samples at tt, ss_hot and ss_cold, each corner into its own folder
+build/mc/CORNER, outside CI, since it takes many CPU-hours. `make plots` draws the margin and f_L of every code from the last `signoff run` into
 doc/. `make lock` copies the locked specification from ../shared/lock.
 
 `achxo build [--spec spec.toml] [--out build]` writes build/gds/CELL.gds, build/spice/CELL.spice,
@@ -38,8 +38,10 @@ capacitance added to each node and between XI and XO. The document Sizing gives 
 Truth About Critical Transconductance".
 pytest also runs three cross-checks of the probe on the extracted xo_core, measure/eq10.py against eq.
 10 of that article, measure/switch_loss.py against the bank's switch-loss budget and
-measure/fl_check.py, f_L by eq. 3 against an AC run with the crystal in place. The document
-Oscillator core gives all three.
+measure/fl_check.py, f_L by eq. 3 against an AC run with the crystal in place. They read the figures
+of xo_ac and xo_trim from the last `signoff run` in build/signoff/xo_trim, and fail when
+measure/signoff_run.py finds no finished run there or one made from other views or decks than those
+built now. The document Oscillator core gives all three.
 
 ## Sign-off
 
