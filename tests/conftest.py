@@ -1,3 +1,4 @@
+import functools
 import subprocess
 import sys
 
@@ -7,25 +8,23 @@ from benchrun import ROOT
 
 sys.path.insert(0, str(ROOT / "measure"))
 import eq10  # noqa: E402
-import signoff_run as run_record  # noqa: E402
+import signoff_run as run_check  # noqa: E402
 
 DESIGN_BENCHES = ["xo_gm", "xo_fl", "xo_ac_shorted"]
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def signoff_run():
-    """The folder of the last whole signoff run, which must have been made from the views built now."""
+    """The folder of the last whole signoff run, which must have read the views and decks built now."""
     try:
-        run_record.check(ROOT)
-    except run_record.RunError as error:
+        run_check.check(ROOT)
+    except run_check.RunError as error:
         pytest.fail(str(error))
-    return ROOT / run_record.RUN
+    return ROOT / run_check.RUN
 
 
-@pytest.fixture(scope="session")
-def design_run(signoff_run):
-    """The design benches that the comparisons set against the signoff run, simulated once at the
-    comparisons' corner and supply."""
+@functools.cache
+def simulated_design_benches():
     out = ROOT / "build" / "compare"
     done = subprocess.run(["signoff", "sim", "signoff/xo_trim.toml", *DESIGN_BENCHES, "--corner", eq10.CORNER,
                            "--samples", "0", "--at", f"vdd={eq10.SUPPLY}", "-j", "2", "--out", out],
@@ -33,3 +32,10 @@ def design_run(signoff_run):
     if done.returncode != 0:
         pytest.fail(f"signoff sim failed ({done.returncode}): {done.stdout[-800:]} {done.stderr[-800:]}")
     return out
+
+
+@pytest.fixture(scope="module")
+def design_run(signoff_run):
+    """The design benches that the comparisons set against the signoff run, simulated once in a pytest
+    run at the comparisons' corner and supply."""
+    return simulated_design_benches()
