@@ -903,9 +903,20 @@ tenth of the margin.
 The long mismatch run of ``make mc`` draws 1,000 samples at each of tt, ss_hot and ss_cold, with xo_ac
 at the corner's own supply and every code. It runs one ``signoff sim`` for each corner, each with a
 folder of its own (build/mc/tt, build/mc/ss_hot and build/mc/ss_cold), so that no corner's runs
-replace another's. The run recorded here was made one corner at a time, with ``signoff sim
-signoff/xo_trim.toml xo_ac --corner CORNER --samples 1000 --out build/mc_CORNER`` on six cores, before
-xo_ac had its guard and its starting point.
+replace another's. The table below names the run behind each corner. tt and ss_cold were run whole
+again at commit 312a266, each with ``signoff sim signoff/xo_trim.toml xo_ac --corner CORNER --samples
+1000 --out build/mc/CORNER -j 3``, the command that ``make mc`` now gives for one corner. The deck of
+that commit has the shunt option but not yet the starting point, the reltol of 1e-5 or the supply
+guard. Each corner took 6,846 and 6,862 CPU-seconds (tt and ss_cold), about 6.8 CPU-seconds a sample,
+and no margin of any code of any sample lies below 4. ss_hot is the earlier run with the shunt
+option, recorded at commit bc377a9 into one folder for all three corners, which was not run again.
+The deck as committed now agrees with that of 312a266 within 1 in 10,000 on all 16 codes of the 130
+runs of the sign-off rows (the profile of xo_ac in the record CI timing), so the draws were not
+repeated with it.
+
+The earlier run, made one corner at a time with ``signoff sim signoff/xo_trim.toml xo_ac --corner
+CORNER --samples 1000 --out build/mc_CORNER`` on six cores, is described next, because it found the
+spurious operating point.
 
 Its first pass used xo_ac without a shunt option. 9 samples at tt and 6 at ss_hot, none at ss_cold,
 gave a margin below zero at one code each, while their other 15 codes lay near the rest. Sample 430 at
@@ -918,10 +929,10 @@ which is the likely way in, but this cause was not traced further. xo_ac now set
 with its own deck and extracted netlist from the first pass, the option added and ``ngspice -b`` in a
 folder of its own. They give margins of 7.86 to 8.27 at ss_hot and 10.23 to 10.94 at tt, each least
 at code 15, and the option changes sample 430's other codes by less than 1 in 10,000. ss_hot, the
-corner with the least margin, was then run whole again with the option. tt and ss_cold were not. The
-figure for ss_hot is the least that signoff sim printed for the second pass, and the one for ss_cold
-the least of the first pass. The figure for tt is the least over the run.log files of the first pass,
-with the 9 samples taken from their runs again.
+corner with the least margin, was then run whole again with the option. tt and ss_cold were not then.
+The figure for ss_hot in the table is the least that signoff sim printed for that second pass. The
+first pass gave 9.63 at tt, over its run.log files with the 9 samples taken from their runs again,
+and 7.73 at ss_cold, the same least figures as the whole runs at 312a266.
 
 The present layout reaches such a point too. xo_ac without the shunt option, the nodesets and the
 reltol of 1e-5, as in the first pass, was run on tt samples 1 to 76 (547 CPU-seconds), each with
@@ -953,22 +964,22 @@ node adds to that current. A point that draws 0.65 A fails their rows.
      - Samples
      - Least margin
      - Sample, code
-     - Deck
+     - Run
    * - tt
      - 1,000
-     - 9.63
+     - 9.63 (9.62863)
      - 470, 15
-     - first pass, 9 samples run again with rshunt
+     - whole, with the shunt option, at 312a266 into build/mc/tt
    * - ss_hot
      - 1,000
      - 7.31
      - 470, 15
-     - run whole with rshunt
+     - whole, with the shunt option, recorded at bc377a9 (second pass)
    * - ss_cold
      - 1,000
-     - 7.73
+     - 7.73 (7.72742)
      - 470, 15
-     - first pass, no sample below 4
+     - whole, with the shunt option, at 312a266 into build/mc/ss_cold
 
 Every sample holds the row's 4 at every code. The least margin over 3,000 samples is 7.31 at
 ss_hot, against 7.44 over the 40 samples of the row and 7.92 without mismatch. Sample 470 is the
