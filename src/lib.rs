@@ -24,6 +24,7 @@ pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     found.push(blocks::cl_bank::build(spec, &blocks::cl_bank::Sizes::default())?);
     found.push(blocks::xo_core::build(spec)?);
     found.push(blocks::trim_rom::build(spec, &blocks::trim_rom::Sizes::default())?);
+    found.push(blocks::sequencer::build(&blocks::sequencer::Sizes::default())?);
     Ok(found)
 }
 

@@ -2,17 +2,20 @@
 
 pub mod bias;
 pub mod cl_bank;
+pub mod sequencer;
 pub mod testcells;
 pub mod trim_rom;
 pub mod xo_amp;
 pub mod xo_core;
 
+use std::collections::BTreeSet;
 use std::rc::Rc;
 
-use crate::cell::{Cell, Guarded, Model};
+use crate::cell::{Cell, Direction, Guarded, Model, Terminal};
 use crate::geometry::{on_grid, snap_up, Nm, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
 use crate::primitives::wiring::Channel;
+use crate::tech::*;
 
 /// Clear space between a guard ring and the devices inside it.
 pub const RING_CLEARANCE: Nm = 1000;
@@ -114,6 +117,13 @@ fn record_mos(cell: &mut Cell, name: &str, placed: &[usize]) -> Result<(), Strin
 pub fn route_groups(cell: &mut Cell, groups: &[(&Group, &str)], trunks: &[(&str, Nm)]) -> Result<(), String> {
     let right = groups.iter().map(|(g, _)| g.outer.x0).min().unwrap_or(0);
     let mut channel = Channel::new(trunks, right);
+    join_groups(cell, &mut channel, groups)?;
+    channel.finish(cell)
+}
+
+/// Joins every terminal of the rows of `groups`, and each ring's tie to the net given with it, to the
+/// trunk of its net in `channel`.
+pub fn join_groups(cell: &mut Cell, channel: &mut Channel, groups: &[(&Group, &str)]) -> Result<(), String> {
     let mut joins: Vec<(usize, String, String)> = Vec::new();
     for (group, tie) in groups {
         joins.push((group.ring, "tie".into(), tie.to_string()));
@@ -130,7 +140,152 @@ pub fn route_groups(cell: &mut Cell, groups: &[(&Group, &str)], trunks: &[(&str,
         let terminal = cell.terminal_of(instance, &port);
         channel.connect(cell, &net, &terminal).map_err(|e| format!("{}: {e}", cell.name))?;
     }
-    channel.finish(cell)
+    Ok(())
+}
+
+// rows of gates routed through bands to a channel
+pub const TRUNK: Nm = 300;
+pub const SUPPLY_TRUNK: Nm = 1000;
+const TRACK: Nm = 300;
+const TRACK_PITCH: Nm = TRACK + MN_WIDE_SPACE;
+const LEAST_TRACK: Nm = 480; // Mn.d on a track 0.3 um wide
+pub const LINE: Nm = 200; // Metal2 from a tap to its track, as in the latch
+/// Between a band and the Metal3 stub of a rail or ring tie above or below it.
+pub const BAND_MARGIN: Nm = 300;
+/// Metal1 of each rail beyond the row's left end, where the rail's vias stay clear of the taps.
+pub const LEAD: Nm = 1500;
+/// The least space between two rows of gates: NW.f1 from the upper row's substrate tie to the lower
+/// row's n-well, and TGO.e between their oxides.
+pub const ROW_SPACE: Nm = 1500;
+pub const JOIN: Nm = 100;
+
+/// A gate placed in a row: its instance name, its cell and the net of each of its ports.
+pub struct Part {
+    pub name: String,
+    pub cell: Rc<Cell>,
+    pub nets: Vec<(String, String)>,
+}
+
+/// A gate on the given nets and on the rails vdd and vss.
+pub fn part(name: String, cell: &Rc<Cell>, nets: &[(&str, &str)]) -> Part {
+    let mut nets: Vec<(String, String)> = nets.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect();
+    nets.extend([("vdd".to_string(), "vdd".to_string()), ("vss".to_string(), "vss".to_string())]);
+    Part { name, cell: Rc::clone(cell), nets }
+}
+
+/// Abuts the gates of a row from `x` on, their lower edges at `y`, and runs both rails left to `left`,
+/// where they join their trunks. Returns the placed instances.
+pub fn place_row(cell: &mut Cell, channel: &mut Channel, row: &[Part], x: Nm, y: Nm, left: Nm) -> Result<Vec<usize>, String> {
+    let mut x = x;
+    let mut placed = Vec::new();
+    for gate in row {
+        let outline = gate.cell.outline.ok_or_else(|| format!("{}: {} has no outline", cell.name, gate.cell.name))?;
+        let map: Vec<(&str, &str)> = gate.nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
+        placed.push(cell.place_named(&gate.name, &gate.cell, Place::at(x - outline.x0, y - outline.y0), &map));
+        x += outline.width();
+    }
+    let first = *placed.first().ok_or_else(|| format!("{}: a row holds no gate", cell.name))?;
+    for rail in ["vss", "vdd"] {
+        let r = cell.terminal_of(first, rail).rect;
+        cell.add(METAL1, Rect::new(left, r.y0, r.x0 + JOIN, r.y1));
+        channel.connect(cell, rail, &Terminal { port: rail.into(), layer: METAL1, rect: Rect::new(left, r.y0, r.x0, r.y1) })?;
+    }
+    Ok(placed)
+}
+
+/// The trunks of the channel from right to left: vss and vdd, each other net that `places` finds in
+/// more than one row or block, and last the `ports`, so that their pins lie leftmost.
+pub fn trunks(places: &[(String, usize)], ports: &[&str]) -> Vec<(String, Nm)> {
+    let mut found: Vec<(String, Nm)> = vec![("vss".into(), SUPPLY_TRUNK), ("vdd".into(), SUPPLY_TRUNK)];
+    let ports: Vec<&str> = ports.iter().copied().filter(|p| !found.iter().any(|(n, _)| n == p)).collect();
+    for (net, _) in places {
+        let spread: BTreeSet<usize> = places.iter().filter(|(n, _)| n == net).map(|(_, k)| *k).collect();
+        if spread.len() > 1 && !ports.contains(&net.as_str()) && !found.iter().any(|(n, _)| n == net) {
+            found.push((net.clone(), TRUNK));
+        }
+    }
+    found.extend(ports.iter().map(|p| (p.to_string(), TRUNK)));
+    found
+}
+
+/// A place where a net leaves a row for the band below it: a Via1 onto Metal1, or else the end of a
+/// line of Metal2 that the child already has. The Metal2 runs down from there to the net's track.
+pub struct Tap {
+    pub net: String,
+    pub x: Nm,
+    pub y: Nm,
+    pub via: bool,
+}
+
+/// The taps of every port of a placed gate or latch but its rails.
+pub fn taps_of(cell: &Cell, instance: usize) -> Result<Vec<Tap>, String> {
+    let inst = &cell.instances[instance];
+    let mut found = Vec::new();
+    for (port, net) in inst.cell.ports.iter().zip(&inst.nets) {
+        if port.direction == Direction::Supply {
+            continue;
+        }
+        let terminals = cell.terminals_of(instance, &port.name);
+        let first = terminals.first().ok_or_else(|| format!("{}: {} has no terminal {}", cell.name, inst.name, port.name))?.rect;
+        let tap = |x: Nm, y: Nm, via: bool| Tap { net: net.clone(), x, y, via };
+        found.push(match (terminals[0].layer, port.direction) {
+            // the leftmost point of a latch's track, where its own Metal2 already meets it
+            (METAL3, _) => tap(first.x0 + VIA_SIZE / 2 + VIA_ENDCAP, first.centre().y, false),
+            // the output's NMOS strip below its bar
+            (METAL1, Direction::Output) => {
+                let strip = terminals.get(1).ok_or_else(|| format!("{}: {} has no output strip", cell.name, inst.name))?.rect;
+                tap(strip.centre().x, strip.y1 - VIA_ENDCAP - VIA_SIZE / 2, true)
+            }
+            (METAL1, _) => tap(first.centre().x, first.centre().y, true),
+            (layer, _) => return Err(format!("{}: terminal {} of {} lies on {layer:?}", cell.name, port.name, inst.name)),
+        });
+    }
+    Ok(found)
+}
+
+/// Draws the tracks of a band whose upper edge is `top`, one track for each net unless two nets' spans
+/// keep apart, and joins every tap to its track. A net with a trunk runs to it. Returns the lower edge.
+pub fn band(cell: &mut Cell, channel: &mut Channel, taps: &[Tap], top: Nm) -> Result<Nm, String> {
+    let end = VIA_SIZE / 2 + VIA_ENDCAP;
+    let mut nets: Vec<&str> = Vec::new();
+    for tap in taps {
+        if !nets.contains(&tap.net.as_str()) {
+            nets.push(&tap.net);
+        }
+    }
+    let mut tracks: Vec<Vec<(Nm, Nm)>> = Vec::new();
+    for net in nets {
+        let mine: Vec<&Tap> = taps.iter().filter(|t| t.net == net).collect();
+        let x1 = mine.iter().map(|t| t.x).max().unwrap_or(0) + end;
+        let trunk = channel.trunk_edges(net).ok();
+        let x0 = trunk.map_or(mine.iter().map(|t| t.x).min().unwrap_or(0) - end, |(left, _)| left);
+        let x1 = x1.max(x0 + LEAST_TRACK);
+        let k = tracks
+            .iter()
+            .position(|spans| spans.iter().all(|(a, b)| x1 + MN_WIDE_SPACE <= *a || *b + MN_WIDE_SPACE <= x0))
+            .unwrap_or_else(|| {
+                tracks.push(Vec::new());
+                tracks.len() - 1
+            });
+        tracks[k].push((x0, x1));
+        let centre = top - TRACK / 2 - k as Nm * TRACK_PITCH;
+        let track = Rect::new(x0, centre - TRACK / 2, x1, centre + TRACK / 2);
+        if trunk.is_some() {
+            channel.connect_bar(cell, net, track).map_err(|e| format!("{}: {e}", cell.name))?;
+        } else {
+            cell.add(METAL3, track);
+        }
+        for tap in mine {
+            let half = VIA_SIZE / 2;
+            if tap.via {
+                cell.add(VIA1, Rect::new(tap.x - half, tap.y - half, tap.x + half, tap.y + half));
+            }
+            let upper = if tap.via { tap.y + end } else { tap.y };
+            cell.add(METAL2, Rect::new(tap.x - LINE / 2, centre - end, tap.x + LINE / 2, upper));
+            cell.add(VIA2, Rect::new(tap.x - half, centre - half, tap.x + half, centre + half));
+        }
+    }
+    Ok(top - tracks.len() as Nm * TRACK_PITCH + MN_WIDE_SPACE)
 }
 
 #[cfg(test)]

@@ -1,10 +1,9 @@
 //! The trim ROM: eight words of eight bits in a via-programmed NOR array, read once on the rising edge
 //! of en and held in latches until en falls. A replica column, programmed in every row, times the read.
 
-use std::collections::BTreeSet;
 use std::rc::Rc;
 
-use crate::cell::{Cell, Direction, Guarded, Model, Size, Terminal};
+use crate::cell::{Cell, Direction, Guarded, Model, Size};
 use crate::geometry::{bounds, on_grid, snap_down, snap_up, Nm, Place, Rect};
 use crate::primitives::guard::{ring, Ring, BAND};
 use crate::primitives::logic::{self, GateSize, Kind};
@@ -15,7 +14,7 @@ use crate::spec::{Spec, WORDS};
 use crate::tech::*;
 use crate::tiler::{self, place, CODE_BITS};
 
-use super::{GROUP_GAP, RING_CLEARANCE};
+use super::{band, part, place_row, taps_of, trunks, Part, BAND_MARGIN, GROUP_GAP, JOIN, LEAD, LINE, RING_CLEARANCE, ROW_SPACE};
 
 /// The sizes that a sizing study changes, in nm.
 #[derive(Clone, Debug)]
@@ -60,19 +59,6 @@ const SELECTS: usize = 3;
 const BITS_PER_ROW: usize = 2;
 /// Words decoded in each row of gates.
 const WORDS_PER_ROW: usize = 4;
-
-/// A gate placed in a row: its instance name, its cell and the net of each of its ports.
-struct Part {
-    name: String,
-    cell: Rc<Cell>,
-    nets: Vec<(String, String)>,
-}
-
-fn part(name: String, cell: &Rc<Cell>, nets: &[(&str, &str)]) -> Part {
-    let mut nets: Vec<(String, String)> = nets.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect();
-    nets.extend([("vdd".to_string(), "vdd".to_string()), ("vss".to_string(), "vss".to_string())]);
-    Part { name, cell: Rc::clone(cell), nets }
-}
 
 /// The rows of gates, top to bottom: the sense inverters, one on each bit line in the order of the
 /// columns, the decoder rows, the control and replica row, and the rows of sense latches.
@@ -151,21 +137,6 @@ const SOURCE_HALF: Nm = CONT_SIZE / 2 + ACTIV_CONT_TO_POLY;
 const PAD_LENGTH: Nm = 580; // Metal1 on the gate's contact, as at the array's word lines
 const STRAP_END: Nm = 500;
 
-// routing
-const TRUNK: Nm = 300;
-const SUPPLY_TRUNK: Nm = 1000;
-const TRACK: Nm = 300;
-const TRACK_PITCH: Nm = TRACK + MN_WIDE_SPACE;
-const LEAST_TRACK: Nm = 480; // Mn.d on a track 0.3 um wide
-const LINE: Nm = 200; // Metal2 from a tap to its track, as in the latch
-/// Between a band and the Metal3 stub of a rail or ring tie above or below it.
-const BAND_MARGIN: Nm = 300;
-/// Metal1 of each rail beyond the row's left end, where the rail's vias stay clear of the taps.
-const LEAD: Nm = 1500;
-/// The least space between two rows of gates: NW.f1 from the upper row's substrate tie to the lower
-/// row's n-well, and TGO.e between their oxides.
-const ROW_SPACE: Nm = 1500;
-const JOIN: Nm = 100;
 /// Rise of a bit line's sideways step for each rank, so that at the default sizes the corners of two
 /// neighbouring steps stay 1 um apart.
 const STEP: Nm = 850;
@@ -323,7 +294,8 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
         }
     }
     places.retain(|(net, _)| !line_nets.contains(net));
-    let trunks = trunks(&places);
+    let ports: Vec<&str> = PORTS.iter().map(|(p, _)| *p).collect();
+    let trunks = trunks(&places, &ports);
     let trunk_refs: Vec<(&str, Nm)> = trunks.iter().map(|(n, w)| (n.as_str(), *w)).collect();
     let left = inner.x0.min(pre_inner.x0) - BAND;
     let mut channel = Channel::new(&trunk_refs, left);
@@ -365,19 +337,8 @@ pub fn build(spec: &Spec, sizes: &Sizes) -> Result<Rc<Cell>, String> {
     let height = logic::height(&sizes.gate);
     for (k, row) in rows.iter().enumerate() {
         let y = top - height;
-        let mut x = if k == 0 { start } else { left + LEAD };
-        let mut placed = Vec::new();
-        for gate in row {
-            let outline = gate.cell.outline.ok_or_else(|| format!("{NAME}: {} has no outline", gate.cell.name))?;
-            let map: Vec<(&str, &str)> = gate.nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
-            placed.push(cell.place_named(&gate.name, &gate.cell, Place::at(x - outline.x0, y - outline.y0), &map));
-            x += outline.width();
-        }
-        for rail in ["vss", "vdd"] {
-            let r = cell.terminal_of(placed[0], rail).rect;
-            cell.add(METAL1, Rect::new(left, r.y0, r.x0 + JOIN, r.y1));
-            channel.connect(&mut cell, rail, &Terminal { port: rail.into(), layer: METAL1, rect: Rect::new(left, r.y0, r.x0, r.y1) })?;
-        }
+        let x = if k == 0 { start } else { left + LEAD };
+        let placed = place_row(&mut cell, &mut channel, row, x, y, left)?;
         let mut taps = Vec::new();
         for &at in &placed {
             taps.extend(taps_of(&cell, at)?);
@@ -438,101 +399,6 @@ fn bit_lines(cell: &mut Cell, placed: &[usize], ends: &[(Nm, Nm)], ranks: &[Nm],
         cell.add(METAL2, Rect::new(pad.x - LINE / 2, pad.y - half - VIA_ENDCAP, pad.x + LINE / 2, step + LINE / 2));
         cell.add(VIA1, Rect::new(pad.x - half, pad.y - half, pad.x + half, pad.y + half));
     }
-}
-
-/// The trunks of the channel from right to left: vss and vdd, each other net that `places` finds in
-/// more than one row or block, and last the ports, so that their pins lie leftmost.
-fn trunks(places: &[(String, usize)]) -> Vec<(String, Nm)> {
-    let mut found: Vec<(String, Nm)> = vec![("vss".into(), SUPPLY_TRUNK), ("vdd".into(), SUPPLY_TRUNK)];
-    let ports: Vec<&str> = PORTS.iter().map(|(p, _)| *p).filter(|p| !found.iter().any(|(n, _)| n == p)).collect();
-    for (net, _) in places {
-        let spread: BTreeSet<usize> = places.iter().filter(|(n, _)| n == net).map(|(_, k)| *k).collect();
-        if spread.len() > 1 && !ports.contains(&net.as_str()) && !found.iter().any(|(n, _)| n == net) {
-            found.push((net.clone(), TRUNK));
-        }
-    }
-    found.extend(ports.iter().map(|p| (p.to_string(), TRUNK)));
-    found
-}
-
-/// A place where a net leaves a row for the band below it: a Via1 onto Metal1, or else the end of a
-/// line of Metal2 that the child already has. The Metal2 runs down from there to the net's track.
-struct Tap {
-    net: String,
-    x: Nm,
-    y: Nm,
-    via: bool,
-}
-
-/// The taps of every port of a placed gate or latch but its rails.
-fn taps_of(cell: &Cell, instance: usize) -> Result<Vec<Tap>, String> {
-    let inst = &cell.instances[instance];
-    let mut found = Vec::new();
-    for (port, net) in inst.cell.ports.iter().zip(&inst.nets) {
-        if port.direction == Direction::Supply {
-            continue;
-        }
-        let terminals = cell.terminals_of(instance, &port.name);
-        let first = terminals.first().ok_or_else(|| format!("{NAME}: {} has no terminal {}", inst.name, port.name))?.rect;
-        let tap = |x: Nm, y: Nm, via: bool| Tap { net: net.clone(), x, y, via };
-        found.push(match (terminals[0].layer, port.direction) {
-            // the leftmost point of a latch's track, where its own Metal2 already meets it
-            (METAL3, _) => tap(first.x0 + VIA_SIZE / 2 + VIA_ENDCAP, first.centre().y, false),
-            // the output's NMOS strip below its bar
-            (METAL1, Direction::Output) => {
-                let strip = terminals.get(1).ok_or_else(|| format!("{NAME}: {} has no output strip", inst.name))?.rect;
-                tap(strip.centre().x, strip.y1 - VIA_ENDCAP - VIA_SIZE / 2, true)
-            }
-            (METAL1, _) => tap(first.centre().x, first.centre().y, true),
-            (layer, _) => return Err(format!("{NAME}: terminal {} of {} lies on {layer:?}", port.name, inst.name)),
-        });
-    }
-    Ok(found)
-}
-
-/// Draws the tracks of a band whose upper edge is `top`, one track for each net unless two nets' spans
-/// keep apart, and joins every tap to its track. A net with a trunk runs to it. Returns the lower edge.
-fn band(cell: &mut Cell, channel: &mut Channel, taps: &[Tap], top: Nm) -> Result<Nm, String> {
-    let end = VIA_SIZE / 2 + VIA_ENDCAP;
-    let mut nets: Vec<&str> = Vec::new();
-    for tap in taps {
-        if !nets.contains(&tap.net.as_str()) {
-            nets.push(&tap.net);
-        }
-    }
-    let mut tracks: Vec<Vec<(Nm, Nm)>> = Vec::new();
-    for net in nets {
-        let mine: Vec<&Tap> = taps.iter().filter(|t| t.net == net).collect();
-        let x1 = mine.iter().map(|t| t.x).max().unwrap_or(0) + end;
-        let trunk = channel.trunk_edges(net).ok();
-        let x0 = trunk.map_or(mine.iter().map(|t| t.x).min().unwrap_or(0) - end, |(left, _)| left);
-        let x1 = x1.max(x0 + LEAST_TRACK);
-        let k = tracks
-            .iter()
-            .position(|spans| spans.iter().all(|(a, b)| x1 + MN_WIDE_SPACE <= *a || *b + MN_WIDE_SPACE <= x0))
-            .unwrap_or_else(|| {
-                tracks.push(Vec::new());
-                tracks.len() - 1
-            });
-        tracks[k].push((x0, x1));
-        let centre = top - TRACK / 2 - k as Nm * TRACK_PITCH;
-        let track = Rect::new(x0, centre - TRACK / 2, x1, centre + TRACK / 2);
-        if trunk.is_some() {
-            channel.connect_bar(cell, net, track).map_err(|e| format!("{NAME}: {e}"))?;
-        } else {
-            cell.add(METAL3, track);
-        }
-        for tap in mine {
-            let half = VIA_SIZE / 2;
-            if tap.via {
-                cell.add(VIA1, Rect::new(tap.x - half, tap.y - half, tap.x + half, tap.y + half));
-            }
-            let upper = if tap.via { tap.y + end } else { tap.y };
-            cell.add(METAL2, Rect::new(tap.x - LINE / 2, centre - end, tap.x + LINE / 2, upper));
-            cell.add(VIA2, Rect::new(tap.x - half, centre - half, tap.x + half, centre + half));
-        }
-    }
-    Ok(top - tracks.len() as Nm * TRACK_PITCH + MN_WIDE_SPACE)
 }
 
 #[cfg(test)]
