@@ -21,7 +21,7 @@ pub struct Sizes {
     pub gate: GateSize,
     /// Gates of the reset and of the delay after done, long so that each stage is slow.
     pub slow: GateSize,
-    /// Inverters between done and the start of the core, an even number.
+    /// Gates between done and the start of the core, an even number.
     pub delay_stages: usize,
     /// The reset's resistor from vdd to its capacitor, an odd number of bars.
     pub reset_r: Serpentine,
@@ -98,7 +98,9 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
     let nor2 = gate(Kind::Nor2, size)?;
     let latch = logic::latch(size).map_err(|e| format!("{NAME}: {e}"))?;
     let slow_inv = gate(Kind::Inv(1), &sizes.slow)?;
+    let slow_nand2 = gate(Kind::Nand2, &sizes.slow)?;
     let slow_nand3 = gate(Kind::Nand3, &sizes.slow)?;
+    let slow_nor2 = gate(Kind::Nor2, &sizes.slow)?;
     let mut rows = Vec::new();
 
     // reset threshold and the delay after done
@@ -106,10 +108,16 @@ fn logic_rows(sizes: &Sizes) -> Result<Vec<Vec<Part>>, String> {
         part("nand_por".into(), &slow_nand3, &[("a", "por"), ("b", "por"), ("c", "por"), ("y", "rst")]),
         part("inv_rel".into(), &slow_inv, &[("a", "rst"), ("y", "rel")]),
     ];
+    // Every stage of the delay is cleared by en_rom low at once, so that after a short en low the
+    // next read waits the whole delay again rather than finding dd still high.
     for k in 1..=sizes.delay_stages {
         let from = if k == 1 { "done".to_string() } else { format!("dly{}", k - 1) };
         let to = if k == sizes.delay_stages { "dd".to_string() } else { format!("dly{k}") };
-        row.push(part(format!("inv_dly{k}"), &slow_inv, &[("a", &from), ("y", &to)]));
+        if k % 2 == 1 {
+            row.push(part(format!("nand_dly{k}"), &slow_nand2, &[("a", &from), ("b", "en_rom"), ("y", &to)]));
+        } else {
+            row.push(part(format!("nor_dly{k}"), &slow_nor2, &[("a", &from), ("b", "enromb"), ("y", &to)]));
+        }
     }
     rows.push(row);
 
@@ -252,8 +260,9 @@ mod tests {
     #[test]
     fn the_netlist_joins_the_delay_the_enables_and_ready() {
         let cell = build(&Sizes::default()).unwrap();
-        let chain: Vec<_> = cell.instances.iter().filter(|i| i.name.starts_with("inv_dly")).map(|i| i.nets[..2].join(" ")).collect();
-        assert_eq!(chain, ["done dly1", "dly1 dly2", "dly2 dly3", "dly3 dly4", "dly4 dly5", "dly5 dd"]);
+        let chain: Vec<_> = cell.instances.iter().filter(|i| i.name.contains("_dly")).map(|i| format!("{} {}", i.name, i.nets[..3].join(" "))).collect();
+        let expected = ["nand_dly1 done en_rom dly1", "nor_dly2 dly1 enromb dly2", "nand_dly3 dly2 en_rom dly3", "nor_dly4 dly3 enromb dly4", "nand_dly5 dly4 en_rom dly5", "nor_dly6 dly5 enromb dd"];
+        assert_eq!(chain, expected);
         assert_eq!(nets(&cell, "nand_core"), "dd en_rom coreb vdd vss");
         assert_eq!(nets(&cell, "inv_core"), "coreb en_core vdd vss");
         assert_eq!(nets(&cell, "nand_set"), "det en_core setb vdd vss");
@@ -324,11 +333,16 @@ mod tests {
     }
 
     #[test]
-    fn the_core_waits_for_the_delayed_done_and_the_released_reset() {
+    fn the_core_waits_for_done_through_the_delay_and_for_the_released_reset() {
         let cell = build(&Sizes::default()).unwrap();
-        for (en, rel, dd, rom, core) in [(true, true, true, true, true), (true, true, false, true, false), (true, false, true, false, false), (false, true, true, false, false)] {
-            let level = settle(&cell, &[("en", en), ("rel", rel), ("dd", dd)]).unwrap();
-            assert_eq!((level["en_rom"], level["en_core"], level["enromb"]), (rom, core, !rom), "en {en} rel {rel} dd {dd}");
+        for en in [false, true] {
+            for rel in [false, true] {
+                for done in [false, true] {
+                    let level = settle(&cell, &[("en", en), ("rel", rel), ("done", done)]).unwrap();
+                    let rom = en && rel;
+                    assert_eq!((level["en_rom"], level["enromb"], level["dd"], level["en_core"]), (rom, !rom, rom && done, rom && done), "en {en} rel {rel} done {done}");
+                }
+            }
         }
         let level = settle(&cell, &[("por", false)]).unwrap();
         assert!(level["rst"] && !level["rel"]);
