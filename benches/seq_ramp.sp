@@ -9,13 +9,14 @@ seq_ramp: vdd ramped from 0 to the corner's supply in 10 us with en tied to vdd,
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vpulse pulse 0 pwl(0 0 {force_on} 0 {force_on+10n} 1 {force_off} 1 {force_off+10n} 0)
-* straps, forcing and the ROM's enable, each set by the gains of its sources for a case
+* straps and forcing, each set by the gain of its source for a case, and the ROM's enable by two
+* resistors. A source of gain 0 on en_rom left ngspice without convergence at ff_cold.
 esel0 sel0 0 vdd 0 1
 esel1 sel1 0 vdd 0 0
 esel2 sel2 0 vdd 0 0
 eforce force 0 pulse 0 0
-eguard rom_en direct en_rom 0 1
-edirect direct 0 vdd 0 0
+rguard rom_en en_rom 1
+rdirect rom_en vdd 1e12
 
 xrom vdd 0 rom_en sel0 sel1 sel2 q0 q1 q2 q3 q4 q5 q6 q7 done trim_rom
 xseq vdd 0 vdd done q0 q1 q2 q3 q4 q5 q6 q7 0 en_rom en_core code0 code1 code2 code3 trim_err ready sequencer
@@ -70,9 +71,13 @@ while i le 4
   alter esel1 gain = $sel12[$k]
   alter esel2 gain = $sel12[$k]
   alter eforce gain = $forced[$k]
-  alter eguard gain = $guarded[$k]
-  let direct = 1 - $guarded[$k]
-  alter edirect gain = $&direct
+  if $guarded[$k] eq 1
+    alter rguard = 1
+    alter rdirect = 1e12
+  else
+    alter rguard = 1e12
+    alter rdirect = 1
+  end
   tran 1n $&stop 0 20n
   let top = v(vdd)[length(v(vdd)) - 1]
   let half = top / 2

@@ -24,7 +24,8 @@ ce en_core 0 50f
 cerr trim_err 0 10f
 cready ready 0 10f
 
-.options method=gear
+* gear and a small pivot tolerance, as in the ROM's read bench
+.options method=gear pivtol=1e-18
 
 .control
 set num_threads=1
