@@ -10,7 +10,7 @@ seq_ramp: vdd ramped from 0 to the corner's supply in 10 us with en tied to vdd,
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vpulse pulse 0 pwl(0 0 {force_on} 0 {force_on+10n} 1 {force_off} 1 {force_off+10n} 0)
 * straps and forcing, each set by the gain of its source for a case, and the ROM's enable by two
-* resistors. A source of gain 0 on en_rom left ngspice without convergence at ff_cold.
+* resistors, 1 ohm to en_rom and 1 Tohm to vdd or the other way round
 esel0 sel0 0 vdd 0 1
 esel1 sel1 0 vdd 0 0
 esel2 sel2 0 vdd 0 0
@@ -51,10 +51,11 @@ bdb 0 xrom.xlatch_done_qb i=-v(force)*gforce*v(xrom.xlatch_done_qb)
 br 0 xseq.rdy i=v(force)*gforce*(v(vdd)-v(xseq.rdy))
 brb 0 xseq.xlatch_ready_qb i=-v(force)*gforce*v(xseq.xlatch_ready_qb)
 
-* Gear and a small pivot tolerance, as in the ROM's read bench, and a tighter reltol: with the
-* default, the step that follows the slow rise of the reset node lands where Newton can't converge
-* as en_rom switches (timestep too small at tt), and one pair a transient for the same reason.
-.options method=gear pivtol=1e-18 reltol=1e-4
+* Gear and a small pivot tolerance, as in the ROM's read bench, with a tight reltol and trtol. While
+* vdd passes the devices' thresholds every latch sits near mid-rail, and with the default tolerances
+* the step there, or the one after the slow rise of por as en_rom switches, left Newton without
+* convergence (timestep too small at ff_cold and tt). One pair a transient for the same reason.
+.options method=gear pivtol=1e-18 reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
