@@ -312,6 +312,14 @@ mod tests {
     }
 
     #[test]
+    fn trunks_run_from_the_supplies_over_the_shared_nets_to_the_ports() {
+        let places: Vec<(String, usize)> = [("a", 0), ("x", 0), ("x", 1), ("y", 1), ("vdd", 2), ("a", 2), ("z", 2), ("z", 1)].iter().map(|(n, k)| (n.to_string(), *k)).collect();
+        let found = trunks(&places, &["vdd", "vss", "a", "q"]);
+        let names: Vec<_> = found.iter().map(|(n, w)| format!("{n} {w}")).collect();
+        assert_eq!(names, ["vss 1000", "vdd 1000", "x 300", "z 300", "a 300", "q 300"]);
+    }
+
+    #[test]
     fn cells_side_by_side_rise_to_the_right_inside_one_ring() {
         let (short, long) = (bar(2000), bar(6000));
         let (boxes, inside, cell) = line(&[Rc::clone(&short), Rc::clone(&long), short]);
