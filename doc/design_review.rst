@@ -54,7 +54,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - A word with a mistyped check nibble (0x5B) builds and reads back cleanly but raises trim_err on every start.
      - medium
      - The tiler writes the check nibble from the 4-bit code, and en must be low while vdd ramps.
-     - For the ROM, the tiler's unit tests of the check nibble and rom_readback, whose script derives the words from spec.toml on its own. The sequence of read, check and load, en high through a vdd ramp and trim_err belong to top_seq, row sequence_load, held by ``unbuilt:bench:top_seq`` and ``xo_trim:spec:sequence_load``.
+     - For the ROM, the tiler's unit tests of the check nibble and rom_readback, whose script derives the words from spec.toml on its own. For the sequencer, its power-on reset holds en_rom low until vdd has settled, so en may be high through a ramp, and the design bench seq_ramp shows on the extracted trim_rom and sequencer at every corner that a ramp ends in the strapped word's code, also after the latches were forced to a wrong word (document Sequencer). The sequence of read, check and load on xo_top and trim_err belong to top_seq, row sequence_load, held by ``unbuilt:bench:top_seq`` and ``xo_trim:spec:sequence_load``.
    * - 8
      - Growth transient can report decay
      - At tt with 16 pF banks the true rate is 9,135 per second, but gear integration at the default step reports a decay of 15,875 per second.

@@ -1,5 +1,4 @@
-//! The power-up sequencer between trim_rom and xo_core: the complement check of the trim word and the
-//! choice of code, the delayed start of the core, the ready latch and a power-on reset of its own.
+//! The power-up sequencer between trim_rom and xo_core, with a power-on reset of its own.
 
 use std::rc::Rc;
 

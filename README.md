@@ -8,10 +8,11 @@ corner.
 
 The blocks built so far are the amplifier xo_amp, bias, the constant-gm reference that sets its
 current and starts on every rise of en, the load bank cl_bank and the oscillator core xo_core, which
-holds them all. The trim ROM trim_rom holds the load codes. The primitives are the hv MOS row with
+holds them all. The trim ROM trim_rom holds the load codes, and the sequencer checks the word it
+reads, loads the code and starts the core after its own power-on reset. The primitives are the hv MOS row with
 its single, mirror, capacitor and common-centroid patterns, the resistor serpentine, the guard rings,
 the cap_cmim unit array with its ring of dummy units, the via-programmed ROM bit tile with its tiler
-and the hv logic gates. The sequencer follows. signoff/pending lists every
+and the hv logic gates. signoff/pending lists every
 row, cell, bench, view and fault that is not built or not met yet.
 
 ## Commands
@@ -95,6 +96,6 @@ lef21 yet.
 | benches/ | ngspice decks for `signoff sim` and `signoff run` |
 | checks/ | the project's own layout checks and the scipy check of the sizing |
 | measure/ | scripts that read the benches' results, such as the plots of the core's document |
-| doc/ | the amplifier, the oscillator core with its bias and load bank, the trim ROM, the primitives, the sizing, the design review and the CI timing |
+| doc/ | the amplifier, the oscillator core with its bias and load bank, the trim ROM, the sequencer, the primitives, the sizing, the design review and the CI timing |
 | tests/ | pytest cases and the planted faults (tests/faults) |
 | tests/cases/ | the inputs that the project wrote. The GDS cases of the layout checks are written there by tests/rule_cases.py and tests/layout_cases.py at the start of each pytest run and are not committed. The group lists in tests/cases/layout are written by tests/layout_cases.py and committed. |
