@@ -25,6 +25,7 @@ pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     found.push(blocks::xo_core::build(spec)?);
     found.push(blocks::trim_rom::build(spec, &blocks::trim_rom::Sizes::default())?);
     found.push(blocks::amp_detect::build(&blocks::amp_detect::Sizes::default())?);
+    found.push(blocks::sequencer::build(&blocks::sequencer::Sizes::default())?);
     Ok(found)
 }
 
