@@ -549,6 +549,13 @@ it and LVS still matches. ``signoff run signoff/xo_trim.toml --only faults`` at 
 the copy, extracted it and ran rom_readback alone. It counted one wrong bit at each of the five
 corners, where the clean cell reads none, so the fault is caught.
 
+The planted fault rom_check_flipped (tests/faults/rom_check_flipped.patch) makes the tiler write
+check bit 7 of word 6 (code 12, word 0x3C) flipped. That bit cell gains its Via1 in both views, so
+the cell stores 0xBC and LVS still matches (415 devices and 15 ports). ``signoff sim
+signoff/xo_trim.toml rom_read --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`` on a copy of commit
+ff12a26 with the patch applied read q7 of word 6 as 1 at every corner and counted one wrong bit at
+each, so rom_readback catches the fault.
+
 Design review
 -------------
 
