@@ -259,3 +259,17 @@ def test_a_deck_whose_source_skips_words_is_seen():
     text = DECK.replace("{8 * period - edge} {16 * period}", "{4 * period - edge} {8 * period}")
     assert text != DECK
     assert len(set(words_at_read(*deck_timing(text)))) == 132
+
+
+def test_a_log_of_the_schematic_reads_clean(tmp_path):
+    # seq_check at tt on the first schematic of the sequencer, in the layout of an ngspice log
+    found, wrong = figures(tmp_path, (CASES / "seq_check_schematic_tt.txt").read_text())
+    assert found == {"code_errors": 0, "undecided_words": 0} and wrong == []
+
+
+def test_the_word_of_the_flipped_check_bit_reads_code_8_with_the_error(tmp_path):
+    # 0xBC is word 6 of the ROM (0x3C) with check bit 7 flipped, as the planted fault rom_check_flipped stores it
+    words = seq_check.read_log(CASES / "seq_check_schematic_tt.txt")
+    bits = [int(level >= seq_check.HIGH) for level in words[0xBC]]
+    assert seq_check.expected(0xBC) == (8, 1) and bits == [0, 0, 0, 1, 1]
+    assert seq_check.expected(0x3C) == (12, 0)
