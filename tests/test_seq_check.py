@@ -273,3 +273,16 @@ def test_the_word_of_the_flipped_check_bit_reads_code_8_with_the_error(tmp_path)
     bits = [int(level >= seq_check.HIGH) for level in words[0xBC]]
     assert seq_check.expected(0xBC) == (8, 1) and bits == [0, 0, 0, 1, 1]
     assert seq_check.expected(0x3C) == (12, 0)
+
+
+def test_a_check_that_never_replaces_the_code_is_counted_as_worked_by_hand(tmp_path):
+    # trim_err right, code always q[3:0]: 240 words fail the check, and the 15 of them whose low
+    # nibble is 8 still read right, so 225 are wrong
+    lines = []
+    for word in range(256):
+        flag = 0.0 if word >> 4 == 15 - (word & 15) else 1.0
+        levels = " ".join(str(float(word >> k & 1)) for k in range(4))
+        lines.append(f"word {word} code {levels} trim_err {flag}")
+    found, wrong = figures(tmp_path, "\n".join(lines))
+    assert found == {"code_errors": 225, "undecided_words": 0}
+    assert 0x78 not in [word for word, _ in wrong] and 0xF8 not in [word for word, _ in wrong]
