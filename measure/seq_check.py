@@ -18,6 +18,9 @@ LEAST_LEVEL = -0.25
 MOST_LEVEL = 1.25
 
 LINE = re.compile(r"word (\d+) code (\S+) (\S+) (\S+) (\S+) trim_err (\S+)")
+# an aborted transient leaves the deck printing levels from before the abort, and a failed meas
+# leaves the level of the word before
+TROUBLE = re.compile(r"^Error\b|Timestep too small|simulation\(s\) aborted")
 
 
 class CheckError(Exception):
@@ -53,9 +56,11 @@ def read_log(path):
     words = {}
     for line_number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
+        where = f"{path}:{line_number}"
+        if TROUBLE.search(line):
+            raise CheckError(f"{where}: ngspice reports {line!r}")
         if not line.startswith("word"):
             continue
-        where = f"{path}:{line_number}"
         found = LINE.fullmatch(line)
         if not found:
             raise CheckError(f"{where}: cannot read {line!r}")

@@ -286,3 +286,15 @@ def test_a_check_that_never_replaces_the_code_is_counted_as_worked_by_hand(tmp_p
     found, wrong = figures(tmp_path, "\n".join(lines))
     assert found == {"code_errors": 225, "undecided_words": 0}
     assert 0x78 not in [word for word, _ in wrong] and 0xF8 not in [word for word, _ in wrong]
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 7.0204e-06, timestep = 6.25e-21: trouble with node "xdut.xnand_por_n2"',
+    "tran simulation(s) aborted",
+    "Error: measure  level  find(AT) : out of interval",
+])
+def test_a_log_in_which_ngspice_reports_trouble_fails(tmp_path, line):
+    # lines of ngspice from a run whose transient stopped part way, after which the deck still
+    # printed a line for every word
+    with pytest.raises(seq_check.CheckError, match="ngspice reports"):
+        figures(tmp_path, IDEAL.replace(WORD_90, line + "\n" + WORD_90))
