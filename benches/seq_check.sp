@@ -1,9 +1,8 @@
 seq_check: the sequencer's check logic with each of the 256 words on q in turn
 
 * word k stands on q from k * period, en rises at k * period + rise, done at k * period + strobe,
-* both fall at k * period + fall, and the outputs are read 30 ns after done crosses half the supply.
-* Edges of 1 ns cost a quarter fewer time points than edges of 100 ps and give the same codes.
-.param period=45n rise=5n strobe=9n fall=41n edge=1n
+* both fall at k * period + fall, and the outputs are read 30 ns after done crosses half the supply
+.param period=45n rise=5n strobe=9n fall=40.1n edge=100p
 .csparam period={period} sample={strobe + edge / 2 + 30n}
 
 vdd vdd 0 {vdd}
@@ -27,6 +26,10 @@ ccode2 code2 0 10f
 ccode3 code3 0 10f
 ctrim_err trim_err 0 10f
 cready ready 0 10f
+
+* Gear, because with trap the transient on the extracted sequencer stopped with a time step too
+* small at ff_cold and ff_hot, each time on an edge of q.
+.options method=gear
 
 .control
 set num_threads=1
