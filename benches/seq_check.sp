@@ -28,8 +28,10 @@ ctrim_err trim_err 0 10f
 cready ready 0 10f
 
 * Gear, because with trap the transient on the extracted sequencer stopped with a time step too
-* small at ff_cold and ff_hot, each time on an edge of q.
-.options method=gear
+* small at ff_cold and ff_hot, each time on an edge of q, and a small pivot tolerance, because at
+* ff_cold the leakage conductances fall under the default and every step then refactors the matrix
+* from scratch (3.6 times the run time, with the same steps).
+.options method=gear pivtol=1e-18
 
 .control
 set num_threads=1
