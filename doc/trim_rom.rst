@@ -554,7 +554,8 @@ check bit 7 of word 6 (code 12, word 0x3C) flipped. That bit cell gains its Via1
 the cell stores 0xBC and LVS still matches (415 devices and 15 ports). ``signoff sim
 signoff/xo_trim.toml rom_read --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`` on a copy of commit
 ff12a26 with the patch applied read q7 of word 6 as 1 at every corner and counted one wrong bit at
-each, so rom_readback catches the fault.
+each, so rom_readback catches the fault. The document Check bench seq_check gives the sequencer's
+answer to 0xBC.
 
 Design review
 -------------
