@@ -112,8 +112,8 @@ The extracted figures come from ``signoff sim signoff/xo_trim.toml seq_check --c
 ``signoff sim signoff/xo_trim.toml seq_check --corner ss_hot,ss_cold,ff_cold,ff_hot -j 1`` at commit
 ad8f893, with the sequencer extracted by signoff with capacitance and no wire resistance. The
 schematic figures come from ``signoff sim signoff/xo_trim.toml seq_check --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic -j 1`` at the same commit. At commit a8d67ac ``signoff extract
-signoff/xo_trim.toml sequencer`` writes the same extracted sequencer as at ad8f893.
+tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic -j 1`` at the same commit. At commit a8d67ac ``signoff
+extract signoff/xo_trim.toml sequencer`` writes the same extracted sequencer as at ad8f893.
 
 .. list-table::
    :header-rows: 1
