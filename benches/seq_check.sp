@@ -35,7 +35,7 @@ cready ready 0 10f
 
 .control
 set num_threads=1
-* the source edges bound the step, and nothing moves between them but leakage
+* the source edges bound the step, which may grow to 5 ns between them
 tran 100p 11.52u 0 5n
 let top = v(vdd)[0]
 let half = top / 2
