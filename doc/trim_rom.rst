@@ -557,6 +557,8 @@ restores the precharge after done, and rom_read covers it: it holds en high for 
 of word 7 at every corner, counts the word read at the end in rom_readback, and prints the supply
 current at that moment, where crowbar current in a sense inverter would show. The parts of finding 7
 that concern the ROM are covered by the tiler, which writes the check nibble from the code (its unit
-tests), and by rom_readback, whose script derives the words from spec.toml on its own. The sequence
-of read, check and load, en high through a vdd ramp and trim_err belong to the sequencer, which is not
-built, and stay with top_seq.
+tests), and by rom_readback, whose script derives the words from spec.toml on its own. The check of
+the word and trim_err belong to the sequencer, which seq_check covers over all 256 words. en high
+through a vdd ramp is covered by the sequencer's power-on reset, shown with this cell by the design
+bench seq_ramp (the document Sequencer). The whole sequence of read, check and load on xo_top stays
+with top_seq and top_ramp, which are not built yet.
