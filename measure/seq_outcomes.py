@@ -4,8 +4,10 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rom_readback  # noqa: E402
 
 WORDS = 8
 CODE_BITS = 4
@@ -24,20 +26,11 @@ class OutcomeError(Exception):
 
 
 def expected_codes(path):
-    """The load code of each word of spec.toml."""
+    """The load code of each word of spec.toml, read as the ROM's readback reads it."""
     try:
-        spec = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise OutcomeError(f"{path}: cannot read it: {error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise OutcomeError(f"{path}: not valid TOML: {error}") from error
-    codes = spec.get("trim", {}).get("codes")
-    if not isinstance(codes, list) or len(codes) != WORDS:
-        raise OutcomeError(f"{path}: trim.codes must be a list of {WORDS} codes, not {codes!r}")
-    for k, code in enumerate(codes):
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
-            raise OutcomeError(f"{path}: trim.codes[{k}] must be a whole number from 0 to 15, not {code!r}")
-    return codes
+        return [word & (1 << CODE_BITS) - 1 for word in rom_readback.expected_words(path)]
+    except rom_readback.ReadbackError as error:
+        raise OutcomeError(str(error)) from error
 
 
 def level(text, where):
