@@ -2,60 +2,106 @@ CI timing
 =========
 
 The plan keeps the CI budget in CPU-minutes, so that it holds on two cores as well as on eight. This
-record is renewed whenever a bench is added. The figures below come from ``taskset -c 0,1 .ci/run``
-on a fresh clone with an empty HOME and CI=true, with a copy of shared/ beside it, at commit a9bf87b,
-which added the trim ROM trim_rom with its hv logic gates, the read benches rom_read and rom_worst,
-and the planted fault rom_via_missing. The commits after it up to this record change only documents, the title and comments of
-benches/rom_worst.sp and one comment of a test.
+record is renewed whenever a bench is added. Both timings below ran ``.ci/run`` on a fresh clone of
+commit 727b44c with a copy of shared/ beside it, CI=true, an empty HOME and no other environment but
+PATH=/usr/local/bin:/usr/bin:/bin and PDK_ROOT, once pinned to two cores (``taskset -c 0,1``) and once
+on all eight. Commit 727b44c added the sequencer, amp_detect, the precharge test cells, the bench
+seq_check, the planted fault rom_check_flipped, the supply guard and the faster operating points of
+xo_ac, and the comparisons in pytest that read the figures of the signoff run. The commits after it
+change documents and measure/seq_outcomes.py, the post script of two design benches that CI does not
+run (its tests run in pytest). Both runs ended with SIGNOFF OPEN, open only through rows of
+signoff/pending, and exit 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Wall time on two cores (s)
-     - Budget in the plan (CPU-minutes)
+     - Two cores (s)
+     - Eight cores (s)
    * - install
      - 0
-     - 8, with cargo build, unit tests and pytest
+     - 0
    * - cargo test, with the release build and the crate downloads
-     - 84
-     -
-   * - venv, pytest, klayout, scipy and numpy from requirements.txt
-     - 45
-     -
-   * - cargo build and views, achxo build
-     - 1
-     -
-   * - pytest, with one run each of the serp_ohms and cap_bank benches, one of bank_dip on the
-       schematic, and the eq. 10, switch-loss and f_L comparisons on the extracted xo_core
-     - 237
-     -
-   * - check-layout, check-rules and check-sizing
-     - 7
-     -
-   * - signoff run, whole: drc 63 s, lvs 65 s and pex 70 s on 27 cells, partly side by side, then the
-       rows 1456 s and the seven planted faults 429 s
-     - 1886
-     - 15 for drc, lvs and pex, 10 for the benches of xo_core at the corners, 5 for rom_read, 15 for
-       mismatch, 8 for the planted faults
+     - 46
+     - 18
+   * - venv, pytest, klayout, scipy, numpy and matplotlib from requirements.txt
+     - 16
+     - 18
+   * - cargo build, views, check-layout, check-rules and check-sizing
+     - 3
+     - 3
+   * - signoff run, whole: drc, lvs and pex on 32 cells, the rows, the eight planted faults
+     - 1,261 (drc 24, lvs 31, pex 35, rows 1,042, faults 218)
+     - 429 (drc 13, lvs 4, pex 16, rows 328, faults 100)
+   * - pytest, after the signoff run, with xo_gm, xo_fl and xo_ac_shorted at ss_hot and 3.0 V
+     - 42
+     - 38
    * - total
-     - 2260
-     - 89, at most 45 minutes on two cores
+     - 1,369
+     - 506
 
-The whole run took 3,920 s of user time, about 65 CPU-minutes, and 38 minutes on two cores. Most of
-it is still the rows of xo_core. xo_ac runs 16 codes at five corners and two supplies, and at 40
-mismatch samples at each of tt, ss_hot and ss_cold, 130 runs of about 20 CPU-seconds each. xo_trim
-runs 32 AC analyses at each corner. The rows of the trim ROM add rom_read at five corners, about 40
-CPU-seconds each, and rom_worst at 40 mismatch samples at each of tt, ss_hot and ff_hot, about 8
-CPU-seconds each, some 19 CPU-minutes together, by the single-core timings of the document Trim ROM. The planted faults inverter_narrow, cl_unit_shorted
-and rom_via_missing simulate their rows again in their own copies. amp_probe, serp_ohms, cap_bank,
-bias_start, bank_dip, xo_gm, xo_ac_shorted, xo_fl and latch_logic are design benches, so ``signoff
-run`` does not run them. pytest runs xo_gm, xo_ac_shorted and xo_fl, with xo_ac and xo_trim at tt,
-for the three comparisons.
+The two-core run took 2,392 s of user time (about 40 CPU-minutes) and 23 minutes, the eight-core run
+2,468 s (about 41 CPU-minutes) and 8.4 minutes. Eight cores give 2.7 times two, since the rows run
+side by side and the serial stages are short.
 
-During this run the machine's other six cores ran a second ``signoff run --only faults`` in the
-project's own folder for about its first 20 minutes, and a document's stage runs after that, so
-memory and cache were shared.
+Budget
+------
+
+The table lists every stage of the plan's section Build and CI with its budget and, where its bench
+has landed, the figure measured in the two-core run above. The simulation figures are the CPU time of
+each run, taken as the time from its deck to the end of its log in build/signoff/xo_trim/spec, since
+each ngspice run holds one thread. A stage measured only as wall time on two cores is given as that
+time doubled, an upper bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Budget (CPU-minutes)
+     - Measured at 727b44c (CPU-minutes)
+   * - install, cargo build, unit tests and pytest, whose comparisons read the figures of the signoff
+       run
+     - 6
+     - at most 3.6 (107 s of wall time on two cores)
+   * - drc, lvs and pex of every cell, with sequencer, amp_detect, xo_top, and xo_tile with density
+     - 15
+     - at most 3.0 for the 32 cells built (90 s of wall time). xo_top and xo_tile are not built.
+   * - xo_ac, xo_supply, xo_pd, xo_trim at 5 corners and 2 supplies, codes swept inside one run
+     - 12
+     - 1.5 (xo_ac 10 runs 35 s, xo_trim 44 s, xo_pd 7 s, xo_supply 1 s)
+   * - mismatch: 120 probe runs and 120 worst-word reads
+     - 56
+     - 12.9 (xo_ac 435 s, rom_worst 337 s)
+   * - rom_read, all words, 5 corners
+     - 4
+     - 1.2 (72 s)
+   * - seq_check, top_seq, top_ramp and top_pd at 5 corners
+     - 10
+     - 14.9 for seq_check alone (895 s). top_seq, top_ramp and top_pd are not built.
+   * - tile_ac on xo_tile, two words, 5 corners
+     - 4
+     - not built
+   * - xo_drive at codes 0 and 15, 5 corners at 3.6 V
+     - 40
+     - not built
+   * - xo_growth over 100 cycles at T/100, 5 corners, and its T/1000 comparison at tt over 20 cycles
+     - 22
+     - not built
+   * - planted faults, each running only its own check
+     - 10
+     - at most 7.3 (218 s of wall time), of which about 5.3 are their simulations
+   * - total
+     - 179
+     - 40 by the user time of the run, for the stages built
+
+seq_check takes more than its share. It was timed on the extracted sequencer before it went into CI
+(``time signoff sim signoff/xo_trim.toml seq_check --corner tt -j 1`` at commit ad8f893): 172 s of wall
+and CPU time at tt for 36,994 time points of one transient through all 256 words, with gear
+integration, which the fast corners need on this cell, at about 1.6 times the cost of trap. The
+other four corners took 711 CPU-seconds. The benches still to come (xo_drive, xo_growth, top_seq,
+top_ramp, top_pd and tile_ac) are budgeted at about 76 CPU-minutes more. At the measured rate of 23 minutes for 40 CPU-minutes on two
+cores, that would bring the two-core run to about 67 minutes, over the 60 allowed, so each is to be
+timed at one corner before it goes into CI and made cheaper by method where it runs over its line.
 
 Profile of xo_ac
 ----------------
@@ -157,6 +203,14 @@ been timed again with these changes.
 
 Earlier timings
 ---------------
+
+The run at commit a9bf87b, which added the trim ROM with its hv logic gates, the read benches rom_read
+and rom_worst and the planted fault rom_via_missing, took 2,260 s on two cores and 3,920 s of user
+time, about 65 CPU-minutes: 84 s for cargo test, 45 s for the venv, 237 s for pytest (which then ran
+xo_ac, xo_trim, xo_gm, xo_ac_shorted and xo_fl again for its comparisons), 7 s for the three checks
+and 1,886 s for signoff run, of which drc, lvs and pex took about 200 s on 27 cells, the rows 1,456 s
+and the seven planted faults 429 s. A second ``signoff run --only faults`` shared the machine's other
+six cores for about its first 20 minutes.
 
 A run at commit cbe952a, which added the f_L comparison and the shunt option of xo_ac, took 1,960 s
 and about 58 CPU-minutes: 88 s for cargo test, 45 s for the venv, 262 s for pytest, 6 s for the three
