@@ -114,19 +114,9 @@ pub fn build(sizes: &Sizes) -> Result<Rc<Cell>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::{Guarded, Model, Size};
+    use crate::blocks::probe::{nets_of, mos_groups};
+    use crate::cell::{Model, Size};
 
-    /// The net on each port of an instance, in the order the ports are named.
-    fn nets_of(cell: &Cell, instance: &str, ports: &[&str]) -> Vec<String> {
-        let inst = cell.instances.iter().find(|i| i.name == instance).unwrap_or_else(|| panic!("no instance {instance}"));
-        ports
-            .iter()
-            .map(|port| {
-                let k = inst.cell.ports.iter().position(|p| p.name == *port).unwrap_or_else(|| panic!("{instance} has no port {port}"));
-                inst.nets[k].clone()
-            })
-            .collect()
-    }
 
     #[test]
     fn the_ports_come_in_order() {
@@ -170,14 +160,7 @@ mod tests {
     #[test]
     fn both_mos_groups_are_guarded() {
         let cell = build(&Sizes::default()).unwrap();
-        let groups: Vec<_> = cell
-            .flat_guarded()
-            .into_iter()
-            .map(|g| match g {
-                Guarded::Mos { group, model, members } => (group, model, members.len()),
-                other => panic!("{other:?}"),
-            })
-            .collect();
+        let groups = mos_groups(&cell);
         assert_eq!(groups, [("bias_n".to_string(), Model::HvNmos, 7), ("bias_p".to_string(), Model::HvPmos, 4)]);
     }
 

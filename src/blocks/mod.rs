@@ -288,6 +288,36 @@ pub fn band(cell: &mut Cell, channel: &mut Channel, taps: &[Tap], top: Nm) -> Re
     Ok(top - tracks.len() as Nm * TRACK_PITCH + MN_WIDE_SPACE)
 }
 
+/// Views of a built block that the unit tests of several blocks share.
+#[cfg(test)]
+pub(crate) mod probe {
+    use crate::cell::{Cell, Guarded, Model};
+
+    /// The net on each named port of an instance.
+    pub fn nets_of(cell: &Cell, instance: &str, ports: &[&str]) -> Vec<String> {
+        let inst = cell.instances.iter().find(|i| i.name == instance).unwrap_or_else(|| panic!("no instance {instance}"));
+        ports
+            .iter()
+            .map(|port| {
+                let k = inst.cell.ports.iter().position(|p| p.name == *port).unwrap_or_else(|| panic!("{instance} has no port {port}"));
+                inst.nets[k].clone()
+            })
+            .collect()
+    }
+
+    /// Each guarded group of the flattened cell as its name, model and count of members; a cap group
+    /// fails the test.
+    pub fn mos_groups(cell: &Cell) -> Vec<(String, Model, usize)> {
+        cell.flat_guarded()
+            .into_iter()
+            .map(|g| match g {
+                Guarded::Mos { group, model, members } => (group, model, members.len()),
+                Guarded::Caps { group, .. } => panic!("{group} is no MOS group"),
+            })
+            .collect()
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

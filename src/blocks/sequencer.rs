@@ -227,7 +227,8 @@ pub fn build(sizes: &Sizes) -> Result<Rc<Cell>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::{Guarded, Model};
+    use crate::blocks::probe::{mos_groups};
+    use crate::cell::Model;
     use crate::tech::METAL4;
     use std::collections::BTreeMap;
 
@@ -361,14 +362,7 @@ mod tests {
     #[test]
     fn the_reset_devices_are_guarded() {
         let cell = build(&Sizes::default()).unwrap();
-        let groups: Vec<_> = cell
-            .flat_guarded()
-            .into_iter()
-            .map(|g| match g {
-                Guarded::Mos { group, model, members } => (group, model, members.len()),
-                Guarded::Caps { group, .. } => panic!("{group} is no MOS group"),
-            })
-            .collect();
+        let groups = mos_groups(&cell);
         assert_eq!(groups, [("sequencer_cap".into(), Model::HvNmos, 1), ("sequencer_feedback".into(), Model::HvPmos, 1)]);
     }
 

@@ -297,6 +297,7 @@ fn bit_lines(cell: &mut Cell, placed: &[usize], ends: &[(Nm, Nm)], ranks: &[Nm],
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::blocks::probe::{mos_groups};
     use crate::cell::Shape;
 
     fn spec() -> Spec {
@@ -442,14 +443,7 @@ mod tests {
     #[test]
     fn the_array_and_the_precharge_are_guarded() {
         let cell = build(&spec(), &Sizes::default()).unwrap();
-        let groups: Vec<_> = cell
-            .flat_guarded()
-            .into_iter()
-            .map(|g| match g {
-                Guarded::Mos { group, model, members } => (group, model, members.len()),
-                Guarded::Caps { group, .. } => panic!("{group} is no MOS group"),
-            })
-            .collect();
+        let groups = mos_groups(&cell);
         assert_eq!(groups, [("trim_rom_array".into(), Model::HvNmos, 8), ("trim_rom_precharge".into(), Model::HvPmos, 1)]);
     }
 
