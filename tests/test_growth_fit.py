@@ -20,7 +20,7 @@ probe_guard = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(probe_guard)
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-FREQUENCY = 16.0064e6
+FREQUENCY = 16.0036e6
 PROBE = ("probe code 15 negres_ohm 1037.11 cl_pf 7.52438 r_eq_ohm 97.8186 margin 10.6023 idd_ua 162.014 "
          "exact_per_s 11492.5 small_margin_per_s 12130.7")
 
@@ -256,6 +256,34 @@ def test_the_configuration_runs_the_fit_after_xo_growth():
     config = (ROOT / "signoff" / "xo_trim.toml").read_text()
     bench = re.search(r'\[\[bench\]\]\nname = "xo_growth"\n(?:\w+ = .*\n)*', config)
     assert bench and 'post = "python3 measure/growth_fit.py"' in bench[0]
+
+
+def hand_rates(negres_ohm, cl_pf):
+    """The exact and small-margin rates per second from the probe's -Re{Zx} and C_L, with Zx rebuilt from them
+    and Cs put back in parallel."""
+    lm = 1 / ((2 * math.pi * 16e6) ** 2 * 5e-15)
+    omega = 2 * math.pi * 16e6 * math.sqrt(1 + 5e-15 / (3e-12 + 8e-12))
+    zx = complex(-negres_ohm, -1 / (omega * cl_pf * 1e-12))
+    with_cs = 1 / (1 / zx + 1j * omega * 3e-12)
+    margin = negres_ohm / (50 * (1 + 3 / cl_pf) ** 2)
+    return -(50 + with_cs.real) / (2 * lm), (margin - 1) * 50 / (2 * lm)
+
+
+def test_the_hand_calculation_gives_the_rates_of_the_probe_line_at_tt():
+    exact, small = hand_rates(1037.11, 7.52438)
+    assert exact == pytest.approx(11492.5, rel=1e-4) and small == pytest.approx(12130.7, rel=1e-4)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_deck_predicts_the_rates_of_a_hand_calculation(signoff_run, corner):
+    log = signoff_run / "spec" / "xo_growth" / corner / "run.log"
+    try:
+        probe, _ = growth_fit.read_log(log)
+    except growth_fit.FitError as error:
+        pytest.fail(str(error))
+    exact, small = hand_rates(probe["negres_ohm"], probe["cl_pf"])
+    assert probe["exact_per_s"] == pytest.approx(exact, rel=1e-4)
+    assert probe["small_margin_per_s"] == pytest.approx(small, rel=1e-4)
 
 
 def figures(path):
