@@ -70,8 +70,8 @@ echo "probe code 15 negres_ohm $&negres cl_pf $&clpf r_eq_ohm $&req margin $&mar
 destroy all
 delete all
 
-* the motional current from the step on, with no lead-in: the first peak lies 1.2e-4 below the line
-* fitted at tt, which moves the rate over 100 cycles by 1e-4 and over 20 cycles by 0.2 %
+* the motional current from the step on, with no cycles left out of the fit: the first peak lies 1.2e-4
+* below the line fitted at tt, which moves the rate over 100 cycles by 1e-4 and over 20 cycles by 0.2 %
 save i(vseed)
 let most = period / steps
 let stop = cycles * period
