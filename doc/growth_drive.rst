@@ -1,0 +1,227 @@
+Start-up growth and crystal drive
+=================================
+
+Two transient benches run xo_core with the crystal. xo_growth measures how fast the oscillation grows
+from a small seed, and xo_drive measures the drive at steady amplitude.
+
+Start-up growth
+---------------
+
+benches/xo_growth.sp simulates the rc-extracted xo_core with the whole crystal of spec.toml between xi
+and xo: Rm of 50 ohm, Cm of 5 fF, Lm of 19.79 mH from fs = 16 MHz, and Cs of 3 pF. Every code pin and
+en are at vdd, so the code is 15, and ibias is left open. The bench runs for the stretch row
+startup_time at every corner, at the corner's own supply.
+
+Seed and transient
+~~~~~~~~~~~~~~~~~~
+
+The transient starts from the operating point with en high, without uic, from the nodesets and at the
+reltol of 1e-5 of xo_ac. A voltage step of -36 V with an edge of 100 ps, in series with the motional
+arm, seeds the oscillation. A step V in series with a series RLC of high Q rings at V sqrt(Cm / Lm),
+so the seed is 18.1 uA, under the 20 uA that the method allows. The step is zero at time zero and
+leaves the operating point alone. It falls, so that the first lobe of i(vseed), the current from xi
+through the arm to xo, is positive.
+
+The deck sets method=trap and a maximum step of T/100 in its own lines, with T = 1/f_L = 62.49 ns for
+code 15. Gear integration reports too low a rate or a decay where the core grows (the document Design
+review, finding 8). The transient runs 100 cycles from the step, saves only i(vseed) and writes it to
+arm_current.txt. The fit starts at the first peak after the step. In the run at tt of the section
+Results the first peak lies 1.2e-4 below the line fitted to the 100 peaks, and leaving it out moves
+the rate over 100 cycles by 1e-4 and the rate over the first 20 cycles by 0.2 %. The parameters
+``steps`` (per cycle) and ``cycles`` of the deck set the step and the length, and ``signoff sim ...
+--at steps=1000 --at cycles=20`` sets them from the command line.
+
+Predicted rate
+~~~~~~~~~~~~~~
+
+xo_ac runs at 3.0 and 3.6 V only, so at the 3.3 V of tt it has no figure for this point. The deck
+therefore probes Zx itself, before the transient, at the same supply, corner, code and operating
+point, by the method of xo_ac. The resistor of the motional arm is altered to 1e15 ohm, which opens
+the arm, and 1 A of AC is injected from xo into xi at the f_L of code 15 by eq. 3 (16.0036 MHz, with
+16 pF on each node and Cs). v(xi) - v(xo) is then Zx ∥ Cs, and Zx is that impedance with the
+admittance of Cs taken off. The resistor is then set back to Rm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Form
+   * - -Re{Zx}, the probe's negres_ohm
+     - from Zx with the arm open and Cs taken off
+   * - C_L
+     - -1 / (ω Im{Zx})
+   * - R_EQ
+     - Rm (1 + Cs / C_L)²
+   * - exact rate
+     - -(Rm + Re{Zx ∥ Cs}) / (2 Lm)
+   * - small-margin rate
+     - (m - 1) Rm / (2 Lm), with m = -Re{Zx} / R_EQ
+
+The small-margin form takes Re{Zx ∥ Cs} as -Re{Zx} / (1 + Cs / C_L)², which holds only while -Re{Zx}
+is small against 1 / (ω C_L). It is printed and never compared. The deck prints these figures and the
+supply current of the operating point on one line that starts with ``probe``, and the cycle count and
+steps per cycle of the transient on one line that starts with ``run``.
+
+Fit
+~~~
+
+measure/growth_fit.py runs after each run of the deck. It uses the standard library only, since CI
+runs it with the system python3. It reads run.log and arm_current.txt in $SIGNOFF_DIR. Each positive
+lobe of the arm current that ends inside the record gives one peak, the top of the parabola through
+its largest sample and the samples on either side. ln(peak) is fitted against the time of the peak
+by least squares over the deck's cycle count and over the first 20 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - growth_per_ms
+     - the fitted rate over the deck's cycles (100)
+   * - growth20_per_ms
+     - the fitted rate over the first 20 cycles
+   * - exact_per_ms, small_margin_per_ms
+     - the deck's predicted rates
+   * - startup_ms
+     - ln(1 V / 1 uV) over growth_per_ms, the figure of startup_time
+   * - negres_ohm
+     - the deck's -Re{Zx} at code 15
+   * - cycles
+     - the deck's cycle count
+
+The script fails, with a message on stderr that names the file and no figure, on any of these:
+
+- a missing run.log or arm_current.txt, or a waveform of fewer than three samples
+- no probe line or no run line, a second one of either, or one that it cannot read
+- a line of the waveform that is not two numbers, or a time that does not rise
+- fewer positive peaks than the deck's cycle count, or fewer than 20
+- a fit over either span that does not rise
+- an operating point that draws no current or more than 10 mA from vdd
+
+tests/test_growth_fit.py holds its tests. A synthetic growing sine, sampled at a phase that moves
+from cycle to cycle, gives its rate back within 1e-4. Rates of +20 and -20 per second pass and fail,
+and the tests cover too few cycles on either count, a lobe cut off at the end, each garbled line and
+each missing file.
+
+Comparisons
+~~~~~~~~~~~
+
+pytest compares the figures of the signoff run (build/signoff/xo_trim/spec/xo_growth/CORNER/post.log):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Where
+     - Limit
+   * - growth_per_ms against exact_per_ms
+     - every corner
+     - 3 %
+   * - growth20_per_ms at T/100 against the rate of a run at T/1000 over 20 cycles
+     - tt
+     - 2 %
+   * - negres_ohm of the deck against xo_ac's code 15 at 3.0 V
+     - ss_hot, where xo_ac runs at the corner's own supply
+     - 0.1 %
+   * - exact and small-margin rates against a hand calculation from the deck's -Re{Zx} and C_L
+     - every corner
+     - 1e-4
+
+The run at T/1000 is made once in a pytest run by ``signoff sim signoff/xo_trim.toml xo_growth
+--corner tt --at steps=1000 --at cycles=20``, and a test checks that its run line reads ``run cycles
+20 steps 1000``.
+
+Results
+~~~~~~~
+
+The rates come from ``signoff sim signoff/xo_trim.toml xo_growth -j 2 --out build/growth`` at commit
+47b0b71. The difference is that of the measured rate from the exact form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -Re{Zx} (ohm)
+     - C_L (pF)
+     - Measured (per ms)
+     - Exact (per ms)
+     - Difference
+     - Small-margin (per ms)
+     - Small-margin against exact
+     - startup_ms
+   * - tt, 3.3 V, 27 C
+     - 1,037.1
+     - 7.524
+     - 11.370
+     - 11.493
+     - -1.06 %
+     - 12.131
+     - +5.6 %
+     - 1.215
+   * - ss_hot, 3.0 V, 125 C
+     - 728.0
+     - 8.432
+     - 8.379
+     - 8.488
+     - -1.28 %
+     - 8.744
+     - +3.0 %
+     - 1.649
+   * - ss_cold, 3.0 V, -40 C
+     - 804.7
+     - 8.421
+     - 9.324
+     - 9.447
+     - -1.30 %
+     - 9.790
+     - +3.6 %
+     - 1.482
+   * - ff_cold, 3.6 V, -40 C
+     - 1,508.9
+     - 6.539
+     - 14.921
+     - 15.061
+     - -0.93 %
+     - 16.650
+     - +10.6 %
+     - 0.926
+   * - ff_hot, 3.0 V, 125 C
+     - 1,317.1
+     - 6.609
+     - 13.266
+     - 13.385
+     - -0.89 %
+     - 14.479
+     - +8.2 %
+     - 1.041
+
+The measured rate lies 0.9 to 1.3 % below the exact form at every corner, within the 3 % of the
+comparison. The small-margin form lies 3.0 to 10.6 % above the exact form, beyond 3 % at every
+corner. The
+rate over the first 20 cycles is 0.3 to 0.4 % above the rate over 100 cycles at every corner.
+startup_ms is at most 1.649 ms, at ss_hot, against the 5 ms of startup_time.
+
+At tt, ``signoff sim signoff/xo_trim.toml xo_growth --corner tt --at steps=1000 --at cycles=20 -j 1
+--out build/growth_fine`` at commit 47b0b71 gives 11.420 per ms over 20 cycles at T/1000, against
+11.409 per ms for growth20_per_ms at T/100 in the run above, 0.10 % apart. At ss_hot the deck's
+-Re{Zx} is 728.039 ohm and that of ``signoff sim signoff/xo_trim.toml xo_ac --corner ss_hot --samples
+0 --at vdd=3.0`` at code 15 is 728.038 ohm, at the same commit. The comparisons in pytest were run on
+these folders in place of a signoff run.
+
+Timing
+~~~~~~
+
+``time signoff sim signoff/xo_trim.toml xo_growth --corner tt -j 1`` at commit 47b0b71 took 87.6 s of
+wall time and 87.4 CPU-seconds, extraction included. The run of the deck took 70.9 s from the deck to
+the end of its log for 10,029 time points, 7.1 ms a point with the parse and the probe included. A
+copy of that deck with ``rusage all`` at the end of its control section, run by ``ngspice -b`` in its
+own folder while two other runs shared the machine, gives 75.7 s for the transient: 20,060 Newton
+iterations, 2.0 a point, with 34.8 s of device loading, 25.5 s of KLU factoring and 3.4 s of solving
+on 5,741 equations, 7.5 ms a point. Two time points were rejected. Every step of the run at tt but
+the 29 in the first 1.1 ns after the seed's edge and the last one is the maximum step of T/100.
+
+The five corners (``signoff sim signoff/xo_trim.toml xo_growth -j 2``, above) took 404 CPU-seconds,
+69 to 85 s each from deck to log. The run at T/1000 above took 159 s of wall time and 159
+CPU-seconds, with 142 s from deck to log for 20,026 time points. The bench with its comparison
+therefore costs about 9.4 CPU-minutes. That is under the plan's 185 s a corner, since a time point
+costs about 7 ms against the plan's 18.5 ms, with the same two Newton iterations a point.
