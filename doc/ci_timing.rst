@@ -86,7 +86,8 @@ time doubled, an upper bound.
      - not built
    * - xo_growth over 100 cycles at T/100, 5 corners, and its T/1000 comparison at tt over 20 cycles
      - 22
-     - not built
+     - 9.4, measured at 47b0b71 by signoff sim, not in the run above (five corners 404 s, the T/1000
+       run 159 s)
    * - planted faults, each running only its own check
      - 10
      - at most 7.3 (218 s of wall time), of which about 5.3 are their simulations
