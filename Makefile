@@ -9,7 +9,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc plots rom-coupling lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc drive plots rom-coupling lock clean
 
 all: signoff
 
@@ -66,6 +66,12 @@ mc: views
 	$(SIGNOFF) sim $(CONFIG) xo_ac --corner tt --samples 1000 --out build/mc/tt
 	$(SIGNOFF) sim $(CONFIG) xo_ac --corner ss_hot --samples 1000 --out build/mc/ss_hot
 	$(SIGNOFF) sim $(CONFIG) xo_ac --corner ss_cold --samples 1000 --out build/mc/ss_cold
+
+# the drive bench at codes 0, 7, 8 and 15 at every corner at 3.6 V, and the check transient at tt with
+# the whole crystal started at the amplitude found, outside CI
+drive: views
+	$(SIGNOFF) sim $(CONFIG) xo_drive --at vdd=3.6 --at more=1 --samples 0 -j 5 --out build/drive
+	$(SIGNOFF) sim $(CONFIG) drive_check --corner tt --at vdd=3.6 --samples 0 --out build/drive_check
 
 # the plots of doc/xo_core.rst, from the folder of the last signoff run
 plots: venv

@@ -92,8 +92,8 @@ def switch_ties(netlist):
     return ties
 
 
-def shorted_deck(deck, netlist, instance="xdut"):
-    """The run's own deck without its control section, with a 0 V source across every switch finger."""
+def circuit_lines(deck):
+    """The lines of a deck without its control section and its .end, for a copy that a bench sources."""
     kept, control = [], False
     for line in deck.splitlines():
         word = line.strip().lower()
@@ -105,8 +105,13 @@ def shorted_deck(deck, netlist, instance="xdut"):
             kept.append(line)
     if not kept or control:
         raise LossError("the deck has no title or an unclosed control section")
+    return kept
+
+
+def shorted_deck(deck, netlist, instance="xdut"):
+    """The run's own deck without its control section, with a 0 V source across every switch finger."""
     ties = [f"vtie{k} {instance}.{plate} {instance}.{other} 0" for k, (plate, other) in enumerate(switch_ties(netlist))]
-    return "\n".join(kept + ["* every switch finger shorted from its drain to its own source"] + ties + [".end"]) + "\n"
+    return "\n".join(circuit_lines(deck) + ["* every switch finger shorted from its drain to its own source"] + ties + [".end"]) + "\n"
 
 
 def write_shorted(argv):
