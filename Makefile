@@ -71,7 +71,7 @@ mc: views
 # the whole crystal started at the amplitude found, outside CI
 drive: views
 	$(SIGNOFF) sim $(CONFIG) xo_drive --at vdd=3.6 --at more=1 --samples 0 -j 5 --out build/drive
-	$(SIGNOFF) sim $(CONFIG) drive_check --corner tt --at vdd=3.6 --samples 0 --out build/drive_check
+	$(SIGNOFF) sim $(CONFIG) xo_drive --corner tt --at vdd=3.6 --at check=1 --samples 0 --out build/drive_check
 
 # the plots of doc/xo_core.rst, from the folder of the last signoff run
 plots: venv

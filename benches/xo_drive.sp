@@ -32,7 +32,7 @@ vaold aold 0 dc 0
 vanew anew 0 dc 0
 vt0 t0 0 dc 0
 bamp amp 0 v=v(aold) + (v(anew) - v(aold)) * min(max((time - v(t0)) * v(freq), 0), 1)
-barm xi xo i=(time > 0) ? v(amp) * cos(2 * pi * v(freq) * time) + v(ei) : 0
+barm xi xo i=(v(tsw) > 0.5) ? v(ia) : ((time > 0) ? v(amp) * cos(2 * pi * v(freq) * time) : 0)
 
 * the in-phase product, whose integral over whole cycles gives the resistance across the source
 bdem dem 0 v=(v(xo) - v(xi)) * cos(2 * pi * v(freq) * time)
@@ -41,20 +41,22 @@ bdem dem 0 v=(v(xo) - v(xi)) * cos(2 * pi * v(freq) * time)
 vqk qk 0 dc 0
 bkick 0 xi i=((time > v(t0)) && (time < v(t0) + 1 / v(freq))) ? v(qk) * v(freq) * (1 - cos(2 * pi * (time - v(t0)) * v(freq))) : 0
 
-* the motional arm itself, for the check transient: after tsw, a cycle boundary, the arm current is the
-* source's plus v(ei) and its Cm voltage the source's plus v(ev), so that the arm takes over with no step
-* and only the small difference is integrated
-vtsw tsw 0 dc 1
-cei ei 0 1n
-bei 0 ei i=(time > v(tsw)) ? 1n * (v(xi) - v(xo) - rm * (v(amp) * cos(2 * pi * v(freq) * time) + v(ei)) - v(amp) * sin(2 * pi * v(freq) * time) / (2 * pi * v(freq) * cm) - v(ev) + lm * v(amp) * 2 * pi * v(freq) * sin(2 * pi * v(freq) * time)) / lm : -v(ei)
-cev ev 0 1n
-bev 0 ev i=(time > v(tsw)) ? 1n * v(ei) / cm : -v(ev)
-biarm iarm 0 v=v(amp) * cos(2 * pi * v(freq) * time) + v(ei)
+* the motional arm itself, for the check transient: held at the source's state at a cycle boundary,
+* current A and no Cm voltage, until tsw, a boundary 300 cycles of code 15 in, and then run free with
+* the source replaced by its current. The pulse puts a time point exactly on tsw. Without check, tsw
+* lies a second away.
+.param tswitch={300 / (fs * sqrt(1 + cm / (cs + 7.4667p))) + 1 - check}
+.csparam tswitch={tswitch}
+vtsw tsw 0 pulse(0 1 {tswitch} 1p 1p 1 2)
+cia ia 0 1n
+bia 0 ia i=(v(tsw) > 0.5) ? 1n * (v(xi) - v(xo) - rm * v(ia) - v(vc)) / lm : v(amp) - v(ia)
+cvc vc 0 1n
+bvc 0 vc i=(v(tsw) > 0.5) ? 1n * v(ia) / cm : -v(vc)
 
 .nodeset v(xi)=0.65 v(xo)=0.65 v(xdut.xamp_hdr)={1.25+vdd/4} v(xdut.xbias_pg)={vdd-1.25}
 .nodeset v(xdut.xbias_ng)=0.8 v(xdut.xbias_su)=0.01
 .options klu rshunt=1e12 method=trap
-.save v(xi) v(xo) v(dem) v(amp) v(iarm) i(vdd)
+.save v(xi) v(xo) v(dem) v(amp) v(ia) i(vdd)
 
 .control
 set num_threads=1
@@ -91,7 +93,7 @@ foreach code $codes
   alter vc3 dc = $&v3
 
   * f_L by eq. 3 with the code's nominal bank, as xo_ac probes it
-  let bank = 8p + $code * 8p / 15
+  let bank = 6.9333p + $code * 8p / 15
   let fl = fs * sqrt(1 + cm / (cs + bank / 2))
   let per = 1 / fl
   alter vfreq dc = $&fl
@@ -204,22 +206,18 @@ foreach code $codes
   echo "drive code $code settled $&settled steps $&step a_ma $&a fl_hz $&fl first_cycle $&first cycles 100"
   write drive_{$code}.raw
 
-  * the check transient: the whole crystal from the end of the reading on, 200 cycles, whose envelope
-  * must neither grow nor decay
+  * the check transient: the whole crystal from tsw on, 200 cycles, whose envelope must neither grow
+  * nor decay
   if check = 1
     if $code = 15
-      let tsw = m * per
-      alter vtsw dc = $&tsw
-      let m = m + 210
-      let tnext = m * per
+      let tnext = tswitch + 205 * per
       delete all
       stop when time > $&tnext
       resume
-      wrdata check_arm.txt v(iarm)
-      echo "check code 15 switch_s $&tsw cycles 200"
+      wrdata check_arm.txt v(ia)
+      echo "check code 15 switch_s $&tswitch cycles 200"
     end
   end
-  alter vtsw dc = 1
   destroy all
 end
 .endc

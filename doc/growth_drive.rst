@@ -225,3 +225,77 @@ The five corners (``signoff sim signoff/xo_trim.toml xo_growth -j 2``, above) to
 CPU-seconds, with 142 s from deck to log for 20,026 time points. The bench with its comparison
 therefore costs about 9.4 CPU-minutes. That is under the plan's 185 s a corner, since a time point
 costs about 7 ms against the plan's 18.5 ms, with the same two Newton iterations a point.
+
+Steady drive
+------------
+
+benches/xo_drive.sp finds the steady amplitude of the rc-extracted xo_core without running the crystal
+to its steady state, which its Q of about 40,000 would stretch to about 1.5 ms. Cs stays across xi and
+xo, and the motional arm is replaced by a current of amplitude I_m at the code's f_L from xi to xo. The
+source is zero at time zero, so the operating point is that of the core at rest, and it starts in
+cosine phase, so the voltage across Cs takes no step. The in-phase fundamental of v(xo) - v(xi) over
+I_m is the resistance that the arm would see, and the steady amplitude is the I_m at which it equals
+-Rm. CI runs codes 0 and 15 at every corner at 3.6 V. ``make drive`` runs codes 0, 7, 8 and 15 at every
+corner and the check transient below.
+
+Search
+~~~~~~
+
+The mean of XI settles through R_F with a time constant of about 10 to 20 us, so a reading after a
+few hundred cycles lands on the wrong amplitude (the document Design review, finding 13). The deck
+therefore moves the mean itself. A charge into xi, one raised-cosine cycle long, shifts XI's mean,
+and a change of I_m is spread over one whole cycle from a cycle boundary, so that it leaves no charge
+on the nodes. A Broyden search on two figures drives both to zero: the resistance over 10 cycles less
+-Rm, and the drift of XI's mean, the least-squares slope of the means of the same 10 cycles. Each
+step takes one cycle for its change, 6 to settle and 10 to measure, and the search stops once the
+resistance is within 0.15 ohm of -Rm and the drift under 1 mV/us, or after 10 steps. The first
+Jacobian is the one measured at tt, code 15, and each step is kept under 0.15 mA and 1.5 pC.
+
+The time step is T/100 throughout. At a fixed amplitude of 1.8 mA at tt, the drift of XI's mean came
+out 40 % lower at T/50 than at T/100 and T/200, which agree within 3 %, and the resistance 0.3 ohm
+less negative. At T/30 the mean even drifted the other way and settled 120 mV higher, with the
+resistance 12 ohm less negative. The self-bias of XI is a balance of a few hundred nA against node
+currents of about 1.5 mA, so a coarse step moves it.
+
+After the search, 100 whole cycles are read at the amplitude found, 5 cycles after the last change.
+measure/drive.py integrates the in-phase and quadrature parts over each cycle, with the cycle
+boundaries interpolated, and prints the mean resistance and its drift, the least-squares slope over
+the 100 cycles times 100 over the mean. A code gives no figure when the drift exceeds 1 % or when the
+resistance lies more than 0.5 ohm (1 % of Rm) from -Rm, and the script then exits non-zero, so that
+signoff fails the run rather than judge the other code alone.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - amplitude_ma
+     - I_m found by the search
+   * - r_inphase_ohm, drift_pct
+     - the resistance across the source over the reading and its drift
+   * - max_device_v
+     - the largest \|Vgs\|, \|Vgd\| or \|Vds\| of any MOS device over the reading (row device_voltage)
+   * - switch_vgd_v
+     - the largest \|Vgd\| of the bank switches that are on at the code
+   * - power_uw
+     - Rm I_m² / 2 (stretch row crystal_drive)
+   * - load_pf
+     - the capacitance that the quadrature part gives, -1 / (ω X)
+   * - fl_ppm
+     - the running frequency by eq. 3 with that capacitance
+   * - range_ppm
+     - fl_ppm at code 0 less fl_ppm at code 15 (row trim_range_running)
+
+The device voltages need every MOS terminal of a netlist whose nets the extraction names anew each
+time. The deck therefore writes, through ``drive.py saves``, a copy of itself that saves every drain,
+gate and source net of the run's own netlist, and sources that copy before each code's transient.
+The reading is written to drive_CODE.raw in the run's folder, about 70 MB a code.
+
+tests/test_drive.py holds the script's tests: synthetic runs of known resistance, reactance and
+device swings give their figures back, drifts of 0.49 and 0.51 ohm over the reading and resistances
+0.49 and 0.51 ohm either side of -Rm land on either side of the limits, the largest device voltage is
+found in either order, and a garbled log, a missing code, a cut or missing raw file and a reading past
+the end of the run fail.

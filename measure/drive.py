@@ -206,7 +206,7 @@ def running_ppm(reactance_ohm, frequency):
     return (math.sqrt(1 + CM_F / capacitance) - 1) * 1e6, capacitance
 
 
-def device_voltages(vectors, names, found, indices, supply):
+def device_voltages(vectors, names, found, indices):
     """The largest |Vgs|, |Vgd| or |Vds| of each device over the points, as (volts, which, device)."""
     def vector(net):
         name = names[net]
@@ -288,7 +288,7 @@ def read_check(run_dir):
     return growth_fit.slope(peaks)
 
 
-def read_code(run_dir, code, run, names, found, supply):
+def read_code(run_dir, code, run, names, found):
     """The figures of one code's reading."""
     vectors = read_raw(Path(run_dir) / f"drive_{code}.raw")
     for name in ("xi", "xo"):
@@ -305,7 +305,7 @@ def read_code(run_dir, code, run, names, found, supply):
     ppm, capacitance = running_ppm(reactance, run["frequency"])
     period = 1 / run["frequency"]
     indices = window(times, run["first"] * period, (run["first"] + CYCLES) * period)
-    worst = device_voltages(vectors, names, found, indices, supply)
+    worst = device_voltages(vectors, names, found, indices)
     switches = {device for device, _, _ in on_switches(found, code)}
     return {
         "r_ohm": mean, "drift": drift, "x_ohm": reactance, "c_pf": capacitance * 1e12, "fl_ppm": ppm,
@@ -325,19 +325,19 @@ def report(run_dir):
     names = vector_names(deck, netlist)
     nets, cell = instance_nets(deck)
     _, found = devices(netlist, cell)
-    supply = None
     lines, complete, ppm = [], True, {}
     for code in sorted(runs):
         run = runs[code]
-        figures = read_code(run_dir, code, run, names, found, supply)
+        figures = read_code(run_dir, code, run, names, found)
         amplitude_ma = run["amplitude_a"] * 1e3
         lines.append(f"code = {code}")
         lines.append(f"amplitude_ma = {amplitude_ma:.4f}")
         lines.append(f"r_inphase_ohm = {figures['r_ohm']:.3f}")
         lines.append(f"drift_pct = {100 * figures['drift']:.3f}")
+        lines.append(f"search {'settled' if run['settled'] else 'stopped unsettled'} after {run['steps']} steps")
         lines.append(f"xi swings {figures['xi'][0]:.3f} to {figures['xi'][1]:.3f} V, xo {figures['xo'][0]:.3f} to {figures['xo'][1]:.3f} V")
         off = figures["r_ohm"] + RM_OHM
-        if figures["drift"] > MOST_DRIFT or abs(off) > MOST_OFF_OHM or not run["settled"]:
+        if figures["drift"] > MOST_DRIFT or abs(off) > MOST_OFF_OHM:
             complete = False
             lines.append(f"xo_drive: code {code} gives no figure: the search settled {'yes' if run['settled'] else 'no'} "
                          f"after {run['steps']} steps, the in-phase resistance is {figures['r_ohm']:.3f} ohm against "

@@ -140,7 +140,7 @@ def test_the_largest_device_voltage_is_found_in_either_order(tmp_path, first, se
     _, found = drive.devices(NETLIST)
     vectors = {"x": array("d", [first[1], second[1]]), "y": array("d", [0.0, 0.0])}
     names = {net: "x" if net.startswith("code3") else "y" for net in names}
-    worst = drive.device_voltages(vectors, names, found, range(2), None)
+    worst = drive.device_voltages(vectors, names, found, range(2))
     assert max(worst)[0] == pytest.approx(max(first[1], second[1]))
     assert drive.report(run)[1]
 
@@ -304,3 +304,12 @@ def test_a_garbled_or_short_check_fails(tmp_path):
     (run / "check_arm.txt").unlink()
     with pytest.raises(drive.DriveError, match="cannot read it"):
         drive.report(run)
+
+
+def test_a_search_that_stopped_unsettled_is_judged_by_its_reading(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "run.log"
+    log.write_text(log.read_text().replace("drive code 0 settled 1 steps 6", "drive code 0 settled 0 steps 10"))
+    lines, complete = drive.report(run)
+    assert complete
+    assert "search stopped unsettled after 10 steps" in lines
