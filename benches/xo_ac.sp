@@ -54,7 +54,7 @@ while code < 16
   alter vc3 dc = $&v3
 
   * f_L by eq. 3 with the code's nominal bank on each node and Cs across the crystal
-  let bank = 8p + code * 8p / 15
+  let bank = 6.9333p + code * 8p / 15
   let fl = fs * sqrt(1 + cm / (cs + bank / 2))
   ac lin 1 $&fl $&fl
 

@@ -19,7 +19,7 @@ iinj xo xi dc 0 ac 1
 .control
 set num_threads=1
 * f_L by eq. 3 with the nominal 16 pF bank on each node and Cs across the crystal
-let fl = fs * sqrt(1 + cm / (cs + 8p))
+let fl = fs * sqrt(1 + cm / (cs + 7.4667p))
 ac lin 1 $&fl $&fl
 let negres = -real(v(xi) - v(xo))
 set built = $&negres

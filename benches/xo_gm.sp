@@ -45,7 +45,7 @@ while code < 16
   alter vc3 dc = $&v3
 
   * f_L as in xo_ac
-  let bank = 8p + code * 8p / 15
+  let bank = 6.9333p + code * 8p / 15
   let fl = fs * sqrt(1 + cm / (cs + bank / 2))
   ac lin 1 $&fl $&fl
 

@@ -39,7 +39,7 @@ iinj xo xi dc 0 ac 1
 set num_threads=1
 
 * f_L by eq. 3 with code 15's 16 pF on each node and Cs across the crystal
-let bank = 16p
+let bank = 14.9333p
 let fl = fs * sqrt(1 + cm / (cs + bank / 2))
 let omega = 2 * pi * fl
 let period = 1 / fl

@@ -43,7 +43,7 @@ while code < 16
   alter vc3 dc = $&v3
 
   * both columns at the code's nominal f_L, the first kept in variables across the second analysis
-  let bank = 8p + code * 8p / 15
+  let bank = 6.9333p + code * 8p / 15
   let probe = fs * sqrt(1 + cm / (cs + bank / 2))
   alter ii ac = 1
   alter io ac = 0

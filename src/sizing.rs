@@ -278,7 +278,7 @@ mod tests {
         let spec = Spec::parse(include_str!("../spec.toml")).unwrap();
         let rows = table(&spec, 0.5e-12, 0.2e-12).unwrap();
         assert_eq!(rows.iter().map(|r| r.code).collect::<Vec<_>>(), [0, 15]);
-        assert!(close(rows[0].c1, 8.5e-12, 1e-12) && close(rows[1].c2, 16.5e-12, 1e-12));
+        assert!(close(rows[0].c1, 7.433333e-12, 1e-12) && close(rows[1].c2, 15.433333e-12, 1e-12));
         assert!(close(rows[1].c0, 3.2e-12, 1e-12));
         assert!(table(&spec, -1e-12, 0.0).unwrap_err().contains("added node capacitance"));
     }

@@ -197,7 +197,7 @@ mod tests {
         assert!(with("codes = [8, 0,", "codes = [-1, 0,").unwrap_err().contains("from 0 to 15"));
         assert!(with("codes = [8, 0,", "codes = [15, 0,").is_ok());
         assert!(with("vdd_max = 3.6", "vdd_max = 3.0").unwrap_err().contains("vdd_min must be below"));
-        assert!(with("c_max_pf = 16.0", "c_max_pf = 8.0").unwrap_err().contains("c_min_pf must be below"));
+        assert!(with("c_max_pf = 14.933333", "c_max_pf = 6.933333").unwrap_err().contains("c_min_pf must be below"));
         assert!(with(", 15]", "]").unwrap_err().contains("must hold 8 codes, not 7"));
         assert!(with(", 15]", ", 15, 15]").unwrap_err().contains("must hold 8 codes, not 9"));
     }

@@ -139,7 +139,7 @@ def test_the_cli_prints_the_table_and_json():
     assert run.stdout.splitlines()[1].startswith("code  C1 (pF)  C2 (pF)  C_L (pF)  C0 (pF)  Gm_crit (mS)")
     run = achxo("sizing", "--json", "--node-pf", "0.5", "--cross-pf", "0.2")
     report = sizing.read_report(run.stdout)
-    assert report["codes"][0]["c1_f"] == pytest.approx(8.5e-12) and report["codes"][1]["c0_f"] == pytest.approx(3.2e-12)
+    assert report["codes"][0]["c1_f"] == pytest.approx(7.433333e-12) and report["codes"][1]["c0_f"] == pytest.approx(3.2e-12)
 
 
 @pytest.mark.parametrize(

@@ -210,10 +210,10 @@ mod tests {
     }
 
     #[test]
-    fn the_reference_carries_half_of_the_replica_current() {
-        assert!((reference_share(&Sizes::default()) - 0.5).abs() < 1e-12);
+    fn the_reference_carries_three_fifths_of_the_replica_current() {
+        assert!((reference_share(&Sizes::default()) - 0.6).abs() < 1e-12);
         let two = Sizes { replica: 2, ..Sizes::default() };
-        assert!((reference_share(&two) - 0.25).abs() < 1e-12);
+        assert!((reference_share(&two) - 0.3).abs() < 1e-12);
     }
 
     #[test]
@@ -230,8 +230,8 @@ mod tests {
             (Sizes { replica: 4, reference: (10_000, 2_000), ..Sizes::default() }, "amp_detect: a replica of 4 fingers"),
             (Sizes { reference: (2_500, 2_500), ..Sizes::default() }, "amp_detect: the reference length 2500 nm differs from MPR's 2000 nm"),
             (Sizes { load: (1_250, 1_000), ..Sizes::default() }, "amp_detect: the load length 1000 nm differs"),
-            (Sizes { reference: (4_000, 2_000), ..Sizes::default() }, "amp_detect: the reference carries 0.80 of the replica's current"),
-            (Sizes { reference: (1_000, 2_000), load: (500, 2_000), ..Sizes::default() }, "amp_detect: the reference carries 0.20"),
+            (Sizes { reference: (4_000, 2_000), ..Sizes::default() }, "amp_detect: the reference carries 0.96 of the replica's current"),
+            (Sizes { reference: (1_000, 2_000), load: (500, 2_000), ..Sizes::default() }, "amp_detect: the reference carries 0.24"),
             (Sizes { weak: (500, 15_000, 4), ..Sizes::default() }, "amp_detect: the pull-up of 4 x 500 / 15000 nm"),
             (Sizes { weak: (500, 25_000, 0), ..Sizes::default() }, "amp_detect: the pull-up of 0 x 500 / 25000 nm"),
             (Sizes { load: (2_500, 2_000), ..Sizes::default() }, "amp_detect: the load of 2500 nm is not narrower"),

@@ -370,7 +370,7 @@ mod tests {
         let guarded = cell.flat_guarded();
         let mos: Vec<_> = guarded.iter().filter_map(|g| if let Guarded::Mos { group, model, members } = g { Some((group.as_str(), *model, members.len())) } else { None }).collect();
         assert_eq!(mos, [("cl_bank_p", Model::HvPmos, 2), ("cl_bank_n", Model::HvNmos, 5)]);
-        assert!(guarded.iter().any(|g| matches!(g, Guarded::Caps { cols: 6, rows: 5, .. })));
+        assert!(guarded.iter().any(|g| matches!(g, Guarded::Caps { cols: 7, rows: 4, .. })));
     }
 
     #[test]

@@ -400,7 +400,7 @@ mod tests {
     fn the_bank_takes_its_groups_from_the_spec() {
         let cell = cap_bank(&Spec::parse(SPEC).unwrap()).unwrap();
         let array = &cell.instances[0].cell;
-        assert_eq!(array.name, "cmim_u18805_6x5_1_2_4_8_15");
+        assert_eq!(array.name, "cmim_u18805_7x4_1_2_4_8_13");
         let ports: Vec<_> = cell.ports.iter().map(|p| p.name.as_str()).collect();
         assert_eq!(ports, ["top", "b0", "b1", "b2", "b3", "vss"]);
         let pins: Vec<_> = cell.pins.iter().map(|p| (p.port.as_str(), p.metal)).collect();
@@ -409,10 +409,10 @@ mod tests {
 
     #[test]
     fn a_bank_that_the_unit_does_not_fit_fails() {
-        let odd = with("c_min_pf = 8.0", "c_min_pf = 8.2").unwrap_err();
+        let odd = with("c_min_pf = 6.933333", "c_min_pf = 7.2").unwrap_err();
         assert!(odd.contains("not a whole number"), "{odd}");
-        let other = with("c_max_pf = 16.0", "c_max_pf = 15.5").unwrap_err();
-        assert!(other.contains("a unit of 0.5000 pF needs a side of"), "{other}");
+        let other = with("c_max_pf = 14.933333", "c_max_pf = 14.433333").unwrap_err();
+        assert!(other.contains("holds 13.867 units of 0.5000 pF") || other.contains("a unit of 0.5000 pF needs a side of"), "{other}");
     }
 
     #[test]

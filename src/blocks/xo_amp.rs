@@ -31,7 +31,7 @@ impl Default for Sizes {
             mn1: (10_000, 450, 24),
             mp1: (10_000, 400, 2),
             mirror: (5_000, 2_000),
-            header_ratio: 12,
+            header_ratio: 10,
             decap: (20_000, 10_000, 6, 7),
             feedback: Serpentine::for_resistance(Kind::Rhigh, 500, 18_000, 1.0e6),
             switch: (500, 2),

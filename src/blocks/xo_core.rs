@@ -29,7 +29,7 @@ const BLOCK_GAP: Nm = 5000;
 /// From the highest block to the lowest bus line.
 const BUS_GAP: Nm = 3000;
 /// Metal5 bus lines, bottom to top, with their widths.
-const BUS: [(&str, Nm); 8] = [("vss", 5000), ("vdd", 5000), ("en", 1000), ("code0", 1000), ("code1", 1000), ("code2", 1000), ("code3", 1000), ("ibias", 1000)];
+const BUS: [(&str, Nm); 8] = [("vss", 20000), ("vdd", 5000), ("en", 1000), ("code0", 1000), ("code1", 1000), ("code2", 1000), ("code3", 1000), ("ibias", 1000)];
 /// Between bus lines, Mn.f beside the wide supply lines and kept for all.
 const BUS_SPACE: Nm = MN_WIDEST_SPACE;
 /// The bus reaches this far beyond the outermost pin it joins.
