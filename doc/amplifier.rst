@@ -56,9 +56,9 @@ Devices
      - mirror input, diode-connected on ibias
    * - MP2
      - sg13_hv_pmos
-     - 120 / 2
-     - 24
-     - header, 12 times MPR
+     - 100 / 2
+     - 20
+     - header, 10 times MPR (12 before commit 7d4f23f)
    * - CDEC
      - sg13_hv_nmos
      - 7 x 120 / 10
@@ -141,7 +141,10 @@ amplifier was first sized against 41 ohm of switch loss, the budget before the b
 widened for the plate dip, which asked for 1.51 mS. Mismatch is not in this budget yet. It comes
 with the mismatch rows on xo_core.
 
-The header mirrors 12 times the 10 uA on ibias, so the inverter carries 120 uA. MN1 is wide, so at
+The sizing below is that of the first build, whose header mirrored 12 times the 10 uA on ibias. The
+header now mirrors 10 times, 100 uA, to hold the bank switches under 3.63 V at steady amplitude (the
+document Start-up growth and crystal drive, section Design change), and the margins of the document
+Oscillator core are those of the present header. With 12 times, the inverter carries 120 uA. MN1 is wide, so at
 0.5 uA per um it runs between weak and moderate inversion, where gm/I is near its largest. The
 subthreshold slope of the hv NMOS, 84 mV per decade in the SG13G2 Process Specification, section on
 the hv NMOS, gives a slope factor n of 1.41. At 125 C, where kT/q is 34.3 mV, gm/I reaches

@@ -18,7 +18,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - An NMOS keeper clamps only the troughs of the coupled swing, so an off plate moves from 2.45 to 4.45 V at tt and 3.3 V.
      - high
      - Each bottom plate is tied through about 1 Mohm of rhigh to a mid-rail tap that is off in power-down.
-     - In part by the design bench bank_dip on the extracted cl_bank, whose off plates stay between 0.34 and 3.24 V at code 0, ss_hot and 3.6 V (the document Oscillator core). In full by xo_drive, row device_voltage, held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+     - In part by the design bench bank_dip on the extracted cl_bank, whose off plates stay between 0.34 and 3.24 V at code 0, ss_hot and 3.6 V (the document Oscillator core). In full by xo_drive, row device_voltage, which every signoff run now judges (the document Start-up growth and crystal drive).
    * - 2
      - CI budget written for eight cores
      - The stage table comes to about 140 minutes on two cores, well over the 60 minutes allowed.
@@ -60,7 +60,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - At tt with 16 pF banks the true rate is 9,135 per second, but gear integration at the default step reports a decay of 15,875 per second.
      - medium
      - The growth deck sets method=trap and a maximum step of T/100 in its own lines.
-     - xo_growth, row startup_time, and the growth rate comparison against the probe. Held by ``unbuilt:bench:xo_growth`` and ``unbuilt:check:growth_against_probe``.
+     - xo_growth, row startup_time, and the growth rate comparison against the probe in pytest (the document Start-up growth and crystal drive).
    * - 9
      - cl_unit_shorted can miss or crash
      - A unit shorted in one bank only leaves the least step at 0.503 of the mean, which still passes the 0.5 row.
@@ -72,7 +72,7 @@ The table holds the findings of the design review of the plan, with the case tha
      - The drive reaches 110 to 190 uW against the 100 uW stretch row, and XI swings from -0.39 to 2.68 V at 3.6 V.
      - noted
      - The amplitude regulator is left to the next release, and device_voltage still binds.
-     - xo_drive, rows crystal_drive and device_voltage. Held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+     - xo_drive, rows crystal_drive and device_voltage, judged in every signoff run. crystal_drive, a stretch row, is over 100 uW at ff_hot.
    * - N2
      - PMOS gm needs a decoupled header
      - Without C_dec the PMOS current follows its gate, and about 30 pF is needed to keep 90 % of a 1 mS gm_p.
@@ -115,7 +115,7 @@ Two further cases were filed against the plan from reading alone, when the bias,
      - xo_drive has no defined trim code
      - At code 15 no group is off, so an off switch with its plate at vdd/2 is never seen, although it exceeds 3.63 V once the plate swings more than 1.83 V peak. Code 0 gives the larger swing (1.53 V peak on 8 pF, 116 uW) and code 15 the larger drive (1.25 V peak on 16 pF, 190 uW).
      - xo_drive runs at codes 0, 7, 8 and 15 at least, in every corner, and reports the greatest device voltage and the greatest drive over them.
-     - xo_drive, rows device_voltage and crystal_drive, not built yet. Held by ``unbuilt:bench:xo_drive``.
+     - xo_drive, rows device_voltage and crystal_drive. CI runs codes 0 and 15 and ``make drive`` codes 0, 7, 8 and 15, not every code in CI as this case asked; codes 0 and 15 are where the off plates swing most and the on switches dip most.
 
 Review of the amplifier as built
 --------------------------------
@@ -137,13 +137,13 @@ These two findings come from short runs on the rc-extracted xo_amp with modelled
      - At code 15 and 3.6 V the falling node edge drives C dV/dt through R_on, so the bottom plate of an on group dips below vss while its gate is at vdd. With 100 ohm on the 8-unit switch the dip is 67 mV at tt (\|Vgd\| of 3.667 V) and 102 mV at ss, 125 C.
      - high
      - The cl_bank switches are sized for a dip under 25 mV at ss, 125 C and 3.6 V, about four times the width, which also lowers the switch loss at ss_hot from about 41 to about 10 ohm.
-     - The design bench bank_dip on the extracted cl_bank alone, its node driven at the steady swing and slew, gives a dip of 18.4 mV and \|Vgd\| of 3.618 V at ss_hot and 3.6 V (the document Oscillator core). xo_drive will print the on-switch \|Vgd\| on its own line, and is held by ``unbuilt:bench:xo_drive`` and ``xo_trim:spec:device_voltage``.
+     - The design bench bank_dip on the extracted cl_bank alone, its node driven at the steady swing and slew, gives a dip of 18.4 mV and \|Vgd\| of 3.618 V at ss_hot and 3.6 V (the document Oscillator core). xo_drive prints the on-switch \|Vgd\| on its own line, in every signoff run.
    * - 11
      - Growth and drive benches over the CI budget
      - One growth transient of the amplifier alone took 4.5 CPU-minutes at T/100 over 1,000 cycles and 2.1 CPU-minutes at T/1000 over 50 cycles, so five corners and the comparison would take about 64 CPU-minutes against the 15 budgeted.
      - high
      - The growth rate is fitted to the cycle peaks over about 200 cycles at T/100, and the T/1000 comparison runs once, at tt, over 50 cycles. xo_drive finds the steady amplitude by replacing the motional branch with a sinusoidal current at f_L.
-     - xo_growth and xo_drive, with each bench's two-core timing in the record CI timing when it lands. Held by ``unbuilt:bench:xo_growth`` and ``unbuilt:bench:xo_drive``.
+     - xo_growth and xo_drive, with their timings in the record CI timing.
 
 Review of the sequencer, xo_top and the drive and growth methods
 ----------------------------------------------------------------
@@ -171,7 +171,7 @@ Findings 12 to 14 come from a review of the plan for the parts not yet built, wi
      - With a current at f_L in place of the motional branch, the in-phase resistance drifted from -4.5 ohm at cycle 20 to -81.7 ohm at cycle 620, because XI's mean settles through R_F and C1 with a time constant near 16 us (about 1,200 cycles to 1 %). A sine started at zero phase also stepped the node difference and lifted XI's mean from 0.64 to 1.31 V.
      - high
      - xo_drive starts its current in cosine phase, removes the slow settling by method rather than by reading early, prints the drift of the in-phase resistance over its last 100 cycles and gives no figure when that drift exceeds 1 %.
-     - xo_drive on the extracted xo_core at codes 0 and 15 at every corner at 3.6 V, with its drift line, and the seeded check transient of ``make drive`` at tt. Issue 18, growth and drive. Held by ``unbuilt:bench:xo_drive``.
+     - xo_drive on the extracted xo_core at codes 0 and 15 at every corner at 3.6 V, with its drift line, and the seeded check transient of ``make drive`` at tt. Issue 18, growth and drive, built; the search that removes the settling is described in the document Start-up growth and crystal drive.
    * - 14
      - The CI budget leaves stages out and is already spent
      - The run at a9bf87b used 65 CPU-minutes. The unbuilt benches bring it over the budget, and the table left out drc with density, the layout checks of xo_top, the rebuild of a fault that changes xo_top and the rows simulated again on the filled tile.
@@ -183,12 +183,12 @@ Findings 12 to 14 come from a review of the plan for the parts not yet built, wi
      - (m - 1)·Rm/(2·Lm) takes Re{Zx ∥ Cs} as -Re{Zx}/(1 + Cs/C_L)², which holds only while -Re{Zx} is small against 1/(ωC_L). At ff_cold, 3.6 V and code 15 it lies 10.6 % above the exact rate, so a correct bench would fail a 10 % comparison. A time point on the extracted xo_core costs about 18.5 ms, twice the figure first budgeted.
      - high
      - The fitted rate is compared within 3 % with the exact -(Rm + Re{Zx ∥ Cs})/(2·Lm), Zx read by xo_ac at the same corner and code. The small-margin form is printed beside it and not compared. The fit runs over 100 cycles at T/100, and the T/1000 comparison over the first 20 cycles at tt.
-     - xo_growth at code 15 at every corner and its comparisons in pytest against the probe and against T/1000. Issue 18, growth and drive. Held by ``unbuilt:bench:xo_growth`` and ``unbuilt:check:growth_against_probe``.
+     - xo_growth at code 15 at every corner and its comparisons in pytest against the probe and against T/1000. Issue 18, growth and drive, built.
    * - 16
      - The on bank switches reach 3.63 V near the steady amplitude
      - At 3.6 V and code 15, near 2.0 mA of motional current, the on switches of the 8-unit group in the xo bank see 3.628 V at tt and 3.632 V at ss_hot, since their gates sit at vdd while the bottom plate dips about 30 mV below ground. About half of the dip is the switch's own vss return. These runs had not settled, so the figures are estimates.
      - high
      - Not chosen yet. The causes are the dip and the swing, and the ways are a lower-resistance return, wider switches, a raised plate bias, a lower code-high level or an amplitude limit. Widening costs trim range, which has about 7 % of room.
-     - xo_drive settled at the steady amplitude, row device_voltage with the on-switch \|Vgd\| on its own line. Issue 18, growth and drive. Held by ``xo_trim:spec:device_voltage`` and ``unbuilt:bench:xo_drive``.
+     - xo_drive settled at the steady amplitude, row device_voltage with the on-switch \|Vgd\| on its own line. Issue 18, growth and drive. It missed at first, up to 3.637 V at ff_hot, and the design change of that document brought it to at most 3.626 V.
 
 Several cases of the same review held. At tt, MN1 reaches 90 % of its final current 1.31 us after en and a replica at half its operating current trips only at 1.77 us, so a detector on the inverter itself keeps the 90 % rule of top_seq (shown at every corner by the design bench det_trip of issue 17, and on xo_top by top_seq of issue 19). Every valid trim word holds exactly four ones, so an error in one direction fails the check, including the 0xFF of bit lines that were never precharged (seq_check, issue 17). A 1 ns en pulse leaves en_core low, and xo_top draws about 30 nA in power-down against 1,000 nA (top_seq and top_pd, issue 19). The review did not cover a supply ramp with latches powering up in any state, the detector at the other corners or under mismatch, the T/1000 agreement, the hand-over views, or en falling while the crystal still rings.

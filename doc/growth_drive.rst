@@ -299,3 +299,72 @@ device swings give their figures back, drifts of 0.49 and 0.51 ohm over the read
 0.49 and 0.51 ohm either side of -Rm land on either side of the limits, the largest device voltage is
 found in either order, and a garbled log, a missing code, a cut or missing raw file and a reading past
 the end of the run fail.
+
+Design change
+~~~~~~~~~~~~~
+
+The first runs of the bench, ``signoff sim signoff/xo_trim.toml xo_drive --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --at vdd=3.6 --samples 0 -j 5`` at commit 91716ed with the deck of
+commit 32aab04, found both binding rows of the bench unmet on the design as it stood then (15 fixed
+bank units, a header of 12 times ibias, a vss line of 5 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 3.6 V
+     - max_device_v (V), code 15
+     - Device
+     - range_ppm
+     - power_uw, code 15
+   * - tt
+     - 3.6278
+     - \|Vgd\| of an on switch
+     - 98.9
+     - 97.8
+   * - ss_hot
+     - 3.6318
+     - \|Vgd\| of an on switch
+     - 94.7
+     - 100.9
+   * - ss_cold
+     - 3.6209
+     - \|Vgd\| of an on switch
+     - 91.5
+     - 77.6
+   * - ff_cold
+     - 3.6268
+     - \|Vgd\| of an on switch
+     - 103.8
+     - 99.1
+   * - ff_hot
+     - 3.6372
+     - \|Vgs\| of an on switch
+     - no figure (code 0 unsettled)
+     - 120.2
+
+The on switches of the 8-unit groups carry the largest voltages. Their gate sits at vdd and their
+source or drain dips below the port's vss on the falling node edge. At ff_hot the source piece of the
+worst switch fell to -37 mV. A DC current of 1 mA into that piece of the extracted xo_core, with
+everything else off, raised it by 13.0 mV, of which 4.4 mV lies inside the extracted cl_bank and the
+rest along the 5 um Metal5 vss line from bank_xo to the vss pin at the core's left end.
+
+The running frequency lies below the passive f_L of xo_trim at both codes, since the swing adds
+capacitance, mostly on the amplifier's gates. At ss_cold the load read from the quadrature part was
+0.55 pF above the passive one at code 0 and 0.26 pF at code 15. The same extra capacitance moves code 0
+further, where the pulling is steeper, so the running range fell 10 to 16 ppm below the passive range
+of 107 to 110 ppm.
+
+One change was made for each cause, at commit 7d4f23f:
+
+- the vss line of xo_core's bus widened from 5 to 20 um, for the return of the switch current;
+- the fixed part of each bank lowered from 15 to 13 units (8.0 to 6.93 pF), so the pulling is steeper
+  over the whole code range and the passive range rises to about 121 ppm;
+- the header lowered from 12 to 10 times ibias, which lowers the steady amplitude, the plate dip and the
+  drive by about a tenth.
+
+The same command at commit 7d4f23f met both rows: max_device_v at most 3.6256 V (ff_hot, code 15) and
+range_ppm at least 104.3 ppm (ss_cold). The drive at ff_hot, code 15 fell from 120.2 to 104.4 uW,
+still over the 100 uW of the stretch row crystal_drive. The margin fell from 7.92 to 7.78 at ss_hot,
+3.0 V, and the least step of trim_monotonic from 0.563 to 0.550 LSB (``signoff sim
+signoff/xo_trim.toml xo_trim xo_ac --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --at vdd=3.0``
+at commit 7d4f23f, xo_trim there at 3.0 V).

@@ -560,9 +560,11 @@ Amplifier-current detector
 The cell ``amp_detect`` tells the sequencer when xo_amp's inverter carries its operating current. It
 senses the inverter itself. MR, one finger of MN1 (10 / 0.45 um), has its gate on xi and its source on
 vss, so its current follows MN1's current for each XI. MREF mirrors a quarter of the current of xo_amp's
-mirror input MPR from the net ibias. The header carries 12 times MPR's current and MN1's 24 fingers
-share it, so each finger carries half of MPR's current at the operating point, and MREF carries half
-of that. MR and MREF meet on the net ``compare``, which falls once MR carries more than MREF.
+mirror input MPR from the net ibias. The header carries 10 times MPR's current and MN1's 24 fingers
+share it, so each finger carries 10/24 of MPR's current at the operating point, and MREF carries 60 %
+of that. The header carried 12 times, and MREF half of a finger's current, before commit 7d4f23f; the
+figures of det_trip and det_points below come from that earlier design, and the later threshold
+trips at a larger share of MN1's current, so later. MR and MREF meet on the net ``compare``, which falls once MR carries more than MREF.
 
 A threshold stage follows. MT, a second finger of MN1's size, has its gate on compare and pulls
 ``trip`` down. MLOAD mirrors an eighth of MPR's current into trip, and the capacitor MC holds trip.

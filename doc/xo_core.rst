@@ -313,13 +313,21 @@ on a Metal3 stub, and the pins are labelled on the upper ends of the trunks, as 
 Load bank cl_bank
 -----------------
 
+The bank was first built with 15 fixed units (8.0 to 16.0 pF), the header mirrored 12 times ibias and
+the vss line of the bus was 5 um wide. The drive bench xo_drive then found the running trim range at
+91.5 to 103.8 ppm at 3.6 V and the on bank switches at up to 3.637 V (the document Start-up growth
+and crystal drive, section Design change). The fixed part was lowered to 13 units, the header to 10
+times ibias and the vss line widened to 20 um at commit 7d4f23f. Figures below that name a run made
+before that commit belong to the earlier design; the rows of the specification are judged on the
+present one in every signoff run.
+
 cl_bank is the load capacitance of one crystal node. xo_core holds two of them, one on XI and one
-on XO, with their code pins joined. The bank steps from 8.0 to 16.0 pF in 15 steps of 0.533 pF.
+on XO, with their code pins joined. The bank steps from 6.93 to 14.93 pF in 15 steps of 0.533 pF.
 
 The capacitors are the cap_cmim unit array of the document Primitives, built from the [bank] entry of
-spec.toml as for the test cell tc_cap_bank. Fifteen fixed units have their bottom plates on vss. Four
-binary groups of 1, 2, 4 and 8 units have the bottom plates b0 to b3. The 30 live units sit in
-common-centroid order inside a ring of 26 dummy units tied to vss. Every top plate faces ``top``.
+spec.toml as for the test cell tc_cap_bank. Thirteen fixed units have their bottom plates on vss. Four
+binary groups of 1, 2, 4 and 8 units have the bottom plates b0 to b3. The 28 live units sit in
+common-centroid order, 7 by 4, inside a ring of dummy units tied to vss. Every top plate faces ``top``.
 
 Each bottom plate b0 to b3 reaches vss through an hv NMOS switch MSW0 to MSW3 whose gate is its code
 bit. The switches are scaled 1, 2, 4 and 8 with the groups, so R_on C is the same in every group and
@@ -372,11 +380,11 @@ Devices
      - 12, 24, 48, 96 / 0.45
      - 2, 4, 8, 16
      - switch from b0 to b3 to vss, gate on code0 to code3
-   * - C (30 live units)
+   * - C (28 live units)
      - cap_cmim
      - 18.805 / 18.805
      -
-     - 15 fixed units on vss, groups of 1, 2, 4 and 8 units on b0 to b3, 0.533 pF each at typical
+     - 13 fixed units on vss, groups of 1, 2, 4 and 8 units on b0 to b3, 0.533 pF each at typical
    * - D (26 dummy units)
      - cap_cmim
      - 18.805 / 18.805
@@ -628,7 +636,7 @@ Ports
      - 1 runs the bias, the amplifier and the mid-rail taps of the banks, 0 is power-down
    * - code0 to code3
      - input
-     - the load code code[3:0], code0 the least significant bit, 0 = 8 pF and 15 = 16 pF on each node
+     - the load code code[3:0], code0 the least significant bit, 0 = 6.93 pF and 15 = 14.93 pF on each node
    * - xi, xo
      - inout
      - crystal pins, the amplifier's input and output and the top plates of the two banks
@@ -684,7 +692,7 @@ Layout
 
 The blocks stand side by side on one baseline, from the left bank_xi, amp, bias and bank_xo, 5 um
 apart. Each block brings its pins to the upper ends of the Metal4 trunks of its routing channel. Above
-the blocks a bus of Metal5 lines runs across the core, from the bottom vss and vdd (5 um wide), en,
+the blocks a bus of Metal5 lines runs across the core, from the bottom vss (20 um wide), vdd (5 um), en,
 code0 to code3 and ibias (1 um wide), 0.6 um apart. Each block's trunk is carried up on Metal4 to the
 line of its net and joined to it by an array of Via4. The core's pins of the supplies, en, the code
 and ibias are labelled at the left ends of the bus lines.

@@ -28,6 +28,8 @@ $PDK_ROOT and the EDA tools on the PATH):
 bench xo_ac on 1,000 mismatch samples at tt, ss_hot and ss_cold, each corner into its own folder
 build/mc/CORNER, outside CI, since it takes many CPU-hours. `signoff sim signoff/xo_trim.toml det_trip
 --corner tt` runs the detector's design bench on the extracted xo_core and amp_detect, outside CI.
+`make drive` runs the drive bench at codes 0, 7, 8 and 15 at every corner at 3.6 V, and at tt the check
+transient with the whole crystal started at the amplitude found, outside CI.
 `make plots` draws the margin and f_L of every code from the last `signoff run` into doc/. `make lock`
 copies the locked specification from ../shared/lock.
 
