@@ -300,6 +300,25 @@ device swings give their figures back, drifts of 0.49 and 0.51 ohm over the read
 found in either order, and a garbled log, a missing code, a cut or missing raw file and a reading past
 the end of the run fail.
 
+Check transient
+~~~~~~~~~~~~~~~
+
+With check = 1 (``make drive``, its second command) the deck also runs the whole crystal from the
+amplitude found at code 15. Two integrator nodes carry the arm current and the Cm voltage. Until tsw
+they are held at the source's state at a cycle boundary, I_m and no Cm voltage, and at tsw, a boundary
+300 cycles of code 15 in that a pulse source puts a time point on, the arm takes the source's place.
+The arm is integrated whole, with Lm from fs and Cm, so that the trapezoidal rule warps the whole
+oscillation alike. A split into the source's exact sine and a small remainder integrated alone would
+warp the remainder and not the sine, and the two would drift apart at T/100.
+
+measure/drive.py fits ln(peak) of the arm current over the 200 cycles after tsw, as growth_fit.py does,
+and prints check_rate_per_ms beside check_bound_per_ms, the rate that a resistance 1 % of Rm off -Rm
+gives, 0.5 ohm / (2 Lm) = 12.6 per second. A rate beyond the bound fails the run.
+
+``signoff sim signoff/xo_trim.toml xo_drive --corner tt --at vdd=3.6 --at check=1 --samples 0`` at
+commit 7d4f23f found 1.8362 mA at code 15, and the whole crystal then moved at -0.00324 per ms
+(-3.2 per second), inside the 0.0126 per ms of the bound.
+
 Design change
 ~~~~~~~~~~~~~
 

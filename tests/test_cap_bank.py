@@ -1,12 +1,16 @@
+import tomllib
+
 import pytest
 
-from benchrun import read, simulate
+from benchrun import ROOT, read, simulate
 
 # a hand calculation, apart from the Rust generator: units of 18.805 um square with the area and
 # perimeter capacitance of the kit's cmim_core card at cap_typ, 1.5 fF/um^2 and 0.04 fF/um
 SIDE = 18.805
 UNIT_FF = 1.5 * SIDE**2 + 0.04 * 4 * SIDE
-HAND = {"b0_ff": 1 * UNIT_FF, "b1_ff": 2 * UNIT_FF, "b2_ff": 4 * UNIT_FF, "b3_ff": 8 * UNIT_FF, "vss_ff": 15 * UNIT_FF}
+BANK = tomllib.loads((ROOT / "spec.toml").read_text())["bank"]
+FIXED = round(BANK["c_min_pf"] / ((BANK["c_max_pf"] - BANK["c_min_pf"]) / 15))
+HAND = {"b0_ff": 1 * UNIT_FF, "b1_ff": 2 * UNIT_FF, "b2_ff": 4 * UNIT_FF, "b3_ff": 8 * UNIT_FF, "vss_ff": FIXED * UNIT_FF}
 
 
 @pytest.fixture(scope="module")

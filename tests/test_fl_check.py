@@ -14,6 +14,9 @@ spec.loader.exec_module(fl_check)
 eq10 = fl_check.eq10
 
 SPEC = eq10.spec_values(ROOT / "spec.toml")
+# the case logs were taken with the bank of 8.0 to 16.0 pF, which sets the probe frequency
+CASE_SPEC_PATH = CASES / "spec_bank_8_16.toml"
+CASE_SPEC = eq10.spec_values(CASE_SPEC_PATH)
 AC = {"negres_ohm": 1037.11, "cl_pf": 7.52426}
 # the case logs come from tt at 3.3 V, where xo_ac then printed its own figures
 CASE_POINT = {"corner": "tt", "supply": "3.3"}
@@ -44,7 +47,7 @@ def case_folder(tmp_path, ac_text=None, fl_text=None):
 
 
 def test_the_case_logs_pass(tmp_path):
-    row = fl_check.verdict(fl_check.compare_logs(case_folder(tmp_path), SPEC))
+    row = fl_check.verdict(fl_check.compare_logs(case_folder(tmp_path), CASE_SPEC))
     assert row["c_total_pf"] == pytest.approx(9.401, abs=1e-3)
     assert row["eq3_ppm"] == pytest.approx(265.898, abs=1e-3)
     assert row["difference_ppm"] == pytest.approx(0.273, abs=1e-3)
@@ -110,5 +113,5 @@ def test_a_missing_log_fails_from_the_command_line(tmp_path):
 def test_the_case_logs_pass_from_the_command_line(tmp_path):
     case_folder(tmp_path)
     run = subprocess.run(["python3", ROOT / "measure" / "fl_check.py", tmp_path / "signoff", tmp_path / "design",
-                          "--corner", "tt", "--supply", "3.3", "--spec", ROOT / "spec.toml"], capture_output=True, text=True)
+                          "--corner", "tt", "--supply", "3.3", "--spec", CASE_SPEC_PATH], capture_output=True, text=True)
     assert run.returncode == 0 and "+0.273 ppm within 1 ppm" in run.stdout, run.stderr

@@ -17,6 +17,12 @@ def checked():
     return sizing.check(str(ACHXO), str(SPEC))
 
 
+@pytest.fixture(scope="module")
+def plan_checked():
+    """The check on the bank of 8.0 to 16.0 pF, for which the plan gives its hand figures."""
+    return sizing.check(str(ACHXO), str(ROOT / "tests" / "cases" / "spec_bank_8_16.toml"))
+
+
 def hand(report, code):
     return next(row for row in report["codes"] if row["code"] == code)
 
@@ -32,8 +38,8 @@ def test_the_rust_figures_match_the_scipy_solve(checked):
     "code, gm_crit_ms, r_eq_ohm, ppm",
     [(0, 0.099, 153.0, 357.0), (15, 0.245, 94.5, 227.0)],
 )
-def test_the_plan_hand_figures_come_out_within_one_percent(checked, code, gm_crit_ms, r_eq_ohm, ppm):
-    report, solved, _ = checked
+def test_the_plan_hand_figures_come_out_within_one_percent(plan_checked, code, gm_crit_ms, r_eq_ohm, ppm):
+    report, solved, _ = plan_checked
     row = hand(report, code)
     own = solved[report["codes"].index(row)]
     assert own["gm_crit_s"] * 1e3 == pytest.approx(gm_crit_ms, rel=0.01)
