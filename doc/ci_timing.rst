@@ -2,15 +2,47 @@ CI timing
 =========
 
 The plan keeps the CI budget in CPU-minutes, so that it holds on two cores as well as on eight. This
-record is renewed whenever a bench is added. Both timings below ran ``.ci/run`` on a fresh clone of
-commit 727b44c with a copy of shared/ beside it, CI=true, an empty HOME and no other environment but
-PATH=/usr/local/bin:/usr/bin:/bin and PDK_ROOT, once pinned to two cores (``taskset -c 0,1``) and once
-on all eight. Commit 727b44c added the sequencer, amp_detect, the precharge test cells, the bench
-seq_check, the planted fault rom_check_flipped, the supply guard and the faster operating points of
-xo_ac, and the comparisons in pytest that read the figures of the signoff run. The commits after it
-change documents and measure/seq_outcomes.py, the post script of two design benches that CI does not
-run (its tests run in pytest). Both runs ended with SIGNOFF OPEN, open only through rows of
-signoff/pending, and exit 0.
+record is renewed whenever a bench is added. The timings run ``.ci/run`` on a fresh clone with a copy
+of shared/ beside it, CI=true, an empty HOME and no other environment but
+PATH=/usr/local/bin:/usr/bin:/bin and PDK_ROOT, pinned to two cores (``taskset -c 0,1``) or on all
+eight.
+
+Growth and drive
+----------------
+
+Commit 268a67d added the benches xo_growth and xo_drive and the design change that xo_drive asked for
+(the document Start-up growth and crystal drive). Its eight-core run took 1,524 s of wall time and
+7,864 s of user time (131 CPU-minutes). Its signoff run ended SIGNOFF OPEN, open only through rows
+of signoff/pending, and four unit tests in pytest still held the bank of 8 to 16 pF; commit f382fd4
+mended them, and changes no simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Eight cores at 268a67d (s)
+   * - cargo test, venv, cargo build, views and the own checks
+     - 35
+   * - signoff run, whole: lock, drc, lvs and pex on 32 cells, the rows, the eight planted faults
+     - 1,266 (rows 1,135, faults 130)
+   * - pytest, after the signoff run, with the design benches and the growth run at T/1000
+     - 225
+   * - total
+     - 1,524
+
+xo_drive takes 77 of the 131 CPU-minutes: ten runs, five at 3.6 V for its rows and five at the
+corners' own supplies for the stretch row crystal_drive, 425 to 541 s each. xo_growth takes 7 and its
+run at T/1000 in pytest about 3. At the eight-core run's rate, two cores would need about 66 minutes
+for the user time alone, over the 60 allowed; the two-core timing below records the run.
+
+Earlier timing, commit 727b44c
+------------------------------
+
+Both timings below ran ``.ci/run`` on a fresh clone of commit 727b44c. Commit 727b44c added the
+sequencer, amp_detect, the precharge test cells, the bench seq_check, the planted fault
+rom_check_flipped, the supply guard and the faster operating points of xo_ac, and the comparisons in
+pytest that read the figures of the signoff run. Both runs ended with SIGNOFF OPEN, open only through
+rows of signoff/pending, and exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +115,11 @@ time doubled, an upper bound.
      - not built
    * - xo_drive at codes 0 and 15, 5 corners at 3.6 V
      - 40
-     - not built
+     - 77.2 at 268a67d (4,629 s), with the five runs at the corners' own supplies that the stretch row
+       crystal_drive adds
    * - xo_growth over 100 cycles at T/100, 5 corners, and its T/1000 comparison at tt over 20 cycles
      - 22
-     - 9.4, measured at 47b0b71 by signoff sim, not in the run above (five corners 404 s, the T/1000
-       run 159 s)
+     - 6.9 at 268a67d (415 s) and about 3 for the T/1000 run in pytest; 9.4 at 47b0b71 by signoff sim
    * - planted faults, each running only its own check
      - 10
      - at most 7.3 (218 s of wall time), of which about 5.3 are their simulations

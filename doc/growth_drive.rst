@@ -37,8 +37,8 @@ Predicted rate
 xo_ac runs at 3.0 and 3.6 V only, so at the 3.3 V of tt it has no figure for this point. The deck
 therefore probes Zx itself, before the transient, at the same supply, corner, code and operating
 point, by the method of xo_ac. The resistor of the motional arm is altered to 1e15 ohm, which opens
-the arm, and 1 A of AC is injected from xo into xi at the f_L of code 15 by eq. 3 (16.0036 MHz, with
-16 pF on each node and Cs). v(xi) - v(xo) is then Zx ∥ Cs, and Zx is that impedance with the
+the arm, and 1 A of AC is injected from xo into xi at the f_L of code 15 by eq. 3 (16.0038 MHz, with
+14.93 pF on each node and Cs). v(xi) - v(xo) is then Zx ∥ Cs, and Zx is that impedance with the
 admittance of Cs taken off. The resistor is then set back to Rm.
 
 .. list-table::
@@ -134,8 +134,9 @@ The run at T/1000 is made once in a pytest run by ``signoff sim signoff/xo_trim.
 Results
 ~~~~~~~
 
-The rates come from ``signoff sim signoff/xo_trim.toml xo_growth -j 2 --out build/growth`` at commit
-47b0b71. The difference is that of the measured rate from the exact form.
+The rates come from the signoff run of ``.ci/run`` on a clean clone of commit 268a67d, after the
+design change of section Design change below (build/signoff/xo_trim/spec/xo_growth/CORNER). The
+difference is that of the measured rate from the exact form.
 
 .. list-table::
    :header-rows: 1
@@ -150,67 +151,64 @@ The rates come from ``signoff sim signoff/xo_trim.toml xo_growth -j 2 --out buil
      - Small-margin against exact
      - startup_ms
    * - tt, 3.3 V, 27 C
-     - 1,037.1
-     - 7.524
-     - 11.370
-     - 11.493
-     - -1.06 %
-     - 12.131
-     - +5.6 %
-     - 1.215
+     - 1,050.4
+     - 7.138
+     - 11.144
+     - 11.270
+     - -1.12 %
+     - 11.894
+     - +5.5 %
+     - 1.240
    * - ss_hot, 3.0 V, 125 C
-     - 728.0
-     - 8.432
-     - 8.379
-     - 8.488
-     - -1.28 %
-     - 8.744
+     - 737.1
+     - 7.975
+     - 8.210
+     - 8.320
+     - -1.32 %
+     - 8.570
      - +3.0 %
-     - 1.649
+     - 1.683
    * - ss_cold, 3.0 V, -40 C
-     - 804.7
-     - 8.421
-     - 9.324
-     - 9.447
-     - -1.30 %
-     - 9.790
+     - 816.6
+     - 7.971
+     - 9.162
+     - 9.290
+     - -1.38 %
+     - 9.628
      - +3.6 %
-     - 1.482
+     - 1.508
    * - ff_cold, 3.6 V, -40 C
-     - 1,508.9
-     - 6.539
-     - 14.921
-     - 15.061
-     - -0.93 %
-     - 16.650
+     - 1,533.1
+     - 6.228
+     - 14.664
+     - 14.813
+     - -1.01 %
+     - 16.380
      - +10.6 %
-     - 0.926
+     - 0.942
    * - ff_hot, 3.0 V, 125 C
-     - 1,317.1
-     - 6.609
-     - 13.266
-     - 13.385
-     - -0.89 %
-     - 14.479
-     - +8.2 %
-     - 1.041
+     - 1,334.1
+     - 6.286
+     - 12.993
+     - 13.115
+     - -0.93 %
+     - 14.182
+     - +8.1 %
+     - 1.063
 
-The measured rate lies 0.9 to 1.3 % below the exact form at every corner, within the 3 % of the
-comparison. The small-margin form lies 3.0 to 10.6 % above the exact form, beyond 3 % at every
-corner. The
-rate over the first 20 cycles is 0.3 to 0.4 % above the rate over 100 cycles at every corner.
-startup_ms is at most 1.649 ms, at ss_hot, against the 5 ms of startup_time.
+The measured rate lies 0.9 to 1.4 % below the exact form at every corner, within the 3 % of the
+comparison. The small-margin form lies 3.0 to 10.6 % above the exact form. startup_ms is at most
+1.683 ms, at ss_hot, against the 5 ms of startup_time.
 
-At tt, ``signoff sim signoff/xo_trim.toml xo_growth --corner tt --at steps=1000 --at cycles=20 -j 1
---out build/growth_fine`` at commit 47b0b71 gives 11.420 per ms over 20 cycles at T/1000, against
-11.409 per ms for growth20_per_ms at T/100 in the run above, 0.10 % apart. At ss_hot the deck's
--Re{Zx} is 728.039 ohm and that of ``signoff sim signoff/xo_trim.toml xo_ac --corner ss_hot --samples
-0 --at vdd=3.0`` at code 15 is 728.038 ohm, at the same commit. The comparisons in pytest were run on
-these folders in place of a signoff run.
+In the pytest stage of the same run, the run at T/1000 over 20 cycles at tt gave 11.193 per ms against
+11.181 per ms for growth20_per_ms at T/100, 0.10 % apart, and the deck's -Re{Zx} at ss_hot, 737.082
+ohm, met xo_ac's 737.081 ohm at code 15 and 3.0 V. The first build of the bench, at commit 47b0b71 on
+the earlier design, gave rates 0.9 to 1.3 % below the exact form and startup_ms of at most 1.649 ms.
 
 Timing
 ~~~~~~
 
+In the signoff run above the five corners took 415 CPU-seconds. At commit 47b0b71,
 ``time signoff sim signoff/xo_trim.toml xo_growth --corner tt -j 1`` at commit 47b0b71 took 87.6 s of
 wall time and 87.4 CPU-seconds, extraction included. The run of the deck took 70.9 s from the deck to
 the end of its log for 10,029 time points, 7.1 ms a point with the parse and the probe included. A
@@ -300,6 +298,98 @@ device swings give their figures back, drifts of 0.49 and 0.51 ohm over the read
 found in either order, and a garbled log, a missing code, a cut or missing raw file and a reading past
 the end of the run fail.
 
+Results
+~~~~~~~
+
+The figures come from the signoff run of ``.ci/run`` on a clean clone of commit 268a67d
+(build/signoff/xo_trim/spec/xo_drive/CORNER_vdd_3.6/post.log). Every reading drifted by 0.14 % or less
+over its 100 cycles, and its resistance lay within 0.13 ohm of -Rm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 3.6 V
+     - I_m code 0 (mA)
+     - I_m code 15 (mA)
+     - max_device_v (V)
+     - switch_vgd_v (V)
+     - power_uw, code 15
+     - fl_ppm code 0
+     - fl_ppm code 15
+     - range_ppm
+   * - tt
+     - 1.740
+     - 1.836
+     - 3.6181
+     - 3.6181
+     - 84.3
+     - 333.7
+     - 222.3
+     - 111.4
+   * - ss_hot
+     - 1.862
+     - 1.867
+     - 3.6218
+     - 3.6218
+     - 87.2
+     - 318.4
+     - 211.3
+     - 107.2
+   * - ss_cold
+     - 1.699
+     - 1.629
+     - 3.6130
+     - 3.6130
+     - 66.3
+     - 318.1
+     - 213.8
+     - 104.3
+   * - ff_cold
+     - 1.633
+     - 1.853
+     - 3.6165
+     - 3.6165
+     - 85.9
+     - 351.2
+     - 234.9
+     - 116.2
+   * - ff_hot
+     - 1.705
+     - 2.044
+     - 3.6256
+     - 3.6256
+     - 104.4
+     - 354.8
+     - 234.0
+     - 120.7
+
+device_voltage holds with 4.4 mV to spare at ff_hot, and at every corner the largest voltage is that of
+an on bank switch at code 15, between its gate at vdd and the plate or the source below vss. At code 0
+the largest is 3.605 to 3.606 V, a PMOS of the bank's enable inverter with its gate at vss. The running
+range is least at ss_cold, 104.3 ppm against the 100 of trim_range_running, where xo_trim's passive
+range at the corner's 3.0 V is 121.8 ppm in the same run. The running f_L lies 19 to 23 ppm below
+xo_trim's passive f_L at code 0 and 5 to 16 ppm below it at code 15, xo_trim being at each corner's own
+supply (3.6 V only at ff_cold, where the two differ by 23.4 and 15.6 ppm).
+
+The stretch row crystal_drive has no supply of its own, so signoff also runs the bench at each corner's
+own supply. There the drive is 61 to 94 uW, the most at ff_hot, 3.0 V, code 15, and the row is met. At
+3.6 V, ff_hot, code 15 draws 104.4 uW, over its 100 uW.
+
+Hand checks, in pytest on the same run at tt, 3.6 V, code 15: power_uw, Rm I_m² / 2, meets R_EQ
+times the square of the rms terminal current within 1 %, with R_EQ = Rm (1 + Cs / C_L)² from the load
+that the quadrature part gives less Cs, and the terminal current the arm's plus that of Cs across
+the voltage that the reading's R and X give. The largest \|Vds\| of MN1's fingers, read from the saved
+nets of their drain and source, meets the top of xo's swing within 30 mV, and switch_vgd_v lies
+between vdd and vdd + 0.1 V.
+
+Timing
+~~~~~~
+
+The ten runs of the signoff run above (five corners at 3.6 V and five at their own supply) took 4,629
+CPU-seconds while eight runs shared the machine, 425 to 541 s each: about 19,000 time points a code at
+T/100, 3 to 6 steps of the search and the reading of 105 cycles. That is 77 CPU-minutes against the 40
+of the plan's line, which counted five runs; the stretch row doubles them.
+
 Check transient
 ~~~~~~~~~~~~~~~
 
@@ -378,8 +468,8 @@ One change was made for each cause, at commit 7d4f23f:
 - the vss line of xo_core's bus widened from 5 to 20 um, for the return of the switch current;
 - the fixed part of each bank lowered from 15 to 13 units (8.0 to 6.93 pF), so the pulling is steeper
   over the whole code range and the passive range rises to about 121 ppm;
-- the header lowered from 12 to 10 times ibias, which lowers the steady amplitude, the plate dip and the
-  drive by about a tenth.
+- the header lowered from 12 to 10 times ibias, which lowered the steady amplitude at code 15 by about
+  7 %, and with it the plate dip and the drive.
 
 The same command at commit 7d4f23f met both rows: max_device_v at most 3.6256 V (ff_hot, code 15) and
 range_ppm at least 104.3 ppm (ss_cold). The drive at ff_hot, code 15 fell from 120.2 to 104.4 uW,
