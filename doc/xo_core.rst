@@ -750,7 +750,9 @@ for xo_amp alone at the same corner.
 Oscillator rows
 ---------------
 
-Four benches measure the locked rows on the rc-extracted xo_core. Each is a plain ngspice deck in
+Four benches measure these locked rows on the rc-extracted xo_core; xo_growth and xo_drive, which
+measure startup_time, device_voltage, trim_range_running and crystal_drive, have their own document,
+Start-up growth and crystal drive. Each is a plain ngspice deck in
 benches/, and ``signoff run`` runs it at every corner the row names. The trim codes are swept inside
 one run, by altering the code sources and repeating the analysis. The decks solve with KLU, as xo_pd
 does.
@@ -1292,7 +1294,9 @@ its bias, -Re{Zx} is comparable to the reactance of the load, and Cs in parallel
 capacitance than Cs plus C_L. The plain sum gives 218.7 ppm, 15.7 ppm from the crossing, and the
 check fails on it, as a test shows. At steady amplitude the amplifier's large-signal transconductance
 falls until the loop just sustains the oscillation, to about one over the margin of its small-signal
-value (a tenth at tt, code 15). The running frequency is therefore expected to lie between the two
-figures and near the passive one. That expectation is not measured here, because the drive and growth
-benches, which would measure it, are not built yet. trim_range and trim_monotonic are taken from the
-passive f_L of each code.
+value (a tenth at tt, code 15). The running frequency was therefore expected to lie between the two
+figures and near the passive one. xo_drive measured it at steady amplitude and found it below the
+passive one, since the swing adds capacitance: the running f_L lies 19 to 23 ppm below the passive one
+at code 0 and 5 to 16 ppm below it at code 15 (the document Start-up growth and crystal drive). trim_range and
+trim_monotonic are taken from the passive f_L of each code, and trim_range_running from the running
+one.
