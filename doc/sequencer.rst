@@ -563,8 +563,10 @@ vss, so its current follows MN1's current for each XI. MREF mirrors a quarter of
 mirror input MPR from the net ibias. The header carries 10 times MPR's current and MN1's 24 fingers
 share it, so each finger carries 10/24 of MPR's current at the operating point, and MREF carries 60 %
 of that. The header carried 12 times, and MREF half of a finger's current, before commit 7d4f23f; the
-figures of det_trip and det_points below come from that earlier design, and the later threshold
-trips at a larger share of MN1's current, so later. MR and MREF meet on the net ``compare``, which falls once MR carries more than MREF.
+figures of det_trip and det_points below come from that earlier design. On the present design
+``signoff sim signoff/xo_trim.toml det_trip -j 5`` at commit 7121fc7 gives margins t_det - t_mn1_90
+of 0.227 to 0.424 us at ff_hot, the least, and at least 0.36 us at every other corner, for codes 0
+and 15. MR and MREF meet on the net ``compare``, which falls once MR carries more than MREF.
 
 A threshold stage follows. MT, a second finger of MN1's size, has its gate on compare and pulls
 ``trip`` down. MLOAD mirrors an eighth of MPR's current into trip, and the capacitor MC holds trip.
