@@ -750,6 +750,36 @@ for xo_amp alone at the same corner.
 Oscillator rows
 ---------------
 
+The rows on the present design, after the change of commit 7d4f23f (section Load bank cl_bank), from
+the signoff run of ``.ci/run`` on a clean clone of commit 268a67d. The tables further down that name
+earlier runs describe the design before that change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+   * - negres_margin
+     - 7.784
+     - ss_hot, 3.0 V
+   * - negres_margin_mc (40 samples at tt, ss_hot and ss_cold)
+     - 7.372
+     - ss_hot, sample 15
+   * - core_current
+     - 140.8 uA
+     - tt
+   * - pd_current
+     - 4.74 nA
+     - ff_hot, 3.6 V
+   * - trim_range
+     - 121.5 ppm
+     - ss_hot
+   * - trim_monotonic
+     - 0.550 LSB
+     - ss_hot
+
+
 Four benches measure these locked rows on the rc-extracted xo_core; xo_growth and xo_drive, which
 measure startup_time, device_voltage, trim_range_running and crystal_drive, have their own document,
 Start-up growth and crystal drive. Each is a plain ngspice deck in
@@ -1185,7 +1215,8 @@ banks keep it at every code. The step from code 7 to code 8 then falls to almost
 trim_monotonic catches it at every corner, with a least step of 0.005 to 0.043 of the mean.
 
 inverter_narrow draws MN1 and MP1 at 40 % of their width. The least margin falls from 7.92 to 6.27, at
-ss_hot, 3.0 V and code 15, which is still above the row's 4. The fault is therefore a listed miss in
+ss_hot, 3.0 V and code 15, which is still above the row's 4. On the present design (the fault's run in
+``.ci/run`` at commit 268a67d) it falls from 7.78 to 6.25 at ss_hot and 3.0 V. The fault is therefore a listed miss in
 signoff/pending. MN1 runs between weak and moderate inversion, where gm depends little on width, so a
 40 % width keeps about 80 % of the margin. The design is not weakened to expose it.
 
