@@ -390,6 +390,57 @@ CPU-seconds while eight runs shared the machine, 425 to 541 s each: about 19,000
 T/100, 3 to 6 steps of the search and the reading of 105 cycles. That is 77 CPU-minutes against the 40
 of the plan's line, which counted five runs; the stretch row doubles them.
 
+Codes 7 and 8
+~~~~~~~~~~~~~
+
+``make drive``, its first command, runs codes 0, 7, 8 and 15 at every corner at 3.6 V; the figures
+below come from it at commit 7121fc7. Codes 0 and 15 repeat the CI run's figures to the last digit
+printed, but for ff_cold code 0, whose search stopped unsettled after 10 steps here, with the same
+amplitude and a reading that drifted 0.05 %. Every reading drifted by 0.81 % or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 3.6 V
+     - max_device_v code 7 (V)
+     - max_device_v code 8 (V)
+     - fl_ppm code 7
+     - fl_ppm code 8
+   * - tt
+     - 3.6235
+     - 3.6224
+     - 266.1
+     - 258.9
+   * - ss_hot
+     - 3.6297
+     - 3.6282
+     - 253.2
+     - 246.6
+   * - ss_cold
+     - 3.6176
+     - 3.6169
+     - 253.7
+     - 247.4
+   * - ff_cold
+     - 3.6201
+     - 3.6190
+     - 280.9
+     - 273.5
+   * - ff_hot
+     - 3.6309
+     - 3.6297
+     - 280.3
+     - 272.8
+
+Codes 7 and 8 stress the switches more than codes 0 and 15, against the plan's choice of the CI codes.
+At code 7 the groups of 1, 2 and 4 units are on, on less node capacitance than at code 15, so the node
+slews faster and their plates dip further. At ff_hot the on switch of code 7 reaches 3.6309 V, 0.9 mV
+over the 3.63 V of device_voltage. CI runs codes 0 and 15 only, where the most is 3.6256 V, so the row
+passes there. The miss at code 7 is unmet all the same. The locked pending list takes no new row but a
+'tool:' one, so it is recorded here and in the document Design review. Mending it needs code 7 in the
+CI run of the bench, which would fail the row and let its pending row return, and a lower dip on the
+small groups' switches.
+
 Check transient
 ~~~~~~~~~~~~~~~
 
