@@ -32,7 +32,7 @@ pub struct Sizes {
 impl Default for Sizes {
     fn default() -> Self {
         Sizes {
-            switch: (6_000, 2),
+            switch: (7_500, 2),
             divider: Serpentine::for_resistance(Kind::Rhigh, 500, 29_300, 2.0e6),
             tap: (1_000, 2),
             inverter: (500, 2),
@@ -318,7 +318,7 @@ mod tests {
                 }
             })
             .collect();
-        assert_eq!(widths, [12_000, 24_000, 48_000, 96_000]);
+        assert_eq!(widths, [15_000, 30_000, 60_000, 120_000]);
     }
 
     #[test]
