@@ -14,8 +14,9 @@ TOLERANCE = 0.20
 PLAN_OHM = 10.0
 UNITS = (1, 2, 4, 8)
 
-# R_on of MSW0 to MSW3 alone at ss_hot and 3.0 V, from bank_dip on the schematic
-R_ON_OHM = (181.9, 91.0, 45.5, 22.7)
+# R_on of MSW0 to MSW3 alone at ss_hot and 3.0 V, from bank_dip on the schematic with fingers of 6 um,
+# scaled by 6 / 7.5 for the fingers of 7.5 um that the switches have now
+R_ON_OHM = tuple(round(ohm * 6.0 / 7.5, 2) for ohm in (181.9, 91.0, 45.5, 22.7))
 
 # one cap_cmim unit of 18.805 um at cap_wcs, 1.1 x 1.5 fF/um^2 of area and 0.04 fF/um of edge
 UNIT_PF = (1.1 * 1.5 * 18.805**2 + 0.04 * 4 * 18.805) * 1e-3
