@@ -56,7 +56,7 @@ def test_the_limit_is_20_percent_either_side(measured, passed):
 
 def test_the_budget_sums_the_groups_over_both_nodes():
     assert switch_loss.budget_ohm([100.0, 50.0], [1.0, 2.0], [10.0, 20.0]) == pytest.approx(1.0 + 2.0 + 0.25 + 0.5)
-    assert switch_loss.design_budget_ohm(NODES_PF) == pytest.approx(5.89, abs=0.01)
+    assert switch_loss.design_budget_ohm(NODES_PF) == pytest.approx(5.89 * 6.0 / 7.5, abs=0.01)
 
 
 def test_the_nodes_are_read_from_code_15_of_xo_trim(tmp_path):
