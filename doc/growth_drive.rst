@@ -435,11 +435,17 @@ amplitude and a reading that drifted 0.05 %. Every reading drifted by 0.81 % or 
 Codes 7 and 8 stress the switches more than codes 0 and 15, against the plan's choice of the CI codes.
 At code 7 the groups of 1, 2 and 4 units are on, on less node capacitance than at code 15, so the node
 slews faster and their plates dip further. At ff_hot the on switch of code 7 reaches 3.6309 V, 0.9 mV
-over the 3.63 V of device_voltage. CI runs codes 0 and 15 only, where the most is 3.6256 V, so the row
-passes there. The miss at code 7 is unmet all the same. The locked pending list takes no new row but a
-'tool:' one, so it is recorded here and in the document Design review. Mending it needs code 7 in the
-CI run of the bench, which would fail the row and let its pending row return, and a lower dip on the
-small groups' switches.
+over the 3.63 V of device_voltage. CI runs codes 0 and 15 only, where the most was 3.6256 V, so the row
+passed there and missed at code 7.
+
+The second change, at commit 538e14f, widened every switch finger from 6 to 7.5 um, so R_on falls by a
+fifth in every group and R_on C stays alike. ``signoff sim signoff/xo_trim.toml xo_drive --corner
+ff_hot,ss_cold --at vdd=3.6 --at more=1 --samples 0 -j 2`` at that commit gives at most 3.6262 V at
+ff_hot (code 7) and 3.6152 V at ss_cold, and a running range of 103.7 ppm at ss_cold, 0.6 ppm less
+than before. ``signoff sim signoff/xo_trim.toml xo_trim xo_ac --corner ss_hot,ss_cold,ff_hot --samples 0
+--at vdd=3.0`` at the same commit gives a least margin of 7.81, a passive range of 120.8 ppm and a least
+step of 0.548 LSB. The other three corners were not run at codes 7 and 8 after the change; CI judges
+codes 0 and 15 at every corner on it.
 
 Check transient
 ~~~~~~~~~~~~~~~

@@ -317,9 +317,11 @@ The bank was first built with 15 fixed units (8.0 to 16.0 pF), the header mirror
 the vss line of the bus was 5 um wide. The drive bench xo_drive then found the running trim range at
 91.5 to 103.8 ppm at 3.6 V and the on bank switches at up to 3.637 V (the document Start-up growth
 and crystal drive, section Design change). The fixed part was lowered to 13 units, the header to 10
-times ibias and the vss line widened to 20 um at commit 7d4f23f. Figures below that name a run made
-before that commit belong to the earlier design; the rows of the specification are judged on the
-present one in every signoff run.
+times ibias and the vss line widened to 20 um at commit 7d4f23f, and the switch fingers widened from 6
+to 7.5 um at commit 538e14f, for code 7. Figures below that name a run made before those commits
+belong to the earlier design; the rows of the specification are judged on the present one in every
+signoff run. The loss budget of section Switch loss against the budget scales the switches'
+resistances by 6 / 7.5.
 
 cl_bank is the load capacitance of one crystal node. xo_core holds two of them, one on XI and one
 on XO, with their code pins joined. The bank steps from 6.93 to 14.93 pF in 15 steps of 0.533 pF.
