@@ -302,7 +302,8 @@ Results
 ~~~~~~~
 
 The figures come from the signoff run of ``.ci/run`` on a clean clone of commit 268a67d
-(build/signoff/xo_trim/spec/xo_drive/CORNER_vdd_3.6/post.log). Every reading drifted by 0.14 % or less
+(build/signoff/xo_trim/spec/xo_drive/CORNER_vdd_3.6/post.log), before the switch fingers were widened
+at commit 538e14f (section Codes 7 and 8). Every reading drifted by 0.14 % or less
 over its 100 cycles, and its resistance lay within 0.13 ohm of -Rm.
 
 .. list-table::
