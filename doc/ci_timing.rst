@@ -32,8 +32,30 @@ mended them, and changes no simulation.
 
 xo_drive takes 77 of the 131 CPU-minutes: ten runs, five at 3.6 V for its rows and five at the
 corners' own supplies for the stretch row crystal_drive, 425 to 541 s each. xo_growth takes 7 and its
-run at T/1000 in pytest about 3. At the eight-core run's rate, two cores would need about 66 minutes
-for the user time alone, over the 60 allowed; the two-core timing below records the run.
+run at T/1000 in pytest about 3.
+
+The two-core run was made on a clean clone of commit 7121fc7, which adds documents and the test
+mends of f382fd4 to 268a67d. It took 4,274 s (71 minutes) of wall time and 7,846 s of user time, and
+ended SIGNOFF OPEN, open only through rows of signoff/pending, with every test passing and exit 0.
+That is over the 60 minutes allowed, so CI is unmet on two cores. An eight-core run on a clean
+clone of commit 1eed086, which adds the wider bank switches and documents, took 1,455 s (24 minutes)
+and 7,803 s of user time, with the signoff run at 1,238 s and pytest at 181 s, and ended the same way. The eight cores of the project's
+machines run it in 25 minutes. The drive bench is the stage to make cheaper by method: its ten runs
+hold 59 % of the CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Two cores at 7121fc7 (s)
+   * - cargo test, venv, cargo build, views and the own checks
+     - 69
+   * - signoff run, whole
+     - 4,023 (drc 32, lvs 38, pex 38, rows 3,797, faults 225)
+   * - pytest
+     - 182
+   * - total
+     - 4,274
 
 Earlier timing, commit 727b44c
 ------------------------------
@@ -125,7 +147,7 @@ time doubled, an upper bound.
      - at most 7.3 (218 s of wall time), of which about 5.3 are their simulations
    * - total
      - 179
-     - 40 by the user time of the run, for the stages built
+     - 40 by the user time of the run at 727b44c, for the stages built then; 131 at 268a67d
 
 seq_check takes more than its share. It was timed on the extracted sequencer before it went into CI
 (``time signoff sim signoff/xo_trim.toml seq_check --corner tt -j 1`` at commit ad8f893): 172 s of wall

@@ -446,7 +446,11 @@ ff_hot (code 7) and 3.6152 V at ss_cold, and a running range of 103.7 ppm at ss_
 than before. ``signoff sim signoff/xo_trim.toml xo_trim xo_ac --corner ss_hot,ss_cold,ff_hot --samples 0
 --at vdd=3.0`` at the same commit gives a least margin of 7.81, a passive range of 120.8 ppm and a least
 step of 0.548 LSB. The other three corners were not run at codes 7 and 8 after the change; CI judges
-codes 0 and 15 at every corner on it.
+codes 0 and 15 at every corner on it. The signoff run of ``.ci/run`` on a clean clone of commit 1eed086,
+which carries the wider switches, gives max_device_v of at most 3.6221 V (ff_hot, code 15), a running
+range of at least 103.7 ppm (ss_cold), a least margin of 7.81 (7.35 under mismatch), a passive range of
+at least 120.8 ppm, a least step of 0.548 LSB, startup_ms of at most 1.68 ms and, at the corners' own
+supplies, at most 95.2 uW of drive.
 
 Check transient
 ~~~~~~~~~~~~~~~
