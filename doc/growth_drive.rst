@@ -515,15 +515,15 @@ bank units, a header of 12 times ibias, a vss line of 5 um).
 
 The on switches of the 8-unit groups carry the largest voltages. Their gate sits at vdd and their
 source or drain dips below the port's vss on the falling node edge. At ff_hot the source piece of the
-worst switch fell to -37 mV. A DC current of 1 mA into that piece of the extracted xo_core, with
-everything else off, raised it by 13.0 mV, of which 4.4 mV lies inside the extracted cl_bank and the
-rest along the 5 um Metal5 vss line from bank_xo to the vss pin at the core's left end.
+worst switch fell to -37 mV. That return runs through the vss trunk of cl_bank and then along the
+5 um Metal5 vss line of the bus, from bank_xo at the core's right end to the vss pin at its left end.
 
 The running frequency lies below the passive f_L of xo_trim at both codes, since the swing adds
-capacitance, mostly on the amplifier's gates. At ss_cold the load read from the quadrature part was
-0.55 pF above the passive one at code 0 and 0.26 pF at code 15. The same extra capacitance moves code 0
-further, where the pulling is steeper, so the running range fell 10 to 16 ppm below the passive range
-of 107 to 110 ppm.
+capacitance; which devices add it was not measured. At ss_cold the load read from the quadrature part
+was 0.55 pF above the passive one at code 0 and 0.26 pF at code 15, the passive one being that of
+xo_trim in the signoff run of ``.ci/run`` at commit fcd84a6, at the corner's own 3.0 V. The same extra
+capacitance moves code 0 further, where the pulling is steeper, so the running range fell 10 to 16 ppm
+below that run's passive range of 107 to 110 ppm.
 
 One change was made for each cause, at commit 7d4f23f:
 

@@ -130,19 +130,15 @@ def test_the_resistance_must_be_within_1_percent_of_minus_rm(tmp_path, resistanc
     assert drive.report(make_run(tmp_path, codes))[1] is complete
 
 
-@pytest.mark.parametrize("first, second", [((3.0, 3.61), (3.0, 3.62)), ((3.0, 3.62), (3.0, 3.61))])
-def test_the_largest_device_voltage_is_found_in_either_order(tmp_path, first, second):
-    swings = {"xdut.xo__p1": (0.0, 1.0)}
-    codes = {0: dict(amplitude=1.9e-3, resistance=-50.0, reactance=-1100.0, swings=swings),
-             15: dict(amplitude=1.95e-3, resistance=-50.0, reactance=-844.0, swings=swings)}
-    run = make_run(tmp_path, codes)
-    names = drive.vector_names(DECK, NETLIST)
-    _, found = drive.devices(NETLIST)
-    vectors = {"x": array("d", [first[1], second[1]]), "y": array("d", [0.0, 0.0])}
-    names = {net: "x" if net.startswith("code3") else "y" for net in names}
-    worst = drive.device_voltages(vectors, names, found, range(2))
-    assert max(worst)[0] == pytest.approx(max(first[1], second[1]))
-    assert drive.report(run)[1]
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_largest_device_voltage_is_found_in_either_order(order):
+    pair = [("XA", "da", "ga", "sa"), ("XB", "db", "gb", "sb")]
+    found = [pair[k] for k in order]
+    names = {net: net for _, *nets in pair for net in nets}
+    low, zero = array("d", [3.61, 0.0]), array("d", [0.0, 0.0])
+    vectors = {"da": zero, "ga": low, "sa": zero, "db": zero, "gb": array("d", [0.0, 3.62]), "sb": zero}
+    volts, which, device = max(drive.device_voltages(vectors, names, found, range(2)))
+    assert (device, which) == ("XB", "vgs") and volts == pytest.approx(3.62)
 
 
 def test_the_on_switch_follows_the_code_bits():
