@@ -249,11 +249,12 @@ step takes one cycle for its change, 6 to settle and 10 to measure, and the sear
 resistance is within 0.15 ohm of -Rm and the drift under 1 mV/us, or after 10 steps. The first
 Jacobian is the one measured at tt, code 15, and each step is kept under 0.15 mA and 1.5 pC.
 
-The time step is T/100 throughout. At a fixed amplitude of 1.8 mA at tt, the drift of XI's mean came
-out 40 % lower at T/50 than at T/100 and T/200, which agree within 3 %, and the resistance 0.3 ohm
-less negative. At T/30 the mean even drifted the other way and settled 120 mV higher, with the
-resistance 12 ohm less negative. The self-bias of XI is a balance of a few hundred nA against node
-currents of about 1.5 mA, so a coarse step moves it.
+The time step is T/100 throughout. The choice rests on trial decks at a fixed amplitude at tt that
+are not among the committed benches, so their figures are not given here: at T/50 the drift of XI's
+mean differed markedly from that at T/100 and T/200, which agreed closely, and at T/30 it drifted the
+other way. The self-bias of XI is a balance of a DC current far smaller than the node's AC current, so
+the error of a coarse step moves it. A T/50 against T/100 comparison of the committed bench was not
+made.
 
 After the search, 100 whole cycles are read at the amplitude found, 5 cycles after the last change.
 measure/drive.py integrates the in-phase and quadrature parts over each cycle, with the cycle
