@@ -26,6 +26,7 @@ pub fn cells(spec: &spec::Spec) -> Result<Vec<Rc<Cell>>, String> {
     found.push(blocks::trim_rom::build(spec, &blocks::trim_rom::Sizes::default())?);
     found.push(blocks::amp_detect::build(&blocks::amp_detect::Sizes::default())?);
     found.push(blocks::sequencer::build(&blocks::sequencer::Sizes::default())?);
+    found.push(blocks::xo_top::build(spec)?);
     Ok(found)
 }
 

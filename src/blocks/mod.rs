@@ -8,6 +8,7 @@ pub mod testcells;
 pub mod trim_rom;
 pub mod xo_amp;
 pub mod xo_core;
+pub mod xo_top;
 
 use std::collections::BTreeSet;
 use std::rc::Rc;

@@ -83,3 +83,62 @@ pub fn around(name: &str, kind: Ring, contents: Rect, oxide: bool) -> Result<(Rc
     let inner = Rect::new(snap_down(inner.x0), snap_down(inner.y0), snap_up(inner.x1), snap_up(inner.y1));
     Ok((ring(name, kind, inner, &[], oxide)?, inner))
 }
+
+/// An n-well moat around `contents`: a frame of n-well with a band of n+ ties along its middle, which
+/// leaves the inside on the substrate. It keeps `space` between its tie Activ and `contents`. Returns the
+/// moat and its outer edge.
+pub fn moat(name: &str, contents: Rect, space: Nm) -> Result<(Rc<Cell>, Rect), String> {
+    if space < NWELL_OVER_HV_TIE + 1000 || !on_grid(space) || !contents.on_grid() {
+        return Err(format!("{name}: a moat {space} nm from its contents leaves the well too close to them"));
+    }
+    let inner = contents.grow(space);
+    let outer = inner.grow(BAND);
+    let mut cell = Cell::new(name);
+    cell.port("tie", Direction::Supply);
+    let bands = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    for (k, band) in bands.iter().enumerate() {
+        cell.add(ACTIV, *band);
+        cell.add(METAL1, *band);
+        contacts_along(&mut cell, if k < 2 { *band } else { band.grow_xy(0, -CONT_SPACE) });
+        cell.terminal("tie", METAL1, *band);
+    }
+    let well = outer.grow(NWELL_OVER_HV_TIE);
+    let hole = inner.grow(-NWELL_OVER_HV_TIE);
+    for piece in [
+        Rect::new(well.x0, well.y0, well.x1, hole.y0),
+        Rect::new(well.x0, hole.y1, well.x1, well.y1),
+        Rect::new(well.x0, hole.y0, hole.x0, hole.y1),
+        Rect::new(hole.x1, hole.y0, well.x1, hole.y1),
+    ] {
+        cell.add(NWELL, piece);
+    }
+    Ok((Rc::new(cell), outer))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_moat_frames_its_contents_and_leaves_them_on_the_substrate() {
+        let contents = Rect::new(0, 0, 20_000, 10_000);
+        let (cell, outer) = moat("m", contents, 2000).unwrap();
+        assert_eq!(outer, contents.grow(2000 + BAND));
+        let wells = cell.flat_layer(NWELL);
+        assert_eq!(wells.len(), 4);
+        assert!(wells.iter().all(|w| !w.overlaps(&contents.grow(2000 - NWELL_OVER_HV_TIE))));
+        assert!(cell.flat_layer(PSD).is_empty());
+        assert!(!cell.flat_layer(CONT).is_empty());
+    }
+
+    #[test]
+    fn a_moat_too_close_to_its_contents_fails() {
+        let error = moat("m", Rect::new(0, 0, 20_000, 10_000), 1500).err().unwrap();
+        assert_eq!(error, "m: a moat 1500 nm from its contents leaves the well too close to them");
+    }
+}
