@@ -51,6 +51,8 @@ const CRYSTAL_WIDTH: Nm = 4000;
 const TOPVIA1_IN_METAL5: Nm = 100; // TV1.c
 /// Between the top of the xi joint and the lowest shape of the detector.
 const JOINT_SPACE: Nm = 1500;
+/// The least distance from the crystal wiring of this cell to the logic's moat and to the channel.
+pub const CRYSTAL_KEEP: Nm = 20_000;
 
 /// A pin of a placed block, in this cell's coordinates, with the net that it is joined to.
 struct Placed {
@@ -242,7 +244,7 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
     let det_index = cell.place_named("detect", &detector, det_at, &[("vdd", "vdd"), ("vss", "vss"), ("xi", "xi"), ("ibias", "ibias"), ("det", "det")]);
     let det_top = det_at.rect(&det_box).y1;
 
-    // the channel left of the moat and the detector
+    // the channel left of the moat and the detector, with the mirror gate between the supplies
     let nets: [(&str, Nm); 25] = [
         ("en", TRUNK),
         ("sel0", TRUNK),
@@ -266,8 +268,8 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
         ("q7", TRUNK),
         ("det", TRUNK),
         ("en_core", TRUNK),
-        ("ibias", TRUNK),
         ("vss", SUPPLY_TRUNK),
+        ("ibias", TRUNK),
         ("vdd", SUPPLY_TRUNK),
     ];
     let channel_width: Nm = nets.iter().map(|(_, w)| w + MN_WIDE_SPACE).sum();
@@ -352,6 +354,16 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
         cell.pin(net, TOPMETAL2, Rect::new(rise.x0, ceiling - PIN_LENGTH, rise.x1, ceiling));
     }
 
+    // the crystal wiring apart from the logic and its trunks
+    let logic = [moat_outer.grow(NWELL_OVER_HV_TIE), Rect::new(left, floor, leftmost, ceiling)];
+    for (what, layer) in [("TopMetal2", TOPMETAL2), ("TopMetal1", TOPMETAL1)] {
+        for shape in cell.shapes.iter().filter(|s| s.layer == layer) {
+            if logic.iter().any(|l| l.grow(CRYSTAL_KEEP).overlaps(&shape.rect)) {
+                return Err(format!("{NAME}: the {what} of the crystal wiring at {} comes within {CRYSTAL_KEEP} nm of the logic", shape.rect));
+            }
+        }
+    }
+
     let bbox = cell.bbox();
     cell.outline = Some(Rect::new(snap_down(bbox.x0), snap_down(bbox.y0), snap_up(bbox.x1), snap_up(bbox.y1)));
     Ok(Rc::new(cell))
@@ -362,3 +374,85 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
 const GUARD: Nm = RING_CLEARANCE + BAND + GROUP_GAP + BAND + NWELL_OVER_HV_TIE;
 /// From the left end of a ring's lower band to the via stack of its tie.
 const TIE_INSET: Nm = 1000;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::blocks::probe::nets_of;
+
+    fn top() -> Rc<Cell> {
+        build(&Spec::parse(include_str!("../../spec.toml")).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn the_ports_come_in_order_each_pinned_at_its_edge() {
+        let cell = top();
+        let ports: Vec<_> = cell.ports.iter().map(|p| (p.name.as_str(), p.direction)).collect();
+        assert_eq!(ports, PORTS);
+        let outline = cell.outline.unwrap();
+        assert!(outline.contains(&cell.bbox()));
+        for (port, _) in PORTS {
+            let found: Vec<_> = cell.pins.iter().filter(|p| p.port == port).collect();
+            assert_eq!(found.len(), 1, "{port}");
+            let (pin, rect) = (found[0], found[0].rect);
+            match port {
+                "xi" | "xo" => assert!(pin.metal == TOPMETAL2 && rect.y1 == outline.y1, "{port} {rect}"),
+                "vdd" | "vss" => assert!(pin.metal == METAL5 && rect.x0 == outline.x0, "{port} {rect}"),
+                _ => assert!(pin.metal == METAL4 && rect.y0 == outline.y0, "{port} {rect}"),
+            }
+        }
+    }
+
+    #[test]
+    fn the_blocks_are_joined_as_the_sequence_needs() {
+        let cell = top();
+        assert_eq!(nets_of(&cell, "core", &["en", "xi", "xo", "ibias", "code3"]), ["en_core", "xi", "xo", "ibias", "code3"]);
+        assert_eq!(nets_of(&cell, "rom", &["en", "sel2", "q7", "done"]), ["en_rom", "sel2", "q7", "done"]);
+        assert_eq!(nets_of(&cell, "seq", &["en", "done", "det", "en_rom", "en_core", "code0", "ready"]), ["en", "done", "det", "en_rom", "en_core", "code0", "ready"]);
+        assert_eq!(nets_of(&cell, "detect", &["xi", "ibias", "det"]), ["xi", "ibias", "det"]);
+        assert_eq!(nets_of(&cell, "logic_ring", &["tie"]), ["vss"]);
+        assert_eq!(nets_of(&cell, "logic_moat", &["tie"]), ["vdd"]);
+    }
+
+    #[test]
+    fn the_logic_lies_inside_its_ring_and_moat_and_the_core_outside() {
+        let cell = top();
+        let placed = |name: &str| {
+            let inst = cell.instances.iter().find(|i| i.name == name).unwrap();
+            inst.place.rect(&inst.cell.bbox())
+        };
+        let (ring, moat) = (placed("logic_ring"), placed("logic_moat"));
+        for logic in ["rom", "seq"] {
+            let block = placed(logic);
+            assert!(ring.grow(-BAND - RING_CLEARANCE + 5).contains(&block), "{logic} {block} {ring}");
+        }
+        assert!(moat.contains(&ring) && !moat.overlaps(&placed("core")) && !moat.overlaps(&placed("detect")));
+    }
+
+    #[test]
+    fn the_crystal_wiring_keeps_its_distance_from_the_logic() {
+        let cell = top();
+        let placed = |name: &str| {
+            let inst = cell.instances.iter().find(|i| i.name == name).unwrap();
+            inst.place.rect(&inst.cell.bbox())
+        };
+        let moat = placed("logic_moat");
+        let crystal: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == TOPMETAL2 || s.layer == TOPMETAL1).map(|s| s.rect).collect();
+        assert!(crystal.len() >= 4);
+        assert!(crystal.iter().all(|r| !moat.grow(CRYSTAL_KEEP).overlaps(r)));
+    }
+
+    #[test]
+    fn two_nets_on_lines_too_close_fail_and_one_net_may_touch_itself() {
+        let mut cell = Cell::new("lines");
+        let mut lines = Lines { drawn: Vec::new() };
+        lines.add(&mut cell, "a", Rect::new(0, 0, 10_000, 300)).unwrap();
+        lines.add(&mut cell, "a", Rect::new(0, 400, 10_000, 700)).unwrap();
+        lines.add(&mut cell, "b", Rect::new(0, 940, 10_000, 1240)).unwrap();
+        let error = lines.add(&mut cell, "c", Rect::new(0, 1475, 10_000, 1775)).unwrap_err();
+        assert_eq!(error, "xo_top: the Metal5 lines of c and b meet near y = 1475 nm");
+        lines.add(&mut cell, "vss", Rect::new(0, 3000, 10_000, 23_000)).unwrap();
+        let error = lines.add(&mut cell, "d", Rect::new(0, 23_500, 10_000, 23_800)).unwrap_err();
+        assert_eq!(error, "xo_top: the Metal5 lines of d and vss meet near y = 23500 nm");
+    }
+}
