@@ -117,6 +117,11 @@ parent's origin, so its origin is the parent's. Its one terminal, tie, is the Me
 bar. A ring around a single part, such as the ROM array, the precharge row or a serpentine, takes the
 part's bounding box grown by the ring clearance of 1 um and widened outwards to the grid.
 
+An n-well moat is a frame of n-well, 1.6 um wide, with a band of n+ Activ ties along its middle. It
+leaves its inside on the substrate, so it can enclose a substrate ring and the NMOS and PMOS groups
+within it. Its tie Activ keeps a given space, at least 1.62 um, from what it encloses. xo_top puts one
+around the substrate ring of its logic, tied to vdd (document xo_top).
+
 Blocks stack rows inside a ring with ``stack``, which left-aligns them at x = 0 from a given height
 upwards and records the rows that hold MOS devices as a group of one model. The group list of a cell
 gives each such group with the bounding box of every row, in the top cell's coordinates.
