@@ -10,9 +10,10 @@ The blocks built so far are the amplifier xo_amp, bias, the constant-gm referenc
 current and starts on every rise of en, the load bank cl_bank and the oscillator core xo_core, which
 holds them all. The trim ROM trim_rom holds the load codes, the sequencer checks the word it reads,
 loads the code and starts the core after its own power-on reset, and the amplifier-current detector
-amp_detect tells when the inverter carries its operating current. The primitives are the hv MOS row
+amp_detect tells when the inverter carries its operating current. xo_top, the block that the user
+places, holds all four, laid out whole. The primitives are the hv MOS row
 with its single, mirror, capacitor and common-centroid patterns, the resistor serpentine, the guard
-rings, the cap_cmim unit array with its ring of dummy units, the via-programmed ROM bit tile with its
+rings and the n-well moat, the cap_cmim unit array with its ring of dummy units, the via-programmed ROM bit tile with its
 tiler and precharge row, and the hv logic gates. signoff/pending lists every
 row, cell, bench, view and fault that is not built or not met yet.
 
@@ -30,7 +31,8 @@ build/mc/CORNER, outside CI, since it takes many CPU-hours. `signoff sim signoff
 --corner tt` runs the detector's design bench on the extracted xo_core and amp_detect, outside CI.
 `make drive` runs the drive bench at codes 0, 7, 8 and 15 at every corner at 3.6 V, and at tt the check
 transient with the whole crystal started at the amplitude found, outside CI.
-`make plots` draws the margin and f_L of every code from the last `signoff run` into doc/. `make lock`
+`make plots` draws the margin and f_L of every code from the last `signoff run` into doc/. `make
+floorplan` draws the floor plan of xo_top from its GDS into doc/xo_top_floorplan.png. `make lock`
 copies the locked specification from ../shared/lock.
 
 `achxo build [--spec spec.toml] [--out build]` writes build/gds/CELL.gds, build/spice/CELL.spice,
