@@ -443,6 +443,17 @@ mod tests {
     }
 
     #[test]
+    fn nothing_but_the_joint_of_xi_lies_under_the_crystal_wiring_of_the_block() {
+        let cell = top();
+        let crystal: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == TOPMETAL2).map(|s| s.rect).collect();
+        let joint = cell.shapes.iter().find(|s| s.layer == TOPMETAL1).unwrap().rect;
+        let below = cell.flat_shapes().into_iter().filter(|s| [METAL1, METAL2, METAL3, METAL4, METAL5].contains(&s.layer) && !joint.contains(&s.rect));
+        for shape in below {
+            assert!(crystal.iter().all(|c| !c.overlaps(&shape.rect) || shape.rect.x0 >= joint.x0 && shape.rect.x1 <= joint.x1), "{:?} {}", shape.layer, shape.rect);
+        }
+    }
+
+    #[test]
     fn two_nets_on_lines_too_close_fail_and_one_net_may_touch_itself() {
         let mut cell = Cell::new("lines");
         let mut lines = Lines { drawn: Vec::new() };
