@@ -3,9 +3,10 @@ import re
 import sys
 from pathlib import Path
 
-USAGE = """usage: det_trip.py sense RUN_SP CELLS OUT   writes the copy of a run's deck with a 0 V source on each finger of MN1"""
+USAGE = """usage: det_trip.py sense RUN_SP CELLS OUT [CELL]   writes the copy of a run's deck with a 0 V source on each
+                                                 finger of MN1 in CELL (xo_core, or xo_top extracted flat)"""
 
-CELL = "xo_core"
+CELLS = ("xo_core", "xo_top")
 FINGERS = 24
 FINGER_W_UM = 10.0
 FINGER_L_UM = 0.45
@@ -55,6 +56,9 @@ def mn1_fingers(lines):
             continue
         sides = [piece(words[1], "xo"), piece(words[3], "xo")]
         grounds = [piece(words[1], "vss"), piece(words[3], "vss")]
+        # in xo_top the detector's replica MR also has its gate on xi, but no diffusion on xo
+        if not any(sides):
+            continue
         if sides.count(True) != 1 or grounds.count(True) != 1:
             raise SenseError(f"the device {words[0]} has its gate on xi but not one diffusion on xo and one on vss")
         w, l = size_um(words, "w"), size_um(words, "l")
@@ -66,10 +70,10 @@ def mn1_fingers(lines):
     return found
 
 
-def sensed_cells(netlist):
-    """The cells with a 0 V source between each finger of MN1 and its xo piece, and the fingers'
-    currents summed by current-controlled sources into the resistor on the inner net mn1_sum."""
-    lines, start, end = subckt(netlist, CELL)
+def sensed_cells(netlist, cell="xo_core"):
+    """The cells with a 0 V source between each finger of MN1 in `cell` and its xo piece, and the
+    fingers' currents summed by current-controlled sources into the resistor on the inner net mn1_sum."""
+    lines, start, end = subckt(netlist, cell)
     fingers = mn1_fingers(lines[start:end])
     added = [f"* every finger of MN1 fed from xo through its own 0 V source", f"rmn1_sum mn1_sum 0 {SUM_OHM:g}"]
     for n, (k, side) in enumerate(fingers):
@@ -81,7 +85,7 @@ def sensed_cells(netlist):
     return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 
-def sensed_deck(deck, cells):
+def sensed_deck(deck, cells, cell="xo_core"):
     """The run's own deck without its control section, with the sensed cells in place of its include."""
     kept, control, included = [], False, 0
     for line in deck.splitlines():
@@ -93,7 +97,7 @@ def sensed_deck(deck, cells):
         elif control or word == ".end":
             continue
         elif word.startswith(".include") and word.split()[-1].strip("'\"").endswith("cells.spice"):
-            kept.append(sensed_cells(cells).rstrip("\n"))
+            kept.append(sensed_cells(cells, cell).rstrip("\n"))
             included += 1
         else:
             kept.append(line)
@@ -105,11 +109,12 @@ def sensed_deck(deck, cells):
 
 
 def write_sensed(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4) or len(argv) == 4 and argv[3] not in CELLS:
         print(USAGE, file=sys.stderr)
         return 2
+    cell = argv[3] if len(argv) == 4 else CELLS[0]
     try:
-        text = sensed_deck(Path(argv[0]).read_text(), Path(argv[1]).read_text())
+        text = sensed_deck(Path(argv[0]).read_text(), Path(argv[1]).read_text(), cell)
     except (OSError, UnicodeDecodeError, SenseError) as error:
         print(f"det_trip.py: {error}", file=sys.stderr)
         return 2

@@ -103,3 +103,32 @@ def test_the_command_fails_on_a_missing_file(tmp_path):
     assert not (tmp_path / "out").exists()
     assert det_trip.main(["det_trip.py", "sense"]) == 2
     assert det_trip.main(["det_trip.py"]) == 2
+
+
+# xo_top extracted flat: the same fingers, and the detector's replica MR with its gate on xi as well
+REPLICA = "X646 xdetect_compare__a_n6934_59846t2 xi__label0xt35 vss__label2xt815 vss__label2xt20 sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.45u pre_layout=0"
+TOP = CASE.replace(".subckt xo_core vdd vss en code0 code1 code2 code3 xi xo ibias",
+                   ".subckt xo_top vdd vss en sel0 sel1 sel2 xi xo ready trim_err code0 code1 code2 code3\n" + REPLICA).replace(".ends xo_core", ".ends xo_top")
+
+
+def test_the_flat_xo_top_is_sensed_on_mn1_alone():
+    sensed = det_trip.sensed_cells(TOP, "xo_top")
+    assert sensed.count("vmn1_") == 24 * 2 and REPLICA in sensed.splitlines()
+    with pytest.raises(det_trip.SenseError, match="0 subcircuits xo_core"):
+        det_trip.sensed_cells(TOP)
+
+
+def test_a_replica_wired_to_xo_is_a_25th_finger_and_fails():
+    wired = TOP.replace("xdetect_compare__a_n6934_59846t2", "xo__label1xt77")
+    with pytest.raises(det_trip.SenseError, match="25 fingers of MN1, not 24"):
+        det_trip.sensed_cells(wired, "xo_top")
+
+
+def test_the_command_takes_xo_top_and_refuses_another_cell(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK.replace("xo_core", "xo_top"))
+    (tmp_path / "cells.spice").write_text(TOP)
+    files = [str(tmp_path / name) for name in ("run.sp", "cells.spice", "out")]
+    assert det_trip.main(["det_trip.py", "sense", *files, "nocell"]) == 2
+    assert not (tmp_path / "out").exists()
+    assert det_trip.main(["det_trip.py", "sense", *files, "xo_top"]) == 0
+    assert (tmp_path / "out").read_text().count("fmn1_") == 24
