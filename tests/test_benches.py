@@ -44,7 +44,7 @@ def disagreements(deck, spec):
     return [name for name, value in deck.items() if not math.isclose(value, spec[name], rel_tol=1e-9, abs_tol=0.0)]
 
 
-@pytest.mark.parametrize("bench", ["xo_ac.sp", "xo_trim.sp", "xo_gm.sp", "xo_ac_shorted.sp", "xo_fl.sp", "det_trip.sp"])
+@pytest.mark.parametrize("bench", ["xo_ac.sp", "xo_trim.sp", "xo_gm.sp", "xo_ac_shorted.sp", "xo_fl.sp", "det_trip.sp", "top_seq.sp"])
 def test_the_decks_hold_the_crystal_of_spec_toml(bench):
     deck = deck_crystal((BENCHES / bench).read_text())
     assert deck and disagreements(deck, spec_crystal((ROOT / "spec.toml").read_text())) == []
