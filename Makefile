@@ -9,7 +9,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc drive plots floorplan rom-coupling lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc drive plots floorplan plot-top-seq rom-coupling lock clean
 
 all: signoff
 
@@ -80,6 +80,11 @@ plots: venv
 # the floor plan of doc/xo_top.rst, drawn from the built GDS with xo_core's blocks shown
 floorplan: venv views
 	$(VENV)/bin/python measure/floorplan.py build/gds/xo_top.gds doc/xo_top_floorplan.png xo_core
+
+# the waveforms of doc/xo_top.rst, from a run of top_seq at tt
+plot-top-seq: venv views
+	$(SIGNOFF) sim $(CONFIG) top_seq --corner tt --out build/top_seq
+	$(VENV)/bin/python measure/plot_top_seq.py build/top_seq/spec/top_seq/tt doc
 
 # the wiring and coupling of the bit lines of the extracted trim_rom, and the held line of each word that couples most
 rom-coupling: views
