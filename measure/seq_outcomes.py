@@ -18,7 +18,7 @@ HIGH = 0.9
 LEAST_LEVEL = -0.25
 MOST_LEVEL = 1.25
 
-LINE = re.compile(r"(outcome|reference) (\S+) word (\d+) code((?: \S+)*) trim_err (\S+)")
+LINE = re.compile(r"(outcome|reference) (\S+) word (\d+) code((?: \S+)*) trim_err (\S+?)(?: ready (\S+))?")
 
 
 class OutcomeError(Exception):
@@ -45,8 +45,9 @@ def level(text, where):
     return value
 
 
-def read_log(path):
-    """Every outcome and reference line of a deck's log: its kind, label, word, code levels and flag level."""
+def read_log(path, ready=False):
+    """Every outcome and reference line of a deck's log: its kind, label, word, code levels, flag level and,
+    where the deck prints it, the level of ready, which `ready` asks of every line."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -71,14 +72,22 @@ def read_log(path):
         code = [level(text, where) for text in match[4].split()]
         if len(code) != CODE_BITS:
             raise OutcomeError(f"{where}: {label} has {len(code)} code levels, not {CODE_BITS}")
-        found.append({"kind": kind, "label": label, "word": word, "code": code, "flag": level(match[5], where)})
+        outcome = {"kind": kind, "label": label, "word": word, "code": code, "flag": level(match[5], where)}
+        if match[6] is not None:
+            outcome["ready"] = level(match[6], where)
+        elif ready:
+            raise OutcomeError(f"{where}: {label} gives no level of ready")
+        found.append(outcome)
     return found
 
 
 def judge(outcome, codes):
-    """right, flagged or bad: the word's own code with trim_err low, code 8 with trim_err high, or neither."""
+    """right, flagged or bad: the word's own code with trim_err low, code 8 with trim_err high, or neither.
+    A read that gives a level of ready has ended only if ready is high."""
     levels = outcome["code"] + [outcome["flag"]]
     if any(LOW < value < HIGH for value in levels):
+        return "bad"
+    if outcome.get("ready", HIGH) < HIGH:
         return "bad"
     code = sum(1 << bit for bit, value in enumerate(outcome["code"]) if value >= HIGH)
     flag = outcome["flag"] >= HIGH
@@ -109,12 +118,13 @@ def main(argv):
     parser = argparse.ArgumentParser(description="codes and trim_err that a sequencer bench ends in, against spec.toml")
     parser.add_argument("--outcomes", type=int, required=True, help="outcome lines that the deck prints")
     parser.add_argument("--references", type=int, default=0, help="reference lines, judged apart")
+    parser.add_argument("--ready", action="store_true", help="every line gives the level of ready, which must be high")
     parser.add_argument("--log", help="the deck's output, by default run.log in $SIGNOFF_DIR")
     parser.add_argument("--spec", default="spec.toml")
     args = parser.parse_args(argv)
     log = args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        figures = check(read_log(log), expected_codes(args.spec), args.outcomes, args.references)
+        figures = check(read_log(log, args.ready), expected_codes(args.spec), args.outcomes, args.references)
     except OutcomeError as error:
         print(f"seq_outcomes.py: FAIL {error}", file=sys.stderr)
         return 1
