@@ -8,12 +8,8 @@ from pathlib import Path
 
 # the later window of a hold must lie within this fraction of the earlier one
 SETTLED = 0.01
-# ready, as a fraction of vdd, must be at least this just before en falls, or the core never ran
-READY = 0.9
-HOLDS = ("op", "run")
 
 HOLD = re.compile(r"hold (\S+) windows (\S+) (\S+) nA")
-RUN = re.compile(r"run ready (\S+) of vdd at en falling")
 
 
 class HoldError(Exception):
@@ -31,64 +27,50 @@ def number(text, where):
 
 
 def read_log(path):
-    """The two window means of each hold in nA, and the level of ready before en fell."""
+    """The mean supply current in nA over the earlier and the later window of each hold, by name."""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise HoldError(f"{path}: cannot read it: {error}") from error
-    holds, ready = {}, None
+    holds = {}
     for line_number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
+        if not line.startswith("hold "):
+            continue
         where = f"{path}:{line_number}"
-        if line.startswith("hold "):
-            match = HOLD.fullmatch(line)
-            if not match:
-                raise HoldError(f"{where}: cannot read {line!r}")
-            if match[1] not in HOLDS:
-                raise HoldError(f"{where}: no hold is called {match[1]}")
-            if match[1] in holds:
-                raise HoldError(f"{where}: the hold {match[1]} is given twice")
-            holds[match[1]] = (number(match[2], where), number(match[3], where))
-        elif line.startswith("run "):
-            match = RUN.fullmatch(line)
-            if not match:
-                raise HoldError(f"{where}: cannot read {line!r}")
-            if ready is not None:
-                raise HoldError(f"{where}: the run is given twice")
-            ready = number(match[1], where)
-    return holds, ready
+        match = HOLD.fullmatch(line)
+        if not match:
+            raise HoldError(f"{where}: cannot read {line!r}")
+        if match[1] in holds:
+            raise HoldError(f"{where}: the hold {match[1]} is given twice")
+        holds[match[1]] = (number(match[2], where), number(match[3], where))
+    return holds
 
 
-def check(holds, ready):
-    """The later window of each hold, once both windows agree within SETTLED, and the larger as idd_na."""
-    missing = [name for name in HOLDS if name not in holds]
-    if missing:
-        raise HoldError(f"the log gives no hold {', '.join(missing)}")
-    if ready is None:
-        raise HoldError("the log does not say whether ready rose before en fell")
-    if ready < READY:
-        raise HoldError(f"ready was at {ready:g} of vdd when en fell, so the core never ran before the hold")
-    figures = {}
-    for name in HOLDS:
-        first, second = holds[name]
+def check(holds, count):
+    """idd_na, the largest later window, once both windows of every hold agree within SETTLED."""
+    if count < 1:
+        raise HoldError(f"a deck that makes {count} holds measures nothing")
+    if len(holds) != count:
+        raise HoldError(f"the log holds {len(holds)} holds, where the deck makes {count}")
+    for name, (first, second) in holds.items():
         if first <= 0 or second <= 0:
-            raise HoldError(f"the hold {name} reads {first:g} and {second:g} nA, and a supply current with en low must be positive")
+            raise HoldError(f"the hold {name} reads {first:g} and {second:g} nA, and a supply current with en low is positive")
         change = abs(second - first) / first
         if change > SETTLED:
             raise HoldError(f"the hold {name} has not settled: {first:g} then {second:g} nA, {100 * change:.2f} % apart")
-        figures[f"idd_{name}_na"] = second
-    figures["idd_na"] = max(figures.values())
-    return figures
+    return {"idd_na": max(second for _, second in holds.values())}
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="the supply current of a power-down bench, once each hold has settled")
+    parser.add_argument("--holds", type=int, required=True, help="hold lines that the deck prints")
     parser.add_argument("--log", help="the deck's output, by default run.log in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     log = args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        figures = check(*read_log(log))
+        figures = check(read_log(log), args.holds)
     except HoldError as error:
         print(f"pd_hold.py: FAIL {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,42 @@
+top_pd_run: supply current of xo_top with en low, held after a read and a run of the core
+
+.param cs=3p rise=4u fall=24u stop=64u window=10u
+.csparam rise={rise} fall={fall} stop={stop} window={window} supply={vdd}
+
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 {rise} 0 {rise+10n} {vdd} {fall} {vdd} {fall+10n} 0)
+* the strap on word 1, code 0, so that every off plate of the banks rests at vdd/2 while the core runs
+xtop vdd 0 en vdd 0 0 xi xo ready trim_err code0 code1 code2 code3 xo_top
+ccs xi xo {cs}
+
+* Gear, KLU and a tight trtol with a 20 ns step limit. With the default trtol, Newton lost convergence
+* as the ROM read or as the amplifier neared its bias point (timestep too small at tt and ff_hot).
+.options klu method=gear trtol=1
+.save i(vdd) v(ready)
+
+.control
+set num_threads=1
+set noinit
+tran 1n $&stop 0 20n
+let idd = -i(vdd) * 1e9
+
+* from the operating point, before en rises
+meas tran first avg idd from=0 to=2u > /dev/null
+meas tran second avg idd from=2u to=$&rise > /dev/null
+echo "idd_op_na = $&second"
+
+* the read and the run of the core, ready just before en falls
+let before = fall - 10n
+meas tran level find v(ready) at=$&before > /dev/null
+let ready_level = level / supply
+echo "ready_at_fall = $&ready_level"
+
+* after en falls: two windows at the end of a hold of 40 us
+let start = stop - 2 * window
+let middle = stop - window
+meas tran first avg idd from=$&start to=$&middle > /dev/null
+meas tran second avg idd from=$&middle to=$&stop > /dev/null
+echo "idd_run_first_na = $&first"
+echo "idd_run_na = $&second"
+.endc
+.end
