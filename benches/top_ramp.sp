@@ -24,8 +24,8 @@ clag lagged 0 100p
 * word 7 (0x0F) forced onto the ROM's q latches through 1 kohm to a rail, each latch's own qb to the
 * other rail, and the ROM's done latch and the sequencer's ready latch set alike. Switches stand where
 * seq_ramp has B sources, because with B sources on the extracted xo_top the first 7 ns of the ramp
-* took 90 s at tt.
-.model forcing sw vt=0.5 vh=0.1 ron=1k roff=1e12
+* took 90 s at tt. They have no hysteresis, since with it Newton lost convergence as they closed.
+.model forcing sw vt=0.5 vh=0 ron=1k roff=1e12
 sq0 xtop.q0 vdd force 0 forcing
 sq1 xtop.q1 vdd force 0 forcing
 sq2 xtop.q2 vdd force 0 forcing
