@@ -9,7 +9,7 @@ CONFIG := signoff/xo_trim.toml
 # prints how long a stage took and keeps its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc drive plots plot-top-seq rom-coupling lock clean
+.PHONY: all views signoff test venv cargo-test pytest check-layout check-rules check-sizing pending probe mc drive plots rom-coupling lock clean
 
 all: signoff
 
@@ -73,14 +73,10 @@ drive: views
 	$(SIGNOFF) sim $(CONFIG) xo_drive --at vdd=3.6 --at more=1 --samples 0 -j 5 --out build/drive
 	$(SIGNOFF) sim $(CONFIG) xo_drive --corner tt --at vdd=3.6 --at check=1 --samples 0 --out build/drive_check
 
-# the plots of doc/xo_core.rst, from the folder of the last signoff run
+# the plots of doc/xo_core.rst and doc/xo_top.rst, from the folder of the last signoff run
 plots: venv
 	$(VENV)/bin/python measure/plot_core.py build/signoff/xo_trim doc
-
-# the waveforms of doc/xo_top.rst, from a run of top_seq at tt
-plot-top-seq: venv views
-	$(SIGNOFF) sim $(CONFIG) top_seq --corner tt --out build/top_seq
-	$(VENV)/bin/python measure/plot_top_seq.py build/top_seq/spec/top_seq/tt doc
+	$(VENV)/bin/python measure/plot_top_seq.py build/signoff/xo_trim/spec/top_seq/tt doc
 
 # the wiring and coupling of the bit lines of the extracted trim_rom, and the held line of each word that couples most
 rom-coupling: views

@@ -1,0 +1,376 @@
+Top block xo_top
+================
+
+xo_top holds the trim ROM trim_rom, the sequencer, the amplifier-current detector amp_detect and the
+oscillator core xo_core. Everything in it runs from en, so the power-down state of the user's duty
+cycle is en low. In the layout the ROM, the sequencer and the detector lie left of the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - en
+     - input
+     - 1 starts the power-up sequence, 0 powers the block down
+   * - sel0 to sel2
+     - input
+     - word-select strap, tied at the level above
+   * - xi, xo
+     - analog
+     - crystal pins
+   * - ready
+     - output
+     - the code is loaded and the amplifier carries its operating current
+   * - trim_err
+     - output
+     - the check nibble disagreed, so code 8 was loaded
+   * - code0 to code3
+     - output
+     - the code in use, code0 the least significant bit, valid while ready is high
+
+The ports are in the order above, which is the order of the subcircuit. Inside, xo_core's en is the
+net en_core and trim_rom's en is en_rom. In the netlist that ``signoff extract signoff/xo_trim.toml
+xo_top`` writes the inner nets of the instances are flattened with their instance's name in front
+(xcore\_, xseq\_, xrom\_, xdetect\_), while the nets that join the instances keep their own names (q0
+to q7, done, det, en_rom, en_core, ibias).
+
+Power-up sequence
+-----------------
+
+When en rises, the block goes through these steps. The times are those of read a7 (word 7, code 15)
+of top_seq at tt (section Results), from en crossing half the supply.
+
+1. en_rom follows en, the ROM reads the word of sel[2:0] and done rises (5.3 ns).
+2. The check of the sequencer compares the two nibbles of the word. The code settles to the word's
+   code with trim_err low (6.9 ns), or to 8 with trim_err high.
+3. en_core rises six slow gates after done (17.2 ns), so the banks hold their code before the bias
+   and the amplifier start.
+4. XI climbs through R_F towards its self-bias point, MN1 takes the header current, and det rises
+   (5.44 us). The sequencer latches ready on the first rise of det, 0.3 ns later.
+
+While en is low the ROM's latches are cleared, so q is 0, the check fails and the block shows code 8
+with trim_err high. The amplifier pulls XI and XO to vss, and the plates of the off groups fall to vss
+through their dividers.
+
+Sequence bench top_seq
+----------------------
+
+benches/top_seq.sp holds the extracted xo_top with the crystal replaced by its shunt capacitance Cs of
+3 pF between xi and xo, with no motional arm. ready, trim_err and the code pins carry 10 fF each. It
+runs once at each corner, as one transient of 562 us that starts from the operating point of
+power-down. It runs for the row sequence_load, which allows no code error at any corner.
+
+Stimulus
+~~~~~~~~
+
+Edges of en and of the straps take 100 ps. The straps change only while en is low. Times are from the
+start of the transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Word
+     - en
+     - What is counted as a code error
+   * - a0 to a7
+     - strap value k
+     - high from 30 + 50 k us for 20 us, after a full en-low of 30 us
+     - code[3:0] not the code of word k in spec.toml, trim_err high, or no ready
+   * - cut
+     - 1
+     - high from 430 us for 2 ns, then low for 20 ns
+     - nothing, this read is cut short before done
+   * - b
+     - 7
+     - high for 20 us after the 20 ns low of cut
+     - as for a
+   * - c
+     - 3
+     - a 1 ns pulse at 481 us, then low for 31 us
+     - ready rising, or a wrong code with trim_err low
+   * - d
+     - 1
+     - high from 512 us to the end at 562 us
+     - as for a, and ready rising before MN1 carries 90 % of its current at the end
+
+The times were chosen from the runs themselves.
+
+* The full en-low of 30 us is long enough for XI, XO, det and the eight bottom plates of the banks to
+  return to their operating point of power-down. The slowest are the plates of the off groups, which
+  fall through their 2 Mohm halves. The deck prints, just before each rise of en that follows a full
+  en-low, how far those nodes still are from the operating point. The most is pd_rest_mv, at most
+  2.6 mV at any corner (ss_cold, section Results).
+* en stays high for 20 us in a and b. ready rises at most 11.1 us after en, in a7 and b at ss_cold,
+  where word 7 puts code 15 and the most capacitance on XI.
+* cut and b use two complementary words, so that a bit left in a latch or a bit line still low from
+  the cut read would add a bit to word 7 and fail the check. 20 ns is the least en-low, the time for
+  which the ROM's benches hold en low. The block needs no more at any corner.
+* c uses word 3, whose code is not 8, so that the right code and the code of a failed check differ.
+* d uses word 1, code 0, where det_trip finds the least time between MN1's 90 % and det at every
+  corner (document Sequencer, section Amplifier-current detector). It holds en for 50 us, three time
+  constants R_F·C1 of XI, and MN1's current then moves by at most 0.024 % over the last 10 us.
+
+Reading
+~~~~~~~
+
+The deck finds the reads from the rises of en. For each case it prints one line::
+
+    case LABEL word W ready R code L0 L1 L2 L3 trim_err LE [t_ready_us T] [t_mn1_90_us U]
+
+W is the strapped word, read from the strap sources where en rises. R is the greatest level of ready
+while en is high (in c, until en rises for d). L0 to LE are the levels of code0 to code3 and trim_err
+1 ns after ready crosses half the supply upwards. Without ready they are taken where en falls, and in
+c where trim_err is least, so that a wrong code with trim_err low at any moment of the window is
+read. All levels are fractions of vdd. t_ready_us runs from en crossing half the supply to ready
+crossing it. t_mn1_90_us, printed for d only, runs from en to the last upward crossing of 90 % of
+MN1's current, whose value at the end is its mean over the last 2 us of the run.
+
+MN1's current is sensed as in det_trip. The deck calls measure/det_trip.py with the cell xo_top, which
+finds MN1's 24 fingers in the flat netlist (gate on xi, one diffusion on xo and the other on vss, 10 /
+0.45 um) and passes over the detector's replica MR, whose gate is on xi too but which has no diffusion
+on xo. Each finger is fed from xo through a 0 V source and the currents are summed on xtop.mn1_sum.
+
+Besides the case lines the deck prints time_points, pd_rest_mv, imn1_ua and mn1_drift_pct (MN1's
+current at the end of d and its change over the last 10 us), det_start_peak (det's greatest level in
+the first 200 ns of any read, as a fraction of vdd), how far done and en_core rose during cut, and
+en_core's greatest level after the pulse of c.
+
+Post script
+~~~~~~~~~~~
+
+measure/top_seq.py reads run.log in $SIGNOFF_DIR, takes the code of each word from spec.toml through
+measure/rom_readback.py's expected_words, and prints ``code_errors``, the number of cases a0 to a7, b,
+c and d that count as an error under the table above, each case counting once. It passes
+``t_ready_us`` and ``t_mn1_90_us`` of case d through. A level of 0.9 of vdd or more is high and 0.1
+or less is low. The script fails, with a message on stderr and no figures, on a missing log, a case
+line it cannot read, a missing or repeated case, a case ak on another word than k, a level between 0.1
+and 0.9 of vdd or outside -0.25 to 1.25, a number it cannot read, a ready that rose without its time
+or a time without a ready, d without t_mn1_90_us, and a spec.toml without eight codes.
+tests/test_top_seq.py runs it on a hand-written log of a clean run in tests/cases and on changed
+copies of it.
+
+Simulator settings
+~~~~~~~~~~~~~~~~~~
+
+The deck uses gear integration, KLU and a pivot tolerance of 1e-18, as det_trip does, with
+reltol=1e-4, itl4=50 and trtol=1. At the cold corners det rings after its first rise (section Detector
+output), and trial copies of the deck with looser settings stopped there with a time step too small.
+With the default settings, or with trtol=1 alone, they stopped at tt. With reltol=1e-4 together with
+itl4=50 or 200, trtol=3, gmin=1e-10 or a maximum step of 100 ns they stopped at ss_cold. Only the
+three together ran through every corner.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/xo_trim.toml top_seq --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out build/top_seq_all`` at commit f5c1eec. Every read of
+every corner shows the code of its word with trim_err low, and the pulse of c leaves code 8 with
+trim_err high and ready low, so code_errors is 0 at all five corners and the row sequence_load is
+met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code_errors
+     - t_ready_us, case d
+     - t_mn1_90_us, case d
+     - ready after MN1's 90 % (us)
+     - MN1 at the end of d (uA)
+     - Slowest ready, a7 and b (us)
+     - pd_rest_mv
+   * - tt, 3.3 V, 27 C
+     - 0
+     - 1.022
+     - 0.552
+     - 0.470
+     - 106.2
+     - 5.439
+     - 0.085
+   * - ss_hot, 3.0 V, 125 C
+     - 0
+     - 1.006
+     - 0.620
+     - 0.386
+     - 115.4
+     - 3.244
+     - 0.144
+   * - ss_cold, 3.0 V, -40 C
+     - 0
+     - 2.558
+     - 0.818
+     - 1.740
+     - 78.9
+     - 11.110
+     - 2.567
+   * - ff_cold, 3.6 V, -40 C
+     - 0
+     - 0.908
+     - 0.454
+     - 0.453
+     - 108.8
+     - 5.713
+     - 0.030
+   * - ff_hot, 3.0 V, 125 C
+     - 0
+     - 0.673
+     - 0.426
+     - 0.247
+     - 150.5
+     - 1.247
+     - 0.087
+
+ready rises after MN1 carries 90 % of its final current at every corner, by 0.247 us or more (ff_hot),
+and MN1 passes 90 % once. ready follows the code of the word: at tt it comes 1.02 us after en for code
+0, 2.42 us for code 8 and 5.44 us for code 15, since a larger bank slows the rise and the fall of
+XO, which set when the replica trips. The slowest ready, 11.11 us at ss_cold, leaves 8.9 us of the
+20 us for which a and b hold en.
+
+In the read cut short done rises to at most 0.11 of vdd (ff_hot) and en_core to at most 0.009
+(ff_cold), so en falls well before done at every corner, and the read of b 20 ns later is right
+everywhere. After the 1 ns pulse of c en_core rises to at most 0.008 of vdd (ff_cold) and ready to at
+most 0.011 (ss_hot).
+
+The edges inside the block, in case a7 from en crossing half the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - done (ns)
+     - en_core (ns)
+     - det (us)
+     - ready (us)
+   * - tt
+     - 5.28
+     - 17.21
+     - 5.4389
+     - 5.4392
+   * - ss_hot
+     - 8.14
+     - 27.12
+     - 3.2431
+     - 3.2441
+   * - ss_cold
+     - 5.89
+     - 17.37
+     - 11.1097
+     - 11.1099
+   * - ff_cold
+     - 3.73
+     - 11.84
+     - 5.7124
+     - 5.7124
+   * - ff_hot
+     - 6.26
+     - 22.79
+     - 1.2464
+     - 1.2471
+
+These are the crossings of half the supply in the file top_seq_waves.txt that the deck writes into
+each corner's run folder.
+
+Time to ready
+-------------
+
+t_ready is the sum of the ROM's read, the sequencer's delay from done to en_core, and the detector's
+trip time from en_core to det. The latch of ready adds under 1.1 ns at every corner (section
+Results). The read and the delay are taken from the documents Trim ROM (rom_read at tt, section
+Results) and Sequencer (seq_strobe at tt, section Strobe margin). The trip time comes from
+``signoff sim signoff/xo_trim.toml det_trip --corner tt`` at commit f5c1eec, which holds the
+extracted xo_core and amp_detect with the same Cs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At tt
+     - Code 0 (case d)
+     - Code 15 (case a7)
+   * - read, en to done (rom_read access_ns)
+     - 4.05 ns
+     - 4.05 ns
+   * - sequencer, done to en_core (seq_strobe)
+     - 11.44 ns
+     - 11.44 ns
+   * - detector, en_core to det (det_trip t_det_us)
+     - 1.049 us
+     - 5.485 us
+   * - sum
+     - 1.064 us
+     - 5.500 us
+   * - top_seq, t_ready_us
+     - 1.022 us
+     - 5.439 us
+
+The sum lies 4.1 % above top_seq at code 0 and 1.1 % above it at code 15. Inside top_seq at code 15,
+done comes 5.28 ns after en rather than 4.05 ns, because en reaches the ROM through two gates of the
+sequencer and the wiring of xo_top, and en_core follows done by 11.93 ns. The detector's part is
+5.422 us against det_trip's 5.485 us.
+
+The table of det_trip in the document Sequencer (section Amplifier-current detector) gives t_det_us of
+0.961 and 3.456 us at tt. Summed with the read and the delay these fall 4.4 % and 36 % below top_seq.
+That table was made before commit 7d4f23f, when the header carried 12 times the mirror's current
+rather than 10. det_trip on the present design gives MN1 106.2 uA at tt instead of 127.5 uA, so XO
+slews more slowly and det trips 5.485 us after en at code 15 instead of 3.456 us. At code 0 the trip
+changes little, because XO's rise couples XI almost to its settled point.
+
+Detector output
+---------------
+
+Start of a read
+~~~~~~~~~~~~~~~
+
+When en_core rises, det rises briefly to 0.22 to 0.28 of vdd (det_start_peak, the most at ff_hot)
+long before MN1 carries any current. det has 82.6 fF of wiring in xo_top against 10.3 fF inside
+amp_detect, and 44 fF of it goes to en_core. The inverter that drives det has devices of 0.5 / 2 um.
+The capacitances are the sums of the capacitors on each net in the netlist of ``signoff extract
+signoff/xo_trim.toml xo_top`` at commit f5c1eec and in the extracted amp_detect of the det_trip run
+of section Time to ready. The glitch does not set ready at any corner, since in case d of every
+corner ready comes after MN1's 90 %.
+
+Ringing at the cold corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold and ff_cold det does not rise cleanly. Inside amp_detect the net compare has 3.65 fF to
+det and 8.56 fF to trip (the same netlist of amp_detect), and compare is a high-impedance node between
+two currents of a few microamperes. When det rises it lifts compare, MT conducts more, pulls trip down
+and det falls again. In top_seq det crosses half the supply up to 11 times at ss_cold,
+ringing for 330 ns with a period near 66 ns, and up to 17 times at ff_cold, for 403 ns with a period
+near 50 ns, in both cases in a7 and b (code 15). It rings in every read of code 8 and above, and at
+ss_cold in the read of code 7 as well. MN1's current moves by under 1 % meanwhile. ready is latched on
+the first rise, so the code and the time of ready are not affected. The counts come from
+top_seq_waves.txt of the run of section Results. This ringing is what needs the tight simulator
+settings of the bench.
+
+Waveforms
+---------
+
+.. image:: xo_top_sequence.png
+
+The figure shows, at tt, the first 40 ns of read a7 (word 7, code 15), the same read up to ready, and
+read d (word 1, code 0) with MN1's current. The dashed lines mark ready and, in d, the time at which
+MN1 reaches 90 % of its final current. It was drawn by ``build/venv/bin/python
+measure/plot_top_seq.py build/top_seq_all/spec/top_seq/tt doc`` from the tt folder of the run of
+section Results, which the command of that section with ``--out build/top_seq_all`` writes. ``make
+plots`` draws it from the last ``signoff run`` in the same way.
+
+Run time
+--------
+
+One corner takes about 1,170 CPU-seconds at tt in one ngspice thread, with 19,334 time points, and
+about 1,200 s of wall time, sampled every 15 s from the ngspice processes of the run of section
+Results. The other corners took 1,020 (ss_hot), 1,470 (ss_cold), 1,560 (ff_cold) and 980 (ff_hot)
+CPU-seconds, with 17,821, 23,972, 26,018 and 17,180 points, 6,234 CPU-seconds for the whole command.
+
+Almost all of the time goes to the edges of en. At tt each rise of en costs about 750 points in its
+first 30 ns (the read, the sequencer's delay and the start of the bias) and each fall about 430 in its
+first 100 ns. The quiet spans, from 2 us after en falls to the next rise and from 0.5 us after ready
+to the fall, take 2,110 of the 19,334 points. Only 164 steps reach the maximum step of 1 us, so a
+longer one would save under 1 %. The settings that det's ringing needs are what makes a corner cost
+more than 10 CPU-minutes.

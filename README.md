@@ -30,8 +30,8 @@ build/mc/CORNER, outside CI, since it takes many CPU-hours. `signoff sim signoff
 --corner tt` runs the detector's design bench on the extracted xo_core and amp_detect, outside CI.
 `make drive` runs the drive bench at codes 0, 7, 8 and 15 at every corner at 3.6 V, and at tt the check
 transient with the whole crystal started at the amplitude found, outside CI.
-`make plots` draws the margin and f_L of every code from the last `signoff run` into doc/. `make lock`
-copies the locked specification from ../shared/lock.
+`make plots` draws the margin and f_L of every code and the waveforms of top_seq at tt from the last
+`signoff run` into doc/. `make lock` copies the locked specification from ../shared/lock.
 
 `achxo build [--spec spec.toml] [--out build]` writes build/gds/CELL.gds, build/spice/CELL.spice,
 build/pins/CELL.pins and build/groups/CELL.groups for every cell. A missing, misspelled or malformed
