@@ -137,7 +137,9 @@ pub fn build(sizes: &Sizes) -> Result<Rc<Cell>, String> {
 
     // every terminal to the trunk of its net
     let groups = [(&nmos_group, "vss"), (&pmos_group, "vdd")];
-    let mut trunks = vec![("vss", 1000), ("vdd", 1000), ("xi", 400), ("ibias", 400), ("det", 400), ("compare", 400), ("trip", 400), ("tripb", 400)];
+    // det's trunk lies beside tripb and the pull-up's inner links, never beside compare: det is compare
+    // inverted three times, so coupling between their trunks closed a ring that made det chatter
+    let mut trunks = vec![("vss", 1000), ("vdd", 1000), ("xi", 400), ("ibias", 400), ("compare", 400), ("trip", 400), ("tripb", 400), ("det", 400)];
     trunks.extend(links[1..weak_series].iter().map(|net| (net.as_str(), 400)));
     route_groups(&mut cell, &groups, &trunks)?;
     let bbox = cell.bbox();

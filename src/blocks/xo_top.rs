@@ -244,7 +244,8 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
     let det_index = cell.place_named("detect", &detector, det_at, &[("vdd", "vdd"), ("vss", "vss"), ("xi", "xi"), ("ibias", "ibias"), ("det", "det")]);
     let det_top = det_at.rect(&det_box).y1;
 
-    // the channel left of the moat and the detector, with the mirror gate between the supplies
+    // the channel left of the moat and the detector; det runs between the supplies, since beside en_core
+    // its rise kicked det to a quarter of the supply, and the mirror gate has only vdd beside it
     let nets: [(&str, Nm); 25] = [
         ("en", TRUNK),
         ("sel0", TRUNK),
@@ -266,11 +267,11 @@ pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
         ("q5", TRUNK),
         ("q6", TRUNK),
         ("q7", TRUNK),
-        ("det", TRUNK),
         ("en_core", TRUNK),
         ("vss", SUPPLY_TRUNK),
-        ("ibias", TRUNK),
+        ("det", TRUNK),
         ("vdd", SUPPLY_TRUNK),
+        ("ibias", TRUNK),
     ];
     let channel_width: Nm = nets.iter().map(|(_, w)| w + MN_WIDE_SPACE).sum();
     let leftmost = moat_outer.x0.min(det_at.rect(&det_box).x0) - BLOCK_GAP;
