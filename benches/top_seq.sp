@@ -39,10 +39,9 @@ cc1 code1 0 10f
 cc2 code2 0 10f
 cc3 code3 0 10f
 
-* Gear, KLU and a pivot tolerance of 1e-18, as in det_trip. reltol=1e-4, itl4=50 and trtol=1, because
-* det rings for some 0.3 us after it first rises, and with any looser setting Newton failed there
-* (time step too small at tt or ss_cold).
-.options klu method=gear pivtol=1e-18 reltol=1e-4 itl4=50 trtol=1
+* Gear, KLU and a pivot tolerance of 1e-18, as in det_trip, and trtol=1. With the default trtol the step
+* at the ROM's done latch left Newton without convergence (time step too small at tt and ff_cold).
+.options klu method=gear pivtol=1e-18 trtol=1
 .save v(vdd) v(en) v(sel0) v(sel1) v(sel2) v(xi) v(xo) v(ready) v(trim_err) v(code0) v(code1) v(code2) v(code3)
 + v(xtop.done) v(xtop.en_core) v(xtop.det) v(xtop.mn1_sum)
 + v(xtop.xcore_xbank_xi_b0) v(xtop.xcore_xbank_xi_b1) v(xtop.xcore_xbank_xi_b2) v(xtop.xcore_xbank_xi_b3)

@@ -78,8 +78,10 @@ and for each port. Each pin of the logic and the detector is a Metal4 trunk end 
 its block, and a Metal5 line runs from it left to its trunk, so no line crosses the inside of a block.
 The core's bus lines (vss, vdd, en, code0 to code3 and ibias) carry on left at their own widths to
 their trunks, and vdd and vss go on to the left edge, where they are the supply pins. The core's
-supply current therefore takes the 20 um Metal5 line of vss straight to its pin. ibias runs on its
-trunk between the vss and vdd trunks, so no logic trunk lies beside the mirror gate.
+supply current therefore takes the 20 um Metal5 line of vss straight to its pin. det's trunk runs
+between the vss and vdd trunks, and ibias has only the vdd trunk beside it. With det beside en_core, as
+first drawn, the rise of en_core kicked det to a quarter of the supply at every start (section
+Detector output).
 
 The crystal wiring stays away from the logic. xi and xo rise on TopMetal2 from the crystal lines
 of the core to the upper edge. A TopMetal2 branch of xi runs left above the core's bus to a via stack
