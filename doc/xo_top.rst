@@ -96,13 +96,13 @@ Power-up sequence
 When en rises, the block goes through these steps. The times are those of read a7 (word 7, code 15)
 of top_seq at tt (section Results), from en crossing half the supply.
 
-1. en_rom follows en, the ROM reads the word of sel[2:0] and done rises (5.3 ns).
+1. en_rom follows en, the ROM reads the word of sel[2:0] and done rises (5.2 ns).
 2. The check of the sequencer compares the two nibbles of the word. The code settles to the word's
-   code with trim_err low (6.9 ns), or to 8 with trim_err high.
-3. en_core rises six slow gates after done (17.2 ns), so the banks hold their code before the bias
+   code with trim_err low (6.8 ns), or to 8 with trim_err high.
+3. en_core rises six slow gates after done (17.1 ns), so the banks hold their code before the bias
    and the amplifier start.
 4. XI climbs through R_F towards its self-bias point, MN1 takes the header current, and det rises
-   (5.44 us). The sequencer latches ready on the first rise of det, 0.3 ns later.
+   (5.65 us). The sequencer latches ready on the first rise of det.
 
 While en is low the ROM's latches are cleared, so q is 0, the check fails and the block shows code 8
 with trim_err high. The amplifier pulls XI and XO to vss, and the plates of the off groups fall to vss
@@ -157,7 +157,7 @@ The times were chosen from the runs themselves.
   fall through their 2 Mohm halves. The deck prints, just before each rise of en that follows a full
   en-low, how far those nodes still are from the operating point. The most is pd_rest_mv, at most
   2.6 mV at any corner (ss_cold, section Results).
-* en stays high for 20 us in a and b. ready rises at most 11.1 us after en, in a7 and b at ss_cold,
+* en stays high for 20 us in a and b. ready rises at most 11.4 us after en, in a7 at ss_cold,
   where word 7 puts code 15 and the most capacitance on XI.
 * cut and b use two complementary words, so that a bit left in a latch or a bit line still low from
   the cut read would add a bit to word 7 and fail the check. 20 ns is the least en-low, the time for
@@ -209,18 +209,16 @@ copies of it.
 Simulator settings
 ~~~~~~~~~~~~~~~~~~
 
-The deck uses gear integration, KLU and a pivot tolerance of 1e-18, as det_trip does, with
-reltol=1e-4, itl4=50 and trtol=1. At the cold corners det rings after its first rise (section Detector
-output), and trial copies of the deck with looser settings stopped there with a time step too small.
-With the default settings, or with trtol=1 alone, they stopped at tt. With reltol=1e-4 together with
-itl4=50 or 200, trtol=3, gmin=1e-10 or a maximum step of 100 ns they stopped at ss_cold. Only the
-three together ran through every corner.
+The deck uses gear integration, KLU and a pivot tolerance of 1e-18, as det_trip does, with trtol=1.
+With the default trtol a trial copy of the deck stopped with a time step too small at the ROM's done
+latch, at tt and ff_cold. While det still rang after its first rise (section Detector output), the
+bench needed reltol=1e-4 and itl4=50 as well and took about twice as many time points.
 
 Results
 -------
 
 The figures come from ``signoff sim signoff/xo_trim.toml top_seq --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out build/top_seq_all`` at commit f5c1eec. Every read of
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/top_seq_final`` at commit 4ac26ce. Every read of
 every corner shows the code of its word with trim_err low, and the pulse of c leaves code 8 with
 trim_err high and ready low, so code_errors is 0 at all five corners and the row sequence_load is
 met.
@@ -238,55 +236,56 @@ met.
      - pd_rest_mv
    * - tt, 3.3 V, 27 C
      - 0
-     - 1.022
-     - 0.552
-     - 0.470
-     - 106.2
-     - 5.439
-     - 0.085
+     - 1.048
+     - 0.547
+     - 0.501
+     - 107.3
+     - 5.654
+     - 0.079
    * - ss_hot, 3.0 V, 125 C
      - 0
-     - 1.006
-     - 0.620
-     - 0.386
-     - 115.4
-     - 3.244
-     - 0.144
+     - 1.025
+     - 0.615
+     - 0.410
+     - 116.5
+     - 3.422
+     - 0.136
    * - ss_cold, 3.0 V, -40 C
      - 0
-     - 2.558
-     - 0.818
-     - 1.740
-     - 78.9
-     - 11.110
-     - 2.567
+     - 2.666
+     - 0.813
+     - 1.852
+     - 79.6
+     - 11.412
+     - 2.557
    * - ff_cold, 3.6 V, -40 C
      - 0
-     - 0.908
-     - 0.454
-     - 0.453
-     - 108.8
-     - 5.713
-     - 0.030
+     - 0.935
+     - 0.450
+     - 0.485
+     - 109.9
+     - 5.886
+     - 0.028
    * - ff_hot, 3.0 V, 125 C
      - 0
-     - 0.673
-     - 0.426
-     - 0.247
-     - 150.5
-     - 1.247
-     - 0.087
+     - 0.684
+     - 0.422
+     - 0.263
+     - 152.3
+     - 1.276
+     - 0.084
 
-ready rises after MN1 carries 90 % of its final current at every corner, by 0.247 us or more (ff_hot),
-and MN1 passes 90 % once. ready follows the code of the word: at tt it comes 1.02 us after en for code
-0, 2.42 us for code 8 and 5.44 us for code 15, since a larger bank slows the rise and the fall of
-XO, which set when the replica trips. The slowest ready, 11.11 us at ss_cold, leaves 8.9 us of the
-20 us for which a and b hold en.
+ready rises after MN1 carries 90 % of its final current at every corner, by 0.263 us or more (ff_hot),
+and MN1 passes 90 % once. ready follows the code of the word: at tt it comes 1.05 us after en for code
+0 and 5.65 us for code 15, since a larger bank slows the rise and the fall of XO, which set when the
+replica trips. The slowest ready, 11.41 us at ss_cold, leaves 8.6 us of the 20 us for which a and b
+hold en. At the cold corners b becomes ready earlier than a7, on the same word (11.25 against 11.41 us
+at ss_cold, 5.13 against 5.89 us at ff_cold). The run does not show why, and both come after the
+code has settled.
 
-In the read cut short done rises to at most 0.11 of vdd (ff_hot) and en_core to at most 0.009
-(ff_cold), so en falls well before done at every corner, and the read of b 20 ns later is right
-everywhere. After the 1 ns pulse of c en_core rises to at most 0.008 of vdd (ff_cold) and ready to at
-most 0.011 (ss_hot).
+In the read cut short done rises to at most 0.11 of vdd (ff_hot) and en_core to at most 0.001
+(ss_hot), so en falls well before done at every corner, and the read of b 20 ns later is right
+everywhere. After the 1 ns pulse of c en_core rises to at most 0.001 of vdd and ready stays low.
 
 The edges inside the block, in case a7 from en crossing half the supply:
 
@@ -299,33 +298,35 @@ The edges inside the block, in case a7 from en crossing half the supply:
      - det (us)
      - ready (us)
    * - tt
-     - 5.28
-     - 17.21
-     - 5.4389
-     - 5.4392
+     - 5.20
+     - 17.07
+     - 5.6533
+     - 5.6534
    * - ss_hot
-     - 8.14
-     - 27.12
-     - 3.2431
-     - 3.2441
+     - 8.05
+     - 27.02
+     - 3.4207
+     - 3.4216
    * - ss_cold
-     - 5.89
-     - 17.37
-     - 11.1097
-     - 11.1099
+     - 5.81
+     - 17.22
+     - 11.4151
+     - 11.4118
    * - ff_cold
-     - 3.73
-     - 11.84
-     - 5.7124
-     - 5.7124
+     - 3.65
+     - 11.69
+     - 6.0030
+     - 5.8857
    * - ff_hot
-     - 6.26
-     - 22.79
-     - 1.2464
-     - 1.2471
+     - 6.17
+     - 22.67
+     - 1.2757
+     - 1.2763
 
 These are the crossings of half the supply in the file top_seq_waves.txt that the deck writes into
-each corner's run folder.
+each corner's run folder. At the cold corners det rises slowly through its last 10 % below half the
+supply, and the sequencer's nand2 passes its own threshold first, so ready comes before det's crossing
+of half the supply (by 0.12 us at ff_cold).
 
 Time to ready
 -------------
@@ -334,7 +335,7 @@ t_ready is the sum of the ROM's read, the sequencer's delay from done to en_core
 trip time from en_core to det. The latch of ready adds under 1.1 ns at every corner (section
 Results). The read and the delay are taken from the documents Trim ROM (rom_read at tt, section
 Results) and Sequencer (seq_strobe at tt, section Strobe margin). The trip time comes from
-``signoff sim signoff/xo_trim.toml det_trip --corner tt`` at commit f5c1eec, which holds the
+``signoff sim signoff/xo_trim.toml det_trip --corner tt`` at commit 4ac26ce, which holds the
 extracted xo_core and amp_detect with the same Cs.
 
 .. list-table::
@@ -351,24 +352,25 @@ extracted xo_core and amp_detect with the same Cs.
      - 11.44 ns
    * - detector, en_core to det (det_trip t_det_us)
      - 1.049 us
-     - 5.485 us
+     - 5.477 us
    * - sum
      - 1.064 us
-     - 5.500 us
+     - 5.493 us
    * - top_seq, t_ready_us
-     - 1.022 us
-     - 5.439 us
+     - 1.048 us
+     - 5.654 us
 
-The sum lies 4.1 % above top_seq at code 0 and 1.1 % above it at code 15. Inside top_seq at code 15,
-done comes 5.28 ns after en rather than 4.05 ns, because en reaches the ROM through two gates of the
-sequencer and the wiring of xo_top, and en_core follows done by 11.93 ns. The detector's part is
-5.422 us against det_trip's 5.485 us.
+The sum lies 1.5 % above top_seq at code 0 and 2.8 % below it at code 15. Inside top_seq at code 15,
+done comes 5.20 ns after en rather than 4.05 ns, because en reaches the ROM through two gates of the
+sequencer and the wiring of xo_top, and en_core follows done by 11.87 ns. The detector's part is
+5.636 us against det_trip's 5.477 us. In xo_top det drives 83 fF of wiring, against the detector's
+own 10 fF in det_trip, so it rises more slowly.
 
 The table of det_trip in the document Sequencer (section Amplifier-current detector) gives t_det_us of
 0.961 and 3.456 us at tt. Summed with the read and the delay these fall 4.4 % and 36 % below top_seq.
 That table was made before commit 7d4f23f, when the header carried 12 times the mirror's current
 rather than 10. det_trip on the present design gives MN1 106.2 uA at tt instead of 127.5 uA, so XO
-slews more slowly and det trips 5.485 us after en at code 15 instead of 3.456 us. At code 0 the trip
+slews more slowly and det trips 5.477 us after en at code 15 instead of 3.456 us. At code 0 the trip
 changes little, because XO's rise couples XI almost to its settled point.
 
 Detector output
@@ -377,27 +379,27 @@ Detector output
 Start of a read
 ~~~~~~~~~~~~~~~
 
-When en_core rises, det rises briefly to 0.22 to 0.28 of vdd (det_start_peak, the most at ff_hot)
-long before MN1 carries any current. det has 82.6 fF of wiring in xo_top against 10.3 fF inside
-amp_detect, and 44 fF of it goes to en_core. The inverter that drives det has devices of 0.5 / 2 um.
-The capacitances are the sums of the capacitors on each net in the netlist of ``signoff extract
-signoff/xo_trim.toml xo_top`` at commit f5c1eec and in the extracted amp_detect of the det_trip run
-of section Time to ready. The glitch does not set ready at any corner, since in case d of every
-corner ready comes after MN1's 90 %.
+As first laid out, det's trunk in the channel of xo_top ran beside that of en_core, with 44 fF
+between them of det's 82.6 fF of wiring (the netlist of ``signoff extract signoff/xo_trim.toml
+xo_top`` at commit f5c1eec). The inverter that drives det has devices of 0.5 / 2 um, and each rise of
+en_core kicked det to 0.22 to 0.28 of vdd, long before MN1 carried any current. That never set ready,
+but it used half of the margin of the nand2 that reads det. Since commit 7065a57 det's trunk runs
+between the vss and vdd trunks. det_start_peak, det's greatest level in the first 200 ns of any read,
+is now 0.035 to 0.042 of vdd at the five corners (run of section Results).
 
 Ringing at the cold corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_cold and ff_cold det does not rise cleanly. Inside amp_detect the net compare has 3.65 fF to
-det and 8.56 fF to trip (the same netlist of amp_detect), and compare is a high-impedance node between
-two currents of a few microamperes. When det rises it lifts compare, MT conducts more, pulls trip down
-and det falls again. In top_seq det crosses half the supply up to 11 times at ss_cold,
-ringing for 330 ns with a period near 66 ns, and up to 17 times at ff_cold, for 403 ns with a period
-near 50 ns, in both cases in a7 and b (code 15). It rings in every read of code 8 and above, and at
-ss_cold in the read of code 7 as well. MN1's current moves by under 1 % meanwhile. ready is latched on
-the first rise, so the code and the time of ready are not affected. The counts come from
-top_seq_waves.txt of the run of section Results. This ringing is what needs the tight simulator
-settings of the bench.
+As first laid out, amp_detect's own trunk of det lay beside that of compare, with 3.65 fF between
+them, and compare is a high-impedance node between two currents of a few microamperes. det is compare
+inverted three times (MT, then the two inverters), so that coupling closed a ring around the
+detector's three stages. When det rose it lifted compare, MT conducted more and det fell again. In
+top_seq at commit f5c1eec det crossed half the supply up to 11 times at ss_cold and up to 17 times at
+ff_cold after its first rise, in the reads of code 8 and above, ringing for some 0.3 to 0.4 us. ready
+latched on the first rise, so no code and no time of ready was wrong, but the bench needed the tight
+settings of section Simulator settings to run through it. Since commit 7065a57 det's trunk in
+amp_detect lies beside those of tripb and of the pull-up's inner links. In the run of section Results
+det crosses half the supply once in every read at every corner, counted in top_seq_waves.txt.
 
 Waveforms
 ---------
@@ -407,24 +409,19 @@ Waveforms
 The figure shows, at tt, the first 40 ns of read a7 (word 7, code 15), the same read up to ready, and
 read d (word 1, code 0) with MN1's current. The dashed lines mark ready and, in d, the time at which
 MN1 reaches 90 % of its final current. It was drawn by ``build/venv/bin/python
-measure/plot_top_seq.py build/top_seq_all/spec/top_seq/tt doc`` from the tt folder of the run of
-section Results, which the command of that section with ``--out build/top_seq_all`` writes. ``make
+measure/plot_top_seq.py build/top_seq_final/spec/top_seq/tt doc`` from the tt folder of the run of
+section Results. ``make
 plots`` draws it from the last ``signoff run`` in the same way.
 
 Run time
 --------
 
-One corner takes about 1,170 CPU-seconds at tt in one ngspice thread, with 19,334 time points, and
-about 1,200 s of wall time, sampled every 15 s from the ngspice processes of the run of section
-Results. The other corners took 1,020 (ss_hot), 1,470 (ss_cold), 1,560 (ff_cold) and 980 (ff_hot)
-CPU-seconds, with 17,821, 23,972, 26,018 and 17,180 points, 6,234 CPU-seconds for the whole command.
-
-Almost all of the time goes to the edges of en. At tt each rise of en costs about 750 points in its
-first 30 ns (the read, the sequencer's delay and the start of the bias) and each fall about 430 in its
-first 100 ns. The quiet spans, from 2 us after en falls to the next rise and from 0.5 us after ready
-to the fall, take 2,110 of the 19,334 points. Only 164 steps reach the maximum step of 1 us, so a
-longer one would save under 1 %. The settings that det's ringing needs are what makes a corner cost
-more than 10 CPU-minutes.
+One corner takes about 400 s of CPU and wall time at tt in one ngspice thread, with 9,088 time
+points. In the run of section Results, five corners at a time on six cores beside other jobs, the
+corners took 384 to 422 s each (8,550 to 9,479 points), about 33 CPU-minutes for the five. The times
+are those from each corner's deck to the end of its log. Almost all of the time goes to the edges of
+en: the read, the sequencer's delay and the start of the bias after each rise, and the power-down
+after each fall. The quiet spans take few points, so a longer maximum step would save little.
 
 Area
 ----
