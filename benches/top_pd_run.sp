@@ -9,9 +9,10 @@ ven en 0 pwl(0 0 {rise} 0 {rise+10n} {vdd} {fall} {vdd} {fall+10n} 0)
 xtop vdd 0 en vdd 0 0 xi xo ready trim_err code0 code1 code2 code3 xo_top
 ccs xi xo {cs}
 
-* Gear, KLU and a tight trtol with a 20 ns step limit. With the default trtol, Newton lost convergence
-* as the ROM read or as the amplifier neared its bias point (timestep too small at tt and ff_hot).
-.options klu method=gear trtol=1
+* the settings of top_ramp, for the same events (the read, the amplifier nearing its bias point and
+* ready rising), at which Newton lost convergence at the default trtol or reltol (timestep too small
+* at tt, ff_cold and ff_hot)
+.options klu method=gear reltol=1e-4 trtol=1
 .save i(vdd) v(ready)
 
 .control
