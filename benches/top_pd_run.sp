@@ -13,7 +13,7 @@ ccs xi xo {cs}
 * ready rising), at which Newton lost convergence at the default trtol or reltol (timestep too small
 * at tt, ff_cold and ff_hot)
 .options klu method=gear reltol=1e-4 trtol=1
-.save i(vdd) v(ready)
+.save i(vdd) v(ready) v(xtop.xcore_xamp_hdr) v(xtop.xseq_xnand_err_n2)
 
 .control
 set num_threads=1
@@ -25,6 +25,8 @@ let idd = -i(vdd) * 1e9
 meas tran first avg idd from=0 to=2u > /dev/null
 meas tran second avg idd from=2u to=$&rise > /dev/null
 echo "idd_op_na = $&second"
+let header_op_v = v(xtop.xcore_xamp_hdr)[0]
+let stack_op_v = v(xtop.xseq_xnand_err_n2)[0]
 
 * the read and the run of the core, ready just before en falls
 let before = fall - 10n
@@ -39,5 +41,19 @@ meas tran first avg idd from=$&start to=$&middle > /dev/null
 meas tran second avg idd from=$&middle to=$&stop > /dev/null
 echo "idd_run_first_na = $&first"
 echo "idd_run_na = $&second"
+
+* two of the slowest nodes after en falls: the amplifier's decoupled header and the inner node of the
+* NMOS stack of a nand gate
+meas tran header_fall_v find v(xtop.xcore_xamp_hdr) at=$&before > /dev/null
+meas tran stack_low_v min v(xtop.xseq_xnand_err_n2) from=$&fall to=$&stop > /dev/null
+let last = length(time) - 1
+let header_end_v = v(xtop.xcore_xamp_hdr)[last]
+let stack_end_v = v(xtop.xseq_xnand_err_n2)[last]
+echo "header_op_v = $&header_op_v"
+echo "header_fall_v = $&header_fall_v"
+echo "header_end_v = $&header_end_v"
+echo "stack_op_v = $&stack_op_v"
+echo "stack_low_v = $&stack_low_v"
+echo "stack_end_v = $&stack_end_v"
 .endc
 .end
