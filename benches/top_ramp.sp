@@ -14,9 +14,7 @@ eforce force 0 pulse 0 0
 xtop vdd 0 vdd sel0 sel1 sel2 xi xo ready trim_err code0 code1 code2 code3 xo_top
 ccs xi xo {cs}
 
-* ready through a buffer and an RC of 100 ns, which ends a case at least 200 ns after ready rose. A
-* stop on ready followed by a resume for the same delay left the next case's transient without
-* convergence (timestep too small at ff_hot, 1.6 us into the ramp).
+* ready through a buffer and an RC of 100 ns, which ends a case at least 200 ns after ready rose
 eready buffered 0 ready 0 1
 rlag buffered lagged 1k
 clag lagged 0 100p
