@@ -97,9 +97,9 @@ def test_the_deck_prints_the_line_that_the_script_reads():
 
 
 def logged(path, name):
-    """Every value that a log prints as 'name = value'."""
+    """Every value that a log prints as 'name = value', on a line of its own or after ngspice's progress."""
     try:
-        text = path.read_text()
+        text = path.read_text().replace("\r", "\n")
     except OSError as error:
         pytest.fail(f"{path}: cannot read it: {error}")
     values = [float(found) for found in re.findall(rf"^{name} = (\S+)$", text, re.M)]
