@@ -566,7 +566,10 @@ of that. The header carried 12 times, and MREF half of a finger's current, befor
 figures of det_trip and det_points below come from that earlier design. On the present design
 ``signoff sim signoff/xo_trim.toml det_trip -j 5`` at commit 7121fc7 gives margins t_det - t_mn1_90
 of 0.227 to 0.424 us at ff_hot, the least, and at least 0.36 us at every other corner, for codes 0
-and 15. MR and MREF meet on the net ``compare``, which falls once MR carries more than MREF.
+and 15. Commit 7065a57 moved det's trunk away from compare's, whose coupling made det ring after its
+first rise at the cold corners (document xo_top, section Detector output), and at tt det_trip then
+gives margins of 0.440 us (code 0) and 4.09 us (code 15) (``signoff sim signoff/xo_trim.toml det_trip
+--corner tt`` at commit 4ac26ce). The other corners were not run again. MR and MREF meet on the net ``compare``, which falls once MR carries more than MREF.
 
 A threshold stage follows. MT, a second finger of MN1's size, has its gate on compare and pulls
 ``trip`` down. MLOAD mirrors an eighth of MPR's current into trip, and the capacitor MC holds trip.
