@@ -9,9 +9,8 @@ ven en 0 pwl(0 0 {rise} 0 {rise+10n} {vdd} {fall} {vdd} {fall+10n} 0)
 xtop vdd 0 en vdd 0 0 xi xo ready trim_err code0 code1 code2 code3 xo_top
 ccs xi xo {cs}
 
-* the settings of top_ramp, for the same events (the read, the amplifier nearing its bias point and
-* ready rising), at which Newton lost convergence at the default trtol or reltol (timestep too small
-* at tt, ff_cold and ff_hot)
+* the settings of top_ramp, for the read after en rises and for ready rising, at which Newton lost
+* convergence at the default trtol or reltol (timestep too small at tt, ff_cold and ff_hot)
 .options klu method=gear reltol=1e-4 trtol=1
 .save i(vdd) v(ready) v(xtop.xcore_xamp_hdr) v(xtop.xseq_xnand_err_n2)
 

@@ -48,7 +48,7 @@ srb xtop.xseq_xlatch_ready_qb 0 force 0 forcing
 * Gear, KLU, a tight reltol and trtol and a 20 ns step limit. While vdd passes the devices' thresholds
 * every latch sits near mid-rail, and there Newton lost convergence (timestep too small) at a 100 ns
 * limit at tt, and at the default reltol at ff_cold. At the default reltol the word 7 case also failed
-* at ss_cold as the amplifier neared its bias point.
+* at ss_cold as ready rose.
 .options klu method=gear reltol=1e-4 trtol=1
 .save v(vdd) v(ready) v(lagged) v(trim_err) v(code0) v(code1) v(code2) v(code3) v(xtop.en_rom) v(xtop.done)
 

@@ -239,10 +239,9 @@ Benches
 -------
 
 benches/top_ramp.sp and benches/top_pd_run.sp use gear integration, KLU, reltol = 1e-4, trtol = 1 and a
-step limit of 20 ns. Without them Newton lost convergence (timestep too small) at four kinds of event:
-while vdd passes the devices' thresholds in the ramp (at a 100 ns limit at tt, and at the default
-reltol at ff_cold), as the ROM reads after a fast edge of en, as the amplifier nears its bias point,
-and as ready rises. The forcing of top_ramp uses switches without hysteresis, because switches with
+step limit of 20 ns. Without them Newton lost convergence (timestep too small) at three kinds of
+event: while vdd passes the devices' thresholds in the ramp (at a 100 ns limit at tt, and at the
+default reltol at ff_cold), as the ROM reads after a fast edge of en, and as ready rises. The forcing of top_ramp uses switches without hysteresis, because switches with
 hysteresis stopped the transient as they closed at the tight reltol, and B sources, XSPICE switches or
 kit devices on the same nets made the first nanoseconds of the ramp take minutes. A case ends at a stop
 on ready delayed through a buffer and an RC of 100 ns. benches/top_pd.sp uses KLU and the same
