@@ -659,8 +659,8 @@ in tests/test_top_pd.py makes the same comparison from the folder of the last ``
 xo_pd) and a run of the other three benches, and fails unless the block draws between 0.8 and 1.25
 times the sum.
 
-Benches
--------
+Settings of the ramp and power-down benches
+-------------------------------------------
 
 benches/top_ramp.sp and benches/top_pd_run.sp use gear integration, KLU, reltol = 1e-4, trtol = 1 and a
 step limit of 20 ns. Without them Newton lost convergence (timestep too small) at three kinds of
@@ -700,9 +700,10 @@ commit 214ff15, and top_pd_run 1,028 with one job at commit 3d8aeae.
 Area
 ----
 
-xo_top measures 701.2 um by 378.2 um, 265,223 um² (signoff's figure xo_top.area_um2). xo_core takes
+xo_top measures 701.2 um by 378.2 um, 265,223 um² (signoff's figure xo_top.area_um2, 2.6522e+05 in
+the run of ``signoff run signoff/xo_trim.toml`` at commit 3947f37). xo_core takes
 594.8 um by 290.6 um of it. The logic with its ring and moat takes 72.9 um by 253.3 um, and the
 channel and the supply pins about 24 um along the left edge. The detector adds a strip of about 66 um
 above the core's top edge, because its xi must arrive from above the core's bus without crossing it,
-and that strip is empty right of the detector. It is the place of the fill of the finished tile
-xo_tile.
+and that strip is empty right of the detector, about 40,000 um². The fill of the finished tile
+xo_tile, which is not built yet, is to cover it.
