@@ -7,6 +7,49 @@ of shared/ beside it, CI=true, an empty HOME and no other environment but
 PATH=/usr/local/bin:/usr/bin:/bin and PDK_ROOT, pinned to two cores (``taskset -c 0,1``) or on all
 eight.
 
+The central block xo_top
+------------------------
+
+Commit fca3c8d added xo_top to drc, lvs and pex and the benches top_seq, top_ramp and top_pd on its
+extraction. Each bench was timed on the extracted xo_top before it went into CI, one ngspice thread
+a corner, as the time from each corner's deck to the end of its log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Time a corner (s)
+   * - top_seq, one transient of 562 us
+     - ``signoff sim signoff/xo_trim.toml top_seq --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`` at
+       4ac26ce
+     - 384 to 422 (tt 400, 9,088 time points)
+   * - top_ramp, three ramps of 60 us
+     - ``signoff sim signoff/xo_trim.toml top_ramp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`` at
+       2d17de4
+     - 192 to 268 (tt 234)
+   * - top_pd, an operating point at 3.6 V
+     - ``signoff sim signoff/xo_trim.toml top_pd --at vdd=3.6 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+       -j 5`` at 2d17de4
+     - 6 to 7
+
+The five runs of each ran side by side on six cores beside other jobs, so the times are upper bounds
+on the CPU time. top_seq first took 980 to 1,560 s a corner on the rc extraction of xo_top, 19,000 to
+26,000 points with the tight tolerances that det's ringing needed. The extraction of xo_top with
+wiring capacitance only (fca3c8d) and the default reltol once det no longer rang (7065a57 and 4ac26ce)
+brought it to the figures above. The three benches add about 53 CPU-minutes to the run, against the 10
+that the plan's budget gives seq_check, top_seq, top_ramp and top_pd together. drc, lvs and pex of
+xo_top take about 40 s in all.
+
+The two-core run of ``.ci/run`` was started on a clean clone of commit fca3c8d, pinned to cores 0 and 1,
+while other runs shared the remaining cores. It was stopped after 4,333 s (72 minutes), still in the
+spec stage, with xo_drive at five of its ten runs, top_ramp at four of its five corners and xo_growth,
+the planted faults and pytest not begun, because it could not have ended within the time left for the
+work. CI is therefore unmet on two cores, by more than 12 minutes and, from the CPU time of the
+eight-core run below, by about an hour.
+
+EIGHT_CORE_PLACEHOLDER
+
 Growth and drive
 ----------------
 
@@ -119,7 +162,8 @@ time doubled, an upper bound.
      - at most 3.6 (107 s of wall time on two cores)
    * - drc, lvs and pex of every cell, with sequencer, amp_detect, xo_top, and xo_tile with density
      - 15
-     - at most 3.0 for the 32 cells built (90 s of wall time). xo_top and xo_tile are not built.
+     - at most 3.0 for the 32 cells built (90 s of wall time). xo_top adds about 0.7 at fca3c8d.
+       xo_tile is not built.
    * - xo_ac, xo_supply, xo_pd, xo_trim at 5 corners and 2 supplies, codes swept inside one run
      - 12
      - 1.5 (xo_ac 10 runs 35 s, xo_trim 44 s, xo_pd 7 s, xo_supply 1 s)
@@ -131,7 +175,8 @@ time doubled, an upper bound.
      - 1.2 (72 s)
    * - seq_check, top_seq, top_ramp and top_pd at 5 corners
      - 10
-     - 14.9 for seq_check alone (895 s). top_seq, top_ramp and top_pd are not built.
+     - 14.9 for seq_check alone (895 s); at 4ac26ce and 2d17de4 top_seq about 33, top_ramp about 19
+       and top_pd about 0.6 (section The central block xo_top)
    * - tile_ac on xo_tile, two words, 5 corners
      - 4
      - not built

@@ -87,6 +87,26 @@ pub fn side_by_side(cell: &mut Cell, name: &str, kind: Ring, bottom: Nm, cells: 
     Ok(Group { rows: placed, ring: ring_index, outer: inner.grow(BAND) })
 }
 
+/// A pin of a placed block, in the parent's coordinates, with the parent net it is joined to.
+pub struct Placed {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// Every pin of a placed instance, in the parent's coordinates.
+pub fn pins(cell: &Cell, instance: usize) -> Vec<Placed> {
+    let inst = &cell.instances[instance];
+    inst.cell
+        .pins
+        .iter()
+        .map(|pin| {
+            let index = inst.cell.ports.iter().position(|p| p.name == pin.port).expect("every pin has a port");
+            Placed { net: inst.nets[index].clone(), layer: pin.metal, rect: inst.place.rect(&pin.rect) }
+        })
+        .collect()
+}
+
 /// Records the placed instances that hold MOS devices as one group for the layout check.
 fn record_mos(cell: &mut Cell, name: &str, placed: &[usize]) -> Result<(), String> {
     let mut members = Vec::new();

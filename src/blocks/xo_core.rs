@@ -9,7 +9,7 @@ use crate::primitives::wiring::{cut_array, via_array};
 use crate::spec::Spec;
 use crate::tech::*;
 
-use super::{bias, cl_bank, xo_amp};
+use super::{bias, cl_bank, pins, xo_amp, Placed};
 
 pub const PORTS: [(&str, Direction); 10] = [
     ("vdd", Direction::Supply),
@@ -39,25 +39,6 @@ const PIN_LENGTH: Nm = 2000;
 const CRYSTAL_WIDTH: Nm = 4000;
 const CRYSTAL_SPACE: Nm = 3000;
 const TOPVIA1_IN_METAL5: Nm = 100; // TV1.c
-
-/// A pin of a placed block, in this cell's coordinates, with the parent net it is joined to.
-struct Placed {
-    net: String,
-    layer: Layer,
-    rect: Rect,
-}
-
-fn pins(cell: &Cell, instance: usize) -> Vec<Placed> {
-    let inst = &cell.instances[instance];
-    inst.cell
-        .pins
-        .iter()
-        .map(|pin| {
-            let index = inst.cell.ports.iter().position(|p| p.name == pin.port).expect("every pin has a port");
-            Placed { net: inst.nets[index].clone(), layer: pin.metal, rect: inst.place.rect(&pin.rect) }
-        })
-        .collect()
-}
 
 pub fn build(spec: &Spec) -> Result<Rc<Cell>, String> {
     let mut cell = Cell::new("xo_core");

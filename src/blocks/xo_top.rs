@@ -12,7 +12,7 @@ use crate::primitives::wiring::{cut_array, via_array, via_stack, PAD};
 use crate::spec::Spec;
 use crate::tech::*;
 
-use super::{amp_detect, sequencer, trim_rom, xo_core, GROUP_GAP};
+use super::{amp_detect, pins, sequencer, trim_rom, xo_core, Placed, GROUP_GAP};
 
 const NAME: &str = "xo_top";
 
@@ -53,25 +53,6 @@ const TOPVIA1_IN_METAL5: Nm = 100; // TV1.c
 const JOINT_SPACE: Nm = 1500;
 /// The least distance from the crystal wiring of this cell to the logic's moat and to the channel.
 pub const CRYSTAL_KEEP: Nm = 20_000;
-
-/// A pin of a placed block, in this cell's coordinates, with the net that it is joined to.
-struct Placed {
-    net: String,
-    layer: Layer,
-    rect: Rect,
-}
-
-fn pins(cell: &Cell, instance: usize) -> Vec<Placed> {
-    let inst = &cell.instances[instance];
-    inst.cell
-        .pins
-        .iter()
-        .map(|pin| {
-            let index = inst.cell.ports.iter().position(|p| p.name == pin.port).expect("every pin has a port");
-            Placed { net: inst.nets[index].clone(), layer: pin.metal, rect: inst.place.rect(&pin.rect) }
-        })
-        .collect()
-}
 
 fn pin_of(cell: &Cell, instance: usize, net: &str, layer: Layer) -> Result<Rect, String> {
     pins(cell, instance)
