@@ -43,12 +43,32 @@ xo_top take about 40 s in all.
 
 The two-core run of ``.ci/run`` was started on a clean clone of commit fca3c8d, pinned to cores 0 and 1,
 while other runs shared the remaining cores. It was stopped after 4,333 s (72 minutes), still in the
-spec stage, with xo_drive at five of its ten runs, top_ramp at four of its five corners and xo_growth,
-the planted faults and pytest not begun, because it could not have ended within the time left for the
-work. CI is therefore unmet on two cores, by more than 12 minutes and, from the CPU time of the
-eight-core run below, by about an hour.
+spec stage, before xo_drive and top_ramp had finished and before xo_growth, the planted faults and
+pytest had begun, because it could not have ended within the time left for the work. CI is therefore unmet on two cores, by more than 12 minutes. At the 184 CPU-minutes of the
+eight-core run below, two cores would need about an hour and a half.
 
-EIGHT_CORE_PLACEHOLDER
+An eight-core run of ``.ci/run`` on a clean clone of commit 3947f37, which holds the three benches at
+the settings above, took 2,144 s (36 minutes) of wall time and 11,020 s of user time (184
+CPU-minutes), and ended SIGNOFF OPEN, open only through rows of signoff/pending, with 624 tests
+passed, the one listed miss and exit 0. Other simulations shared the machine during part of it, so its
+wall time is an upper bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Eight cores at 3947f37 (s)
+   * - cargo test, venv, cargo build, views and the own checks
+     - 39
+   * - signoff run, whole: lock, drc, lvs and pex on 33 cells, the rows, the eight planted faults
+     - 1,835 (drc 23, lvs 8, pex 15, rows 1,720, faults 114)
+   * - pytest, after the signoff run, with the comparison of top_pd against its parts at ff_hot
+     - 270
+   * - total
+     - 2,144
+
+The rows took 1,720 s against 1,135 s at 268a67d. The spec stage now waits for top_seq and top_ramp
+beside the twenty runs of xo_drive and xo_growth.
 
 Growth and drive
 ----------------
