@@ -4,11 +4,11 @@ Sequencer
 The sequencer sits between trim_rom and xo_core in xo_top. It checks the trim word that the ROM has
 latched, chooses the load code, starts the core once the code is at the banks, and latches ready when
 the amplifier-current detector reports the operating current. It also holds a power-on reset of its
-own, which keeps the ROM cleared and precharged until the supply has settled. The check and the choice
-of code are static gates, so nothing in the cell samples q. The cell is built by
-src/blocks/sequencer.rs from the hv logic gates of the document Primitives, one rhigh serpentine, one
-hv NMOS capacitor and one hv PMOS. The sizes that a sizing study changes are held in one struct at the
-top of that file.
+own, which keeps the ROM cleared and precharged until the supply has settled, on a ramp from 0 V of
+10 us or less. The check and the choice of code are static gates, so nothing in the cell samples q. The
+cell is built by src/blocks/sequencer.rs from the hv logic gates of the document Primitives, one rhigh
+serpentine, one hv NMOS capacitor and one hv PMOS. The sizes that a sizing study changes are held in
+one struct at the top of that file.
 
 .. list-table::
    :header-rows: 1
@@ -239,9 +239,11 @@ the feedback PMOS (1 um by 2 um, source vdd, gate rst) pulls por to vdd. The loo
 threshold crossing, so the slow rise of por passes through the nand3 only once, and afterwards por is
 held at vdd by a device rather than by the megohms of the serpentine.
 
-The first read after power-up therefore starts from a precharged array and cleared latches, whatever
-state the latches took as vdd rose. A read that starts without precharge would read 0xFF, which fails
-the check and gives code 8 with trim_err high.
+On such a ramp, the first read after power-up therefore starts from a precharged array and cleared
+latches, whatever state the latches took as vdd rose. A read that starts without precharge would read
+0xFF, which fails the check and gives code 8 with trim_err high. On a slower ramp por follows vdd and
+passes the threshold of the nand3 as soon as the logic switches, so the latches are not held cleared
+and the read can fail.
 
 Once charged, the network carries no current: the serpentine and the capacitor are at vdd across
 their ends and plates, and the nand3 and the feedback PMOS are static. The reset does not depend on

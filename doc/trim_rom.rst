@@ -559,6 +559,6 @@ current at that moment, where crowbar current in a sense inverter would show. Th
 that concern the ROM are covered by the tiler, which writes the check nibble from the code (its unit
 tests), and by rom_readback, whose script derives the words from spec.toml on its own. The check of
 the word and trim_err belong to the sequencer, which seq_check covers over all 256 words. en high
-through a vdd ramp is covered by the sequencer's power-on reset, shown with this cell by the design
-bench seq_ramp (the document Sequencer). The whole sequence of read, check and load on xo_top is
-shown by top_seq and top_ramp (the document xo_top).
+through a vdd ramp from 0 V of 10 us or less is covered by the sequencer's power-on reset, shown with
+this cell by the design bench seq_ramp (the document Sequencer). The whole sequence of read, check and
+load on xo_top is shown by top_seq and top_ramp (the document xo_top).

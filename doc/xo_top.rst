@@ -28,7 +28,8 @@ edge of the block that the table names, on the layer given.
      - Metal5, left edge, 5 um (vdd) and 20 um (vss) wide
    * - en
      - input
-     - 1 starts the power-up sequence, 0 powers everything down
+     - 1 starts the power-up sequence, 0 powers everything down. Hold en low until vdd has settled,
+       unless vdd rises from 0 V in 10 us or less.
      - Metal4, lower edge
    * - sel0, sel1, sel2
      - input
@@ -426,13 +427,15 @@ after each fall. The quiet spans take few points, so a longer maximum step would
 Supply ramp
 -----------
 
-When en is already high while vdd rises, the sequencer's power-on reset holds en_rom low until the
-supply has settled (document Sequencer, section Power-on reset). The ROM then precharges its bit lines
-and holds its q and done latches cleared, and the sequencer holds ready cleared, whatever state the
-latches took as vdd came up. The first read after the release therefore starts from a precharged array
-and ends in the code of the strapped word with trim_err low. A read that started from bit lines that
-were never precharged would end in code 8 with trim_err high. The row ramp_load counts every read that
-ends in neither.
+When en is already high while vdd rises from 0 V in 10 us or less, the sequencer's power-on reset holds
+en_rom low until the supply has settled (document Sequencer, section Power-on reset). The ROM then
+precharges its bit lines and holds its q and done latches cleared, and the sequencer holds ready
+cleared, whatever state the latches took as vdd came up. The first read after the release therefore
+starts from a precharged array and ends in the code of the strapped word with trim_err low. A read that
+started from bit lines that were never precharged would end in code 8 with trim_err high. The row
+ramp_load counts every read that ends in neither. On a slower ramp the reset lets the ROM go before vdd
+has settled, and the read can fail: the block then ends in code 8 with trim_err high until en falls and
+rises again.
 
 The bench top_ramp raises vdd from 0 to the supply of the corner in 10 us with en tied to vdd, on the
 extracted xo_top, with the crystal replaced by its shunt capacitance Cs = 3 pF between xi and xo. Each
