@@ -190,11 +190,5 @@ Findings 12 to 14 come from a review of the plan for the parts not yet built, wi
      - high
      - Not chosen yet. The causes are the dip and the swing, and the ways are a lower-resistance return, wider switches, a raised plate bias, a lower code-high level or an amplitude limit. Widening costs trim range, which has about 7 % of room.
      - xo_drive settled at the steady amplitude, row device_voltage with the on-switch \|Vgd\| on its own line. Issue 18, growth and drive. It missed at first, up to 3.637 V at ff_hot, and the design change of that document brought codes 0 and 15 to at most 3.626 V. ``make drive`` then found 3.6309 V at ff_hot, code 7, where the groups of 1, 2 and 4 units are on, and switch fingers widened from 6 to 7.5 um brought it to 3.6262 V.
-   * - 17
-     - Power-on reset needs a fast ramp
-     - On a vdd ramp slower than 10 us with en high, the read can end in code 8, trim_err high.
-     - medium
-     - None; en is held low until vdd has settled.
-     - No bench (issue 27).
 
 Several cases of the same review held. At tt, MN1 reaches 90 % of its final current 1.31 us after en and a replica at half its operating current trips only at 1.77 us, so a detector on the inverter itself keeps the 90 % rule of top_seq (shown at every corner by the design bench det_trip of issue 17, and on xo_top by top_seq of issue 19). Every valid trim word holds exactly four ones, so an error in one direction fails the check, including the 0xFF of bit lines that were never precharged (seq_check, issue 17). A 1 ns en pulse leaves en_core low (top_seq on the extracted xo_top shows en_core at 0.001 of vdd at most), and xo_top draws little in power-down against 1,000 nA (top_pd, document xo_top). The review did not cover a supply ramp with latches powering up in any state, the detector at the other corners or under mismatch, the T/1000 agreement, the hand-over views, or en falling while the crystal still rings.
