@@ -196,10 +196,13 @@ foreach code $codes
     let step = step + 1
   end
 
-  * the reading: 100 whole cycles at the amplitude found, after 5 that let the last step settle
+  * the reading: 100 whole cycles at the amplitude found, after 5 that let the last step settle. The
+  * source runs at f_L as $&fl gives it, to 6 digits, and so does the post script, while per is exact,
+  * and stop takes its time to 6 digits too: together they can stop the run up to 1.1e-10 s before
+  * the reading's last cycle ends, so the run goes on for a time step more.
   let first = m + 5
   let m = m + 105
-  let tnext = m * per
+  let tnext = m * per + tstep
   delete all
   stop when time > $&tnext
   resume
