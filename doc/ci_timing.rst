@@ -7,6 +7,38 @@ of shared/ beside it, CI=true, an empty HOME and no other environment but
 PATH=/usr/local/bin:/usr/bin:/bin and PDK_ROOT, pinned to two cores (``taskset -c 0,1``) or on all
 eight.
 
+Runs after the central block
+----------------------------
+
+Two eight-core runs of ``.ci/run`` on clean clones followed issue 27, with no other job on the machine
+during either. Their benches are those of 3947f37, but for xo_drive's reading, which runs one time step
+(per/100) longer from c2bfcd1 on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time (s)
+     - User time (CPU-minutes)
+     - Spec stage (s)
+     - pytest (s)
+     - Verdict
+   * - 1cac085
+     - 2,459
+     - 224
+     - 1,839
+     - 426
+     - SIGNOFF OPEN, only through signoff/pending, exit 0
+   * - c2bfcd1
+     - 3,327
+     - not taken
+     - 2,454
+     - 570
+     - SIGNOFF OPEN, only through signoff/pending, exit 0
+
+The same benches took 184 CPU-minutes at 3947f37, so the machine ran them more slowly in these runs;
+the cause was not found. At 3,327 s an eight-core run is 5 minutes inside the 60 allowed.
+
 The central block xo_top
 ------------------------
 
